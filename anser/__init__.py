@@ -1,0 +1,5 @@
+# ---------------------------------------------------------------------------
+# __init__.py  product measurement code of the Anser receiver
+# ---------------------------------------------------------------------------
+
+from anser.waveform import MeasurementError, read_table

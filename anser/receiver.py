@@ -1,0 +1,89 @@
+# ---------------------------------------------------------------------------
+# receiver.py  figures of the whole receiver from a tone pair
+# ---------------------------------------------------------------------------
+
+import math
+
+from anser import harmonic, port
+from anser.waveform import MeasurementError, read_table
+
+PATHS = 8
+WINDOW = 50
+CURRENT_TOLERANCE = 0.01
+DRIFT_DB = 0.05
+
+GATE = "v(xdut.rf)"
+COLUMNS = ["time", "v(src)", "v(rf_in)", GATE, *[f"v(bb{k})" for k in range(PATHS)], "i(vlna)", "i(vdd)", "i(vlo)"]
+
+
+def read_run(path):
+    return read_table(path, COLUMNS)
+
+
+def _phasor(run, name, freq, start):
+    return harmonic.phasor(run["time"], run[name], freq, start, WINDOW)
+
+
+def _mean(run, name, start, freq):
+    return harmonic.mean(run["time"], run[name], start, start + WINDOW / freq)
+
+
+def window_figures(run0, run180, freq, start):
+    """Figures over the WINDOW cycles from start. Half the difference of the two
+    tone phases removes what does not follow the tone."""
+    def tone(name):
+        return (_phasor(run0, name, freq, start) - _phasor(run180, name, freq, start)) / 2
+
+    paths = [(_mean(run0, f"v(bb{k})", start, freq) - _mean(run180, f"v(bb{k})", start, freq)) / 2 for k in range(PATHS)]
+    pattern = harmonic.path_pattern(paths)
+    v_port, v_source, v_gate, i_lna = tone("v(rf_in)"), tone("v(src)"), tone(GATE), tone("i(vlna)")
+    gamma = port.reflection(v_port, v_source)
+    impedance = port.impedance(gamma)
+    return {
+        "cg_db": port.conversion_gain_db(pattern, v_port),
+        "s11_db": port.s11_db(gamma),
+        "zin_re_ohm": impedance.real,
+        "zin_im_ohm": impedance.imag,
+        "zin_phase_deg": port.phase_deg(impedance),
+        # gm is the LNA's own, so it is taken against its gate, behind the series capacitor.
+        "gmrs": port.gm_rs(i_lna, v_gate),
+    }
+
+
+def analyse(path0, path180, freq, vdd, cycles, iref):
+    """Figures over the last WINDOW cycles of a pair of runs, each of which must
+    have reached the self-biased periodic state."""
+    run0, run180 = read_run(path0), read_run(path180)
+    period = 1 / freq
+    last, before = (cycles - WINDOW) * period, (cycles - 2 * WINDOW) * period
+    for run, name in ((run0, path0), (run180, path180)):
+        if run["time"][-1] < cycles * period * (1 - 1e-6):
+            raise MeasurementError(f"{name}: record ends at {run['time'][-1]:.4g} s, before {cycles} LO cycles")
+
+    figures = window_figures(run0, run180, freq, last)
+    earlier = window_figures(run0, run180, freq, before)
+
+    # Settling of the self-biased state
+    i_lna = _mean(run0, "i(vlna)", last, freq)
+    i_dac = -_mean(run0, "i(vdd)", last, freq) - iref
+    error = abs(i_lna - i_dac) / i_dac
+    if not error <= CURRENT_TOLERANCE:
+        raise MeasurementError(f"LNA current {i_lna * 1e3:.4f} mA is {error:.2%} from the DAC's {i_dac * 1e3:.4f} mA: not settled")
+    # The gain is the figure that the 300 cycles define. S11 near a match moves more in dB
+    # for the same residual, so its drift is only reported.
+    drift = abs(figures["cg_db"] - earlier["cg_db"])
+    if not drift < DRIFT_DB:
+        raise MeasurementError(f"cg_db moved {drift:.3f} dB between the last two {WINDOW}-cycle windows: not settled")
+
+    supply = _mean(run0, "i(vdd)", last, freq) + _mean(run0, "i(vlo)", last, freq)
+    figures |= {
+        "ilna_ma": i_lna * 1e3,
+        "idac_ma": i_dac * 1e3,
+        "current_error_pct": error * 100,
+        "cg_drift_db": drift,
+        "s11_drift_db": abs(figures["s11_db"] - earlier["s11_db"]),
+        "power_mw": -supply * vdd * 1e3,
+    }
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise MeasurementError("a receiver figure is not finite")
+    return figures

@@ -1,0 +1,54 @@
+* startup.sp  self-biased gate after a supply ramp, lowest code
+* ---------------------------------------------------------------------------
+* Include
+* ---------------------------------------------------------------------------
+.include ../ip/anser_rx.spice
+.include fixture.spice
+
+* ---------------------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------------------
+.param vdd     = 1.8
+.param flo_mhz = 403.5
+.param code    = 0
+.param iref    = 20u
+.param cycles  = 300
+.param tramp   = 0.6u
+.param tlimit  = 5u
+.param ramp    = 0
+.csparam tsettled = {cycles*period}
+.csparam tramped  = {0.9*tramp+tlimit+0.15u}
+
+* ---------------------------------------------------------------------------
+* Sources
+* ---------------------------------------------------------------------------
+* With ramp = 0 the supplies and the reference are at their final value from the
+* operating point on, and the run gives the settled gate. With ramp = 1 they rise
+* from zero together. The clock runs at full swing from the start in both.
+Vdd   vdd     0  pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+Vlo   vdd_lo  0  pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+Iref  iref    0  pwl(0 {iref*(1-ramp)} {tramp} {iref})
+
+* Antenna, no tone
+Rs    rf_in   0  50
+
+* ---------------------------------------------------------------------------
+* Analysis
+* ---------------------------------------------------------------------------
+.save v(xdut.rf) v(vdd) i(vlna) i(vdd)
+
+* ---------------------------------------------------------------------------
+* Control
+* ---------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 15
+tran 10p $&tsettled 0 20p
+wrdata startup_settled.txt v(xdut.rf) i(vlna) i(vdd)
+alterparam ramp = 1
+reset
+tran 10p $&tramped 0 20p
+wrdata startup_ramp.txt v(xdut.rf) v(vdd)
+.endc
+.end

@@ -1,0 +1,39 @@
+* ---------------------------------------------------------------------------
+* lo_buffer.spice  one LO phase, passive and active switch drivers
+* ---------------------------------------------------------------------------
+
+.subckt lo_buffer in lo_a lo_p vdd vss
+
+* input stage
+XMN1  n1   in   vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 nf=1  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 6 fF on the clock line
+XMP1  n1   in   vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ P/N 2.7, threshold at mid-rail
+
+* shared driver
+XMN2  n2   n1   vss vss sky130_fd_pr__nfet_01v8 w=6    l=0.15 nf=1  ad=1.74  as=1.74  pd=12.6 ps=12.6 $ fan-out near 4 from stage 1
+XMP2  n2   n1   vdd vdd sky130_fd_pr__pfet_01v8 w=15   l=0.15 nf=2  ad=4.35  as=4.35  pd=31.2 ps=31.2 $ balanced
+
+* passive branch
+* The gap between adjacent passive phases is trimmed with the NMOS of stages
+* 3P and 4P, because they move it by nearly the same amount at every corner.
+* It grows by about 2 ps for 0.5 um less on XMN3P and by about 1.7 ps for 5 um
+* more on XMN4P. A PMOS change moves the gap about 1.6 times more at ss_cold
+* than at tt, and the NMOS must be retuned after it.
+XMN3P n3p  n2   vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.15 nf=2  ad=3.91  as=3.91  pd=28.2 ps=28.2 $ mild skew, sets the passive gap
+XMP3P n3p  n2   vdd vdd sky130_fd_pr__pfet_01v8 w=45   l=0.15 nf=6  ad=8.7   as=8.7   pd=62.3 ps=62.3 $ fan-out near 4 into stage 4P
+XMN4P lo_p n3p  vss vss sky130_fd_pr__nfet_01v8 w=70   l=0.15 nf=10 ad=12.2  as=12.2  pd=87.5 ps=87.5 $ fall near 20 ps, early lo_p fall for the gap
+XMP4P lo_p n3p  vdd vdd sky130_fd_pr__pfet_01v8 w=170  l=0.15 nf=20 ad=27.1  as=27.1  pd=193  ps=193  $ rise near 30 ps into 0.28 pF, wider gains little
+
+* active branch
+* lo_a is 28 to 33 ps wider than lo_p at the corners. Its width falls by
+* about 6 ps per um of XMP3A at tt and 8 ps per um at ss_cold.
+XMN3A n3a  n2   vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ fast n3a fall, lo_a rises early
+XMP3A n3a  n2   vdd vdd sky130_fd_pr__pfet_01v8 w=9    l=0.15 nf=2  ad=2.61  as=2.61  pd=19.2 ps=19.2 $ slow n3a rise, sets the active width
+XMN4A lo_a n3a  vss vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2  ad=2.32  as=2.32  pd=17.2 ps=17.2 $ fall near 35 ps into 0.09 pF
+XMP4A lo_a n3a  vdd vdd sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=4  ad=5.22  as=5.22  pd=37.7 ps=37.7 $ strong pull-up, overlap at 1.0 V
+
+* wire loads
+CW1   n1   vss  1f                                                                        $ local
+CW2   n2   vss  4f                                                                        $ to both branches
+CW3P  n3p  vss  8f                                                                        $ gate strap of the 30-finger stage
+CW3A  n3a  vss  2f                                                                        $ local
+.ends lo_buffer

@@ -1,0 +1,22 @@
+* ---------------------------------------------------------------------------
+* mixer_passive.spice  8-path passive mixer from the input to baseband
+* ---------------------------------------------------------------------------
+
+.subckt mixer_passive rf bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7
++ lo_p0 lo_p1 lo_p2 lo_p3 lo_p4 lo_p5 lo_p6 lo_p7 vss
+
+* Switches, path k in window k+4
+* Path k is tied back to the input half an LO period after its active window, which closes the
+* translational loop with positive real gain.
+XM0 bb0 lo_p4 rf vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=32 ad=37.1 as=39.4 pd=265 ps=282  $ R_sw near 8 ohm at ss_cold, 5 ohm at tt, port capacitance against match
+XM1 bb1 lo_p5 rf vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=32 ad=37.1 as=39.4 pd=265 ps=282  $ same as XM0
+XM2 bb2 lo_p6 rf vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=32 ad=37.1 as=39.4 pd=265 ps=282  $ same as XM0
+XM3 bb3 lo_p7 rf vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=32 ad=37.1 as=39.4 pd=265 ps=282  $ same as XM0
+XM4 bb4 lo_p0 rf vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=32 ad=37.1 as=39.4 pd=265 ps=282  $ same as XM0
+XM5 bb5 lo_p1 rf vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=32 ad=37.1 as=39.4 pd=265 ps=282  $ same as XM0
+XM6 bb6 lo_p2 rf vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=32 ad=37.1 as=39.4 pd=265 ps=282  $ same as XM0
+XM7 bb7 lo_p3 rf vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=32 ad=37.1 as=39.4 pd=265 ps=282  $ same as XM0
+
+* Wire loads, estimated
+Crf rf vss 60f                                        $ input star to eight switches and the LNA gate
+.ends mixer_passive
