@@ -12,10 +12,10 @@ from anser import decay, harmonic
 from anser.environment import corner
 from anser.waveform import MeasurementError, read_table
 
+# Timing of the kick, as set in bench/stability.sp
 PATHS = 8
 SETTLE = 100
 KICK = 10e-9
-WATCH = 320
 QUIET = 20
 RC_SPAN = 300e-9
 

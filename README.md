@@ -102,9 +102,10 @@ Notes on the figures:
   windows; its drift is printed by every run as s11_drift_db.
 - Power counts vdd and vdd_lo; eight LO buffers take about 11.3 mW of the
   13.9 mW at tt.
-- The longest single run is the startup bench, about 7.7 minutes on one thread
-  (its settled run and its 5.7 us ramp); an rx run takes about 2 minutes. The
-  whole sign-off took about 12 minutes on 8 cores.
+- The longest single run is the startup bench, at most 7.7 minutes on one thread
+  (its settled run and its 5.7 us ramp, wall time with the other runs sharing
+  8 cores); an rx run takes about 2 minutes. The whole of CI took 12 minutes
+  on 8 cores and 54 CPU minutes.
 
 ## 4. Use
 
@@ -117,7 +118,7 @@ means that everything that failed is on the list of open items in
 `signoff/pending`.
 
 On a fresh machine, this runs the whole receiver at the typical corner and
-prints its figures:
+prints its figures (make installs NumPy and pytest where they are missing):
 
     make typical
 
