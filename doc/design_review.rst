@@ -73,7 +73,7 @@ The table lists every case, its severity, what was done and where it is shown.
      - risks the 30 minute aim
      - Trim from block runs, two in-circuit runs per corner, a fault aimed at the
        rx rows. A 300-cycle pair takes about 2 minutes on one thread, and the
-       whole of CI 12 minutes on 8 cores.
+       whole of CI 12 to 13 minutes on 8 cores.
      - CI report, build/signoff/anser/report.json
      - covered
    * - The input needs an external DC block, which only the benches supplied. A

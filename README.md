@@ -104,8 +104,8 @@ Notes on the figures:
   13.9 mW at tt.
 - The longest single run is the startup bench, at most 7.7 minutes on one thread
   (its settled run and its 5.7 us ramp, wall time with the other runs sharing
-  8 cores); an rx run takes about 2 minutes. The whole of CI took 12 minutes
-  on 8 cores and 54 CPU minutes.
+  8 cores); an rx run takes about 2 minutes. The whole of CI took 12 to 13 minutes
+  on 8 cores and 54 to 57 CPU minutes in two runs.
 
 ## 4. Use
 
