@@ -12,12 +12,13 @@ from anser import decay, harmonic
 from anser.environment import corner
 from anser.waveform import MeasurementError, read_table
 
-# Timing of the kick, as set in bench/stability.sp
 PATHS = 8
-SETTLE = 100
-KICK = 10e-9
 QUIET = 20
 RC_SPAN = 300e-9
+
+# Kick timing, as set in bench/stability.sp
+SETTLE = 100
+KICK = 10e-9
 
 
 def loop_gain(path, freq):
