@@ -2,6 +2,7 @@
 # Makefile  tests, sign-off and typical runs of the receiver
 # ---------------------------------------------------------------------------
 
+SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -18,13 +19,20 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole; the open items are printed whatever the verdict.
+# Every configuration, whole; then each verdict's failed items again, so that the
+# tail of a log shows them, and the open items, whatever the verdict.
 signoff: deps
-	@status=0; \
+	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		$(SIGNOFF) run $$config 2>&1 | tee $$log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	echo; echo "Failed items and verdicts:"; \
+	for config in $(CONFIGS); do \
+		grep -E '^ +fail |^SIGNOFF ' build/$$(basename $$config .toml).signoff.log || echo "$$config: no verdict"; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
 # Whole receiver at the typical corner, with its figures

@@ -77,3 +77,23 @@ Start-up read the whole record as unsettled
          waveform never stayed inside the band
   Fix    the gate is averaged over each LO cycle before the band is applied
   Run    startup at tt
+
+3. Continuous integration
+=========================
+
+CI ended SIGNOFF FAIL on a host slower than the build machine
+  Cause  CI printed only the tail of its log, with spec failed and the fault
+         check passed in 370 s, against 182 s for the same check here on two
+         cores. The failed item itself was not in the printed tail. Every bench
+         then had a 15-minute time-out, and the startup run takes 6.6 to 7.7
+         minutes on one thread here, so at twice the time the slowest corner
+         crosses 15 minutes; this is the cause inferred, not one read off the CI
+         log. A run here on two cores (taskset) ended SIGNOFF OPEN in 24 minutes
+         of spec runs. Looser step control for the ramp run (trtol = 20, a
+         100 ps step) saved only 30 % and moved settle_us by 36 ns, and was not
+         taken.
+  Fix    startup has a 60-minute time-out and the other benches signoff's
+         default of 30 minutes; the Makefile prints each configuration's failed
+         items again after the last verdict, so that the tail of a CI log names
+         them
+  Run    signoff run on two cores; startup at tt with three step settings

@@ -105,7 +105,9 @@ Notes on the figures:
 - The longest single run is the startup bench, at most 7.7 minutes on one thread
   (its settled run and its 5.7 us ramp, wall time with the other runs sharing
   8 cores); an rx run takes about 2 minutes. The whole of CI took 12 to 13 minutes
-  on 8 cores and 54 to 57 CPU minutes in two runs.
+  on 8 cores and 54 to 57 CPU minutes in two runs. The startup bench has a
+  60-minute time-out and the others 30 minutes, since the CI host took twice as
+  long for the fault check as this machine.
 
 ## 4. Use
 
