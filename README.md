@@ -107,7 +107,7 @@ Notes on the figures:
   8 cores); an rx run takes about 2 minutes. The whole of CI took 12 to 13 minutes
   on 8 cores and 54 to 57 CPU minutes in two runs. The startup bench has a
   60-minute time-out and the others 30 minutes, since the CI host took twice as
-  long for the fault check as this machine.
+  long for the fault check as this machine on two cores.
 
 ## 4. Use
 
