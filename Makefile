@@ -5,19 +5,34 @@
 SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+VENV    ?= build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# The benches' post scripts call python3, so the environment's comes first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: test deps pytest signoff typical clean
 
 # Everything CI runs
 test: pytest signoff
 
-# Python packages, installed only where missing
-deps:
-	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+# ---------------------------------------------------------------------------
+# Python environment
+# ---------------------------------------------------------------------------
+# A virtual environment under build/, because a system Python may refuse pip
+# (externally managed) and a user's HOME may be empty.
+deps: $(VENV)/.ready
 
+$(VENV)/.ready:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
 pytest: deps
-	$(PYTHON) -m pytest -q tests
+	python3 -m pytest -q tests
 
 # Every configuration, whole; then each verdict's failed items again, so that the
 # tail of a log shows them, and the open items, whatever the verdict.
