@@ -26,13 +26,14 @@ CYCLES = 300
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 BBCM_VOLTS = 0.7
-DRAIN_BELOW_GATE = 0.04
 
 # ---------------------------------------------------------------------------
 # Block runs of the DAC and the LNA
 # ---------------------------------------------------------------------------
-# The LNA drain sits a switch drop below its gate in the loop, and the DAC output
-# at bbcm, so both block runs hold those nodes there.
+# The LNA is reached through rf_core's own ports, because a drawn core is one flat
+# cell. Active switch 0 is on and every passive switch off, and the baseband nodes
+# follow the gate as they do in the loop, so the drain sits one switch drop below it.
+# The DAC output is held at the baseband level.
 
 BLOCKS = """* rx block runs
 .include "{header}"
@@ -49,8 +50,12 @@ Vout  out  0 {bbcm}
 Xdac  iref trim0 trim1 trim2 trim3 out vdd 0 bias_dac
 
 Vg    g    0 0.6
-Vdg   d    g {drop}
-Xlna  g d s 0 lna
+{baseband}
+Va0   lo_a0 0 {{vdd}}
+{lo_off}
+Xcore g bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7
++ lo_a0 lo_a1 lo_a2 lo_a3 lo_a4 lo_a5 lo_a6 lo_a7
++ lo_p0 lo_p1 lo_p2 lo_p3 lo_p4 lo_p5 lo_p6 lo_p7 0 s rf_core
 Vs    s    0 0
 
 .control
@@ -64,6 +69,9 @@ wrdata lna_{label}.txt id
 .end
 """
 
+BASEBAND = "\n".join(f"Vb{k}   bb{k}  g 0" for k in range(8))
+LO_OFF = "\n".join([f"Va{k}   lo_a{k} 0 0" for k in range(1, 8)] + [f"Vp{k}   lo_p{k} 0 0" for k in range(8)])
+
 
 def block_deck(header, netlist, label, conditions, codes, level):
     lines = []
@@ -71,7 +79,7 @@ def block_deck(header, netlist, label, conditions, codes, level):
         lines += [f"alter vt{bit} dc = {level * (code >> bit & 1)}" for bit in range(4)]
         lines += ["op", f"let idac{code} = i(vout)", f"print idac{code}"]
     return BLOCKS.format(header=header, netlist=netlist, label=label, conditions=conditions, iref=IREF,
-                         bbcm=BBCM_VOLTS, drop=-DRAIN_BELOW_GATE, codes="\n".join(lines))
+                         bbcm=BBCM_VOLTS, baseband=BASEBAND, lo_off=LO_OFF, codes="\n".join(lines))
 
 
 def gm_rs_by_code(folder, header, netlist, label, conditions, codes, level):
