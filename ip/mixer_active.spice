@@ -16,6 +16,4 @@ XM5 bb5 lo_a5 y vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6
 XM6 bb6 lo_a6 y vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9  $ same as XM0
 XM7 bb7 lo_a7 y vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9  $ same as XM0
 
-* Wire loads, estimated
-Cy y vss 30f                                          $ star from the LNA drain to eight switches
 .ends mixer_active

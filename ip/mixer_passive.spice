@@ -17,6 +17,4 @@ XM5 bb5 lo_p1 rf vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=32 ad=37.1 as=3
 XM6 bb6 lo_p2 rf vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=32 ad=37.1 as=39.4 pd=265 ps=282  $ same as XM0
 XM7 bb7 lo_p3 rf vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=32 ad=37.1 as=39.4 pd=265 ps=282  $ same as XM0
 
-* Wire loads, estimated
-Crf rf vss 60f                                        $ input star to eight switches and the LNA gate
 .ends mixer_passive
