@@ -5,9 +5,12 @@
 SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+MAGIC   ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test deps pytest signoff typical clean
+.PHONY: test deps pytest signoff typical layout plot clean
 
 # Everything CI runs
 test: pytest signoff
@@ -21,7 +24,7 @@ pytest: deps
 
 # Every configuration, whole; then each verdict's failed items again, so that the
 # tail of a log shows them, and the open items, whatever the verdict.
-signoff: deps
+signoff: deps layout
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 		log=build/$$(basename $$config .toml).signoff.log; \
@@ -38,6 +41,20 @@ signoff: deps
 # Whole receiver at the typical corner, with its figures
 typical: deps
 	$(SIGNOFF) sim signoff/anser.toml receive rx --corner tt --samples 0
+
+# Drawn core: GDS, Magic's extraction finger by finger, and the folded netlist that
+# sign-off simulates. Old outputs go first, because Magic exits 0 on a script error.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/rf_core.gds build/layout/rf_core_fingers.spice build/layout/rf_core.spice
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/rf_core.gds && test -s build/layout/rf_core_fingers.spice \
+		|| { tail -20 build/layout/magic.log; echo "layout: Magic wrote no GDS or netlist" >&2; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/rf_core_fingers.spice build/layout/rf_core.spice
+
+# Picture of the drawn core for the documents
+plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/rf_core.gds doc/rf_core_layout.png
 
 clean:
 	rm -rf build .pytest_cache

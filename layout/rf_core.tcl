@@ -348,4 +348,16 @@ label_port vss_lna metal2 $pin_left [expr {$lna_y + $ls0}] [expr {$pin_left + 1.
 select top cell
 puts "rf_core bbox [select bbox]"
 gds write $build/rf_core.gds
+
+# Extraction with coupling capacitance, every finger a device
+cd $build
+extract do local
+extract no resistance
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o rf_core_fingers.spice
 quit -noprompt
