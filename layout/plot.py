@@ -5,7 +5,9 @@
 """Usage: plot.py LAYOUT.gds PICTURE.png  (Python with the klayout module)"""
 
 import os
+import struct
 import sys
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
@@ -23,6 +25,17 @@ SHOWN = {
     (70, 20): 0x10a0a0,   # met3
     (71, 20): 0xc030a0,   # met4
 }
+
+
+def stamp(png, text):
+    """Add a tEXt comment after the PNG header chunk."""
+    with open(png, "rb") as handle:
+        data = handle.read()
+    body = b"tEXt" + b"Comment\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(body) - 4) + body + struct.pack(">I", zlib.crc32(body))
+    header_end = 8 + 8 + 13 + 4
+    with open(png, "wb") as handle:
+        handle.write(data[:header_end] + chunk + data[header_end:])
 
 
 def main(argv):
@@ -57,6 +70,7 @@ def main(argv):
     box = layout.top_cell().dbbox()
     height = int(WIDTH * box.height() / box.width()) + 1
     view.save_image_with_options(png, WIDTH, height, 0, 1, 0, db.DBox(), False)
+    stamp(png, f"made by layout/plot.py from {gds}, {box.width():.2f} x {box.height():.2f} um")
     print(f"{png}: {box.width():.2f} x {box.height():.2f} um")
     return 0
 
