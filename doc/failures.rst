@@ -97,3 +97,31 @@ CI ended SIGNOFF FAIL on a host slower than the build machine
          items again after the last verdict, so that the tail of a CI log names
          them
   Run    signoff run on two cores; startup at tt with three step settings
+
+4. Layout
+=========
+
+Extracted core ran three times slower than the schematic
+  Cause  Magic extracts every finger as a device, so rf_core held 374 devices
+         (four of them LNA dummies) in place of 17
+  Fix    fingers on the same nets folded into one device of the schematic's
+         form by layout/merge_fingers.py, whose netlist sign-off takes as the
+         core's extraction; it keeps Magic's 296 capacitors
+  Run    receive with 20 cycles at tt, wall time of one run: 11.3 s on the
+         schematic, 37.0 s on Magic's extraction, 17.3 s on the folded one
+
+Input match at ss_cold lost on the extracted core
+  Cause  the drawn core puts 0.44 pF of wiring capacitance on rf against the
+         60 fF estimated, 0.36 pF of it to the eight baseband nodes, which are
+         held at RF by C_B; most of it lies between the interleaved metal1
+         columns of the passive switches. At code 8, Z_in is 46.1 - j37.6 ohm
+         and S11 -8.72 dB, against 50.7 - j35.3 ohm and -9.61 dB on the
+         schematic without wire loads
+  Fix    none yet; the trimmed figure (rx) cannot run on the extracted core
+         until the trim measures the LNA through the core's ports
+  Tried  metal1 on 40 % of each column, at the end where its strip runs:
+         0.25 pF on rf, but up to 4.7 um of local interconnect then sits in
+         series with every column, an estimated 13 ohm more per passive switch
+         that the capacitance-only extraction does not show; not taken
+  Run    receive at ss_cold, 300 cycles, code 8, on the schematic and on the
+         folded extraction
