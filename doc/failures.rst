@@ -125,3 +125,21 @@ Input match at ss_cold lost on the extracted core
          that the capacitance-only extraction does not show; not taken
   Run    receive at ss_cold, 300 cycles, code 8, on the schematic and on the
          folded extraction
+
+CI over its CPU budget once the core is extracted
+  Cause  the extracted core made a 300-cycle receive run about 20 % slower
+         (138 s against 165 s at ss_cold), which took the estimate for the
+         slower CI host past 200 CPU minutes. Every transient bench is paced by
+         the 32 corners a cycle of the bench's pulse clocks, each a breakpoint.
+  Fix    the bench clocks are tanh-edged sources with the same 40 ps from 10 to
+         90 % and no corners (bench/fixture.spice): 28 % fewer steps and 19 %
+         less CPU time on a 60-cycle run. At ss_cold on the extracted core S11
+         reads -8.65 dB with them and -8.72 dB with pulses, and -8.69 and
+         -8.73 dB with reltol at 1e-4, so the bench clock moves S11 by
+         0.04 dB and reltol 1e-3 adds at most 0.04 dB. The ramp run of the
+         startup bench also takes trtol = 20 (13 % fewer steps); settle_us at
+         ss_cold stayed at 3.24 us and the final gate at 0.695 V.
+  Tried  a settled run of 150 cycles in place of 300: the LNA current was
+         still 1.4 % from the DAC's, so the bench failed itself
+  Run    receive at ss_cold on the extracted core with both clocks and both
+         reltol values; startup at tt and ss_cold
