@@ -142,4 +142,5 @@ CI over its CPU budget once the core is extracted
   Tried  a settled run of 150 cycles in place of 300: the LNA current was
          still 1.4 % from the DAC's, so the bench failed itself
   Run    receive at ss_cold on the extracted core with both clocks and both
-         reltol values; startup at tt and ss_cold
+         reltol values; startup at tt with the 150-cycle settled run, and at
+         ss_cold with trtol = 20
