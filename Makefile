@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test deps pytest signoff typical clean
+.PHONY: test deps pytest signoff typical noise-budget clean
 
 # Everything CI runs
 test: pytest signoff
@@ -38,6 +38,10 @@ signoff: deps
 # Whole receiver at the typical corner, with its figures
 typical: deps
 	$(SIGNOFF) sim signoff/anser.toml receive rx --corner tt --samples 0
+
+# NF estimate from .noise at the three corners, outside CI
+noise-budget: deps
+	$(PYTHON) bench/noise_budget.py
 
 clean:
 	rm -rf build .pytest_cache

@@ -53,7 +53,7 @@ def dac_density(common_density, mismatch, paths=PATHS, folding=FOLDING):
 
 
 def noise_factor(rs, r_switch, load, gm, gamma, temperature, c_port=0.0, freq=403.5e6, folding=FOLDING,
-                 dac=0.0, output="node"):
+                 dac=0.0, output="node", switch_noise=1.0, load_noise=1.0):
     """Noise factor of the first-harmonic equivalent, source at 290 K and the
     circuit at temperature (K).
 
@@ -61,7 +61,9 @@ def noise_factor(rs, r_switch, load, gm, gamma, temperature, c_port=0.0, freq=40
     port to the baseband node, where the load x (complex, see load_impedance)
     goes to ground and the LNA injects gm times the port voltage. output is
     "node" for the baseband node voltage or "branch" for the current in the load
-    branch. dac is a current density (A^2/Hz) at the baseband node.
+    branch. dac is a current density (A^2/Hz) at the baseband node. switch_noise
+    and load_noise scale the thermal noise of R_sw and of the load to what
+    .noise gives for them.
     """
     rs = _check("rs", rs, strict=True)
     r_switch = _check("r_switch", r_switch, strict=True)
@@ -75,6 +77,8 @@ def noise_factor(rs, r_switch, load, gm, gamma, temperature, c_port=0.0, freq=40
     freq = _check("freq", freq, strict=True)
     folding = _check("folding", folding, strict=True)
     dac = _check("dac", dac)
+    switch_noise = _check("switch_noise", switch_noise)
+    load_noise = _check("load_noise", load_noise)
     if not folding <= 1:
         raise MeasurementError(f"folding must be at most 1: {folding!r}")
     if output not in ("node", "branch"):
@@ -106,9 +110,9 @@ def noise_factor(rs, r_switch, load, gm, gamma, temperature, c_port=0.0, freq=40
     heat = 4 * BOLTZMANN * temperature
     parts = {
         "source": 1 / folding ** 2,
-        "load": heat * y_load.real * abs(own_load) ** 2 / source,
+        "load": heat * load_noise * y_load.real * abs(own_load) ** 2 / source,
         "lna": heat * gamma * gm / folding ** 2 * abs(from_node) ** 2 / source,
-        "switch": heat * y_switch * abs(across_switch) ** 2 / source,
+        "switch": heat * switch_noise * y_switch * abs(across_switch) ** 2 / source,
         "dac": dac * abs(from_node) ** 2 / source,
     }
     factor = sum(parts.values())

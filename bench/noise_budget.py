@@ -320,7 +320,26 @@ def estimate(figures, output="node"):
     load = load_impedance(figures["r_load"], figures["c_load_pf"] * 1e-12, FIF)
     return noise_factor(rs=RS, r_switch=figures["r_passive"], load=load, gm=figures["gm_ms"] * 1e-3,
                         gamma=figures["gamma"], temperature=figures["kelvin"], c_port=figures["c_port_pf"] * 1e-12,
-                        freq=FLO, dac=dac_density(figures["dac_density"], RL_MISMATCH), output=output)
+                        freq=FLO, dac=dac_density(figures["dac_density"], RL_MISMATCH), output=output,
+                        switch_noise=figures["passive_excess"], load_noise=figures["load_excess"])
+
+def bound(figures, gamma, c_port):
+    """Lowest NF estimate over R_L and gm*Rs (0.75 to 1.25) whose equivalent
+    keeps S11 at most -9 dB, other parts as measured at the corner."""
+    best = None
+    for gmrs in np.linspace(0.75, 1.25, 51):
+        for scale in np.geomspace(0.5, 8, 241):
+            load = load_impedance(figures["r_load"] * scale, figures["c_load_pf"] * 1e-12 / scale, FIF)
+            result = noise_factor(rs=RS, r_switch=figures["r_passive"], load=load, gm=gmrs / RS, gamma=gamma,
+                                  temperature=figures["kelvin"], c_port=c_port, freq=FLO,
+                                  switch_noise=figures["passive_excess"], load_noise=figures["load_excess"])
+            if result["s11_db"] <= -9 and abs(load * gmrs / RS) < 1 and (best is None or
+                                                                       result["nf_db"] < best[0]):
+                best = (result["nf_db"], gmrs, figures["r_load"] * scale, result["s11_db"])
+    if best is None:
+        raise MeasurementError("no R_L and gm*Rs meet S11 in the equivalent")
+    return best
+
 
 # ---------------------------------------------------------------------------
 # Report
@@ -367,6 +386,15 @@ def report(results):
                                                                     for name in corners))
     lines.append(f"{'NF estimate in the load current, dB':{width}}" + "".join(f"{results[name][2]['nf_db']:>10.2f}"
                                                                               for name in corners))
+    if "ff_hot" in results:
+        figures = results["ff_hot"][0]
+        lines += ["", "Best NF estimate at ff_hot over R_L and gm*Rs 0.75 to 1.25 with S11 of the equivalent at most -9 dB"]
+        for gamma, c_port, label in ((figures["gamma"], figures["c_port_pf"], "gamma and port capacitance as measured"),
+                                     (figures["gamma"], 0.0, "gamma as measured, no port capacitance"),
+                                     (1.5, 0.0, "gamma 1.5 (deep weak inversion), no port capacitance")):
+            nf_db, gmrs, r_load, s11_db = bound(figures, gamma, c_port * 1e-12)
+            lines.append(f"  {label:52} {nf_db:5.2f} dB  (gm*Rs {gmrs:.2f}, R_L {r_load:.0f} ohm, S11 {s11_db:.1f} dB)")
+    lines.append("")
     for name in corners:
         lines.append(f"nf_db_{name} = {results[name][1]['nf_db']:.4g}")
     return "\n".join(lines)

@@ -64,6 +64,14 @@ def test_switch_part_vanishes_only_at_unity(gm):
     assert away["switch"] == pytest.approx(expected, rel=1e-9)
 
 
+def test_measured_noise_scales_its_own_part():
+    base = noise_factor(**dict(LINEAR, gm=0.015))
+    scaled = noise_factor(**dict(LINEAR, gm=0.015), switch_noise=0.5, load_noise=2.0)
+    assert scaled["switch"] == pytest.approx(0.5 * base["switch"], rel=1e-9)
+    assert scaled["load"] == pytest.approx(2 * base["load"], rel=1e-9)
+    assert scaled["lna"] == base["lna"]
+
+
 def test_port_capacitance_moves_the_match():
     plain = noise_factor(**LINEAR)
     loaded = noise_factor(**LINEAR, c_port=2e-12)
@@ -82,6 +90,7 @@ def test_dac_reaches_the_first_harmonic_only_through_mismatch():
 @pytest.mark.parametrize("name, value", [
     ("rs", -50.0), ("r_switch", 0.0), ("gm", -0.02), ("gamma", float("nan")),
     ("temperature", -1.0), ("load", float("inf")), ("load", complex(-22, 1)), ("folding", 1.2),
+    ("switch_noise", -1.0), ("dac", float("nan")),
 ])
 def test_bad_input_raises(name, value):
     with pytest.raises(MeasurementError):
