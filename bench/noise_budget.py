@@ -24,22 +24,27 @@ BLOCKS = ["ip/rf_core.spice", "ip/lna.spice", "ip/mixer_active.spice", "ip/mixer
           "ip/dc_block.spice", "ip/bb_load.spice", "ip/bias_dac.spice"]
 
 CORNERS = {
-    "tt":      dict(process="tt", vdd=1.8,  temp=27,  rescap="res_typical__cap_typical"),
-    "ss_cold": dict(process="ss", vdd=1.62, temp=-20, rescap="res_high__cap_high"),
-    "ff_hot":  dict(process="ff", vdd=1.98, temp=85,  rescap="res_low__cap_low"),
+    "tt":      dict(process="tt", vdd=1.8,  temp=27,  res="nom",  cap="nom"),
+    "ss_cold": dict(process="ss", vdd=1.62, temp=-20, res="high", cap="high"),
+    "ff_hot":  dict(process="ff", vdd=1.98, temp=85,  res="low",  cap="low"),
 }
-CODES = range(16)
-TRIM_VDD = 1.8
-TRIM_TEMP = 27
-IREF = 20e-6
-RS = 50.0
-FLO = 403.5e6
-FIF = 100e3
-PATHS = 8
-RL_MISMATCH = 0.01
-BBCM_TRIM = 0.7
-RL_NOMINAL = 179.0
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# trim search, as in the rx testbench
+CODES       = range(16)
+TRIM_VDD    = 1.8
+TRIM_TEMP   = 27
+IREF        = 20e-6
+BBCM_TRIM   = 0.7
+
+# equivalent
+RS          = 50.0
+FLO         = 403.5e6
+FIF         = 100e3
+PATHS       = 8
+RL_NOMINAL  = 179.0
+RL_MISMATCH = 0.01
 
 # ---------------------------------------------------------------------------
 # Corner header
@@ -50,9 +55,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 def header(corner, vdd, temp):
     settings = CORNERS[corner]
-    process, rescap = settings["process"], settings["rescap"]
-    resistor, capacitor = {"res_typical__cap_typical": ("nom", "nom"), "res_high__cap_high": ("high", "high"),
-                           "res_low__cap_low": ("low", "low")}[rescap]
+    process, resistor, capacitor = settings["process"], settings["res"], settings["cap"]
+    rescap = f"res_{RESCAP[resistor]}__cap_{RESCAP[capacitor]}"
     lines = [f"* {corner}",
              ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1",
@@ -273,7 +277,7 @@ def measure(corner, cells, folder):
     currents, gate, drain = sweep(folder, "corner", header(corner, vdd, temp), cells, [code], vdd)
     idac = currents[f"idac{code}"]
     bias = trim.crossing(gate, drain, idac)
-    bbcm = bias + idac * RL_NOMINAL / PATHS
+    bbcm = bias + idac * RL_NOMINAL / PATHS  # one path's share of I_dac above the baseband
 
     # .noise at that point
     bits = {f"trim{bit}": vdd * (code >> bit & 1) for bit in range(4)}
@@ -293,9 +297,8 @@ def measure(corner, cells, folder):
     kelvin = temp + 273.15
     heat = 4 * BOLTZMANN * kelvin
     omega_lo, omega_if = 2 * math.pi * FLO, 2 * math.pi * FIF
-    figures = dict(code=code, gmrs_block=table[code], idac_ma=found["idac"] * 1e3, ilna_ma=found["ilna"] * 1e3,
-                   bias_v=bias, gm_ms=found["gm_re"] * 1e3, gm_phase_deg=math.degrees(math.atan2(found["gm_im"],
-                                                                                               found["gm_re"])))
+    figures = dict(code=code, gmrs_block=table[code], idac_ma=found["idac"] * 1e3, bias_v=bias,
+                   gm_ms=found["gm_re"] * 1e3, gm_phase_deg=math.degrees(math.atan2(found["gm_im"], found["gm_re"])))
     if not abs(found["ilna"] - idac) <= 0.01 * idac:
         raise MeasurementError(f"{corner}: LNA current {found['ilna']:.4g} A is not the DAC's {idac:.4g} A")
     if not (found["gm_re"] > 0 and found["passive_re"] > 0 and found["active_re"] > 0 and found["load_re"] > 0):
@@ -314,6 +317,10 @@ def measure(corner, cells, folder):
     figures["kelvin"] = kelvin
     return figures
 
+# ---------------------------------------------------------------------------
+# Estimate
+# ---------------------------------------------------------------------------
+
 
 def estimate(figures, output="node"):
     """NF estimate from the measured parts, source at 290 K, IF at 100 kHz."""
@@ -323,12 +330,13 @@ def estimate(figures, output="node"):
                         freq=FLO, dac=dac_density(figures["dac_density"], RL_MISMATCH), output=output,
                         switch_noise=figures["passive_excess"], load_noise=figures["load_excess"])
 
+
 def bound(figures, gamma, c_port):
     """Lowest NF estimate over R_L and gm*Rs (0.75 to 1.25) whose equivalent
     keeps S11 at most -9 dB, other parts as measured at the corner."""
     best = None
     for gmrs in np.linspace(0.75, 1.25, 51):
-        for scale in np.geomspace(0.5, 8, 241):
+        for scale in np.geomspace(0.5, 8, 1201):
             load = load_impedance(figures["r_load"] * scale, figures["c_load_pf"] * 1e-12 / scale, FIF)
             result = noise_factor(rs=RS, r_switch=figures["r_passive"], load=load, gm=gmrs / RS, gamma=gamma,
                                   temperature=figures["kelvin"], c_port=c_port, freq=FLO,
@@ -351,6 +359,7 @@ ROWS = [
     ("idac_ma",        "DAC current at the corner, mA",               "{:.3f}"),
     ("bias_v",         "gate and baseband DC level, V",               "{:.3f}"),
     ("gm_ms",          "LNA gm, Re at 403.5 MHz, mS",                 "{:.2f}"),
+    ("gm_phase_deg",   "LNA gm phase at 403.5 MHz, deg",              "{:.1f}"),
     ("gamma",          "LNA gamma = S_id / (4kT gm)",                 "{:.3f}"),
     ("r_passive",      "passive switch on-resistance, ohm",           "{:.2f}"),
     ("passive_excess", "passive switch noise / (4kT / R_on)",         "{:.3f}"),

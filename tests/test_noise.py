@@ -113,3 +113,44 @@ def test_first_order_rejects_bad_input():
         first_order(50.0, 5.0, -22.0, 0.02, 1.8, 290.0)
     with pytest.raises(MeasurementError):
         first_order(50.0, 5.0, 22.0, 0.02, math.inf, 290.0)
+
+
+# ---------------------------------------------------------------------------
+# Noise budget bench
+# ---------------------------------------------------------------------------
+
+def _bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "bench" / "noise_budget.py"
+    spec = importlib.util.spec_from_file_location("noise_budget", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("corner, files", [
+    ("tt",      ["parameters_fet_tt", "parameters_res_nom", "corners/tt.spice", "res_typical__cap_typical.spice"]),
+    ("ss_cold", ["parameters_fet_ss", "parameters_res_high", "parameters_cap_high", "res_high__cap_high__lin"]),
+    ("ff_hot",  ["parameters_fet_ff", "parameters_res_low", "corners/ff/specialized", "res_low__cap_low.spice"]),
+])
+def test_bench_header_takes_the_corner_files(corner, files):
+    text = _bench().header(corner, 1.62, -20)
+    for name in files:
+        assert name in text
+    assert ".temp -20" in text and ".param vdd=1.62" in text
+
+
+def test_bench_reaches_rf_core_by_its_ports():
+    line = _bench().core("pas", "prf", ["pbb0"] + ["pbb"] * 7, "0", active=(), passive=(4,))
+    nodes = line.replace("\n+", " ").split()
+    assert nodes[0] == "Xpas" and nodes[-1] == "rf_core"
+    assert len(nodes) == 2 + 27
+    lo_a, lo_p = nodes[10:18], nodes[18:26]
+    assert lo_a == ["zero"] * 8
+    assert lo_p == ["zero"] * 4 + ["lo"] + ["zero"] * 3
+
+
+def test_bench_refuses_a_missing_core():
+    with pytest.raises(MeasurementError):
+        _bench().netlist("tests/cases/nokit_core.spice")
