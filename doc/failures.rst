@@ -97,3 +97,124 @@ CI ended SIGNOFF FAIL on a host slower than the build machine
          items again after the last verdict, so that the tail of a CI log names
          them
   Run    signoff run on two cores; startup at tt with three step settings
+
+4. Noise sizing
+===============
+
+The NF estimate of the first circuit was 8.01 dB at ff_hot against the
+specification's 6 dB. Three sizing attempts aimed at ff_hot followed. Each had to
+keep every met row, with S11 at ss_cold no worse than the first circuit's
+-9.68 dB, because the extracted core will add port capacitance. The table below
+gives every sizing that was simulated. NF is the estimate of `make noise-budget`
+at tt, ss_cold and ff_hot, and S11 and conversion gain come from
+`signoff sim signoff/anser.toml rx --samples 0` at ss_cold and tt; all are from
+the schematic. Sizes not named are the first circuit's (LNA 250/0.5 um, R_L
+179 ohm, passive switches 256 um). The first circuit's tt figures are those of
+its own sign-off run; its ss_cold figures were run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 12 12 12
+
+   * - Sizing
+     - NF tt, ss_cold, ff_hot (dB)
+     - S11 ss_cold (dB)
+     - CG ss_cold (dB)
+     - S11 tt (dB)
+     - CG tt (dB)
+   * - first circuit
+     - 7.37, 6.70, 8.01
+     - -9.68
+     - -2.61
+     - -11.87
+     - -1.65
+   * - 1a. LNA 180/0.35 um (kept)
+     - 7.33, 6.64, 7.97
+     - -9.84
+     - -2.78
+     - -12.91
+     - -1.65
+   * - 1b. LNA 180/0.35 um, R_L 197 ohm
+     - 7.15, 6.48, 7.78
+     - -8.72
+     - -2.40
+     - -12.52
+     - -1.42
+   * - 1c. LNA 180/0.35 um, R_L 215 ohm
+     - 6.99, 6.33, 7.61
+     - -7.69
+     - -2.07
+     - not run
+     - not run
+   * - 1d. LNA 160/0.25 um
+     - 7.26, 6.55, 7.90
+     - -9.74
+     - -2.91
+     - not run
+     - not run
+   * - 1e. LNA 130/0.25 um
+     - 7.23, 6.53, 7.86
+     - -9.33
+     - -3.22
+     - not run
+     - not run
+   * - 2. LNA 400/0.5 um
+     - 7.44, 6.72, 8.10
+     - -8.90
+     - -2.12
+     - -10.59
+     - -1.48
+   * - 3. LNA 180/0.35 um, passive switches 224 um
+     - 7.33, 6.63, 7.98
+     - -9.62
+     - -2.96
+     - -13.37
+     - -1.75
+
+NF estimate over the limit at ff_hot
+  Cause  the load's noise reaches the baseband node uncancelled (2.99 of
+         F = 6.32 at ff_hot) and the LNA's gamma is 1.92 there (2.27 of F);
+         with the port capacitance as measured, the equivalent allows no
+         better than 6.72 dB at ff_hot with S11 at -9 dB
+  Fix    none within the topology; sizing 1a is kept (7.97 dB at ff_hot) and
+         the row stays open with that figure. With 1a every met row still holds
+         at every corner: at ff_hot S11 -12.42 dB, conversion gain -1.47 dB and
+         gm·Rs 0.864, loop gain at most 0.528 (ff_hot), start-up at most
+         3.28 us and the grounded-port gate at most 0.710 V (ss_cold); over
+         five mismatch seeds at tt conversion gain -1.71 to -1.63 dB, S11 -12.92
+         to -12.44 dB and gm·Rs 0.941 to 0.965
+  Run    make noise-budget; rx at ss_cold and tt for each sizing; signoff run
+         of sizing 1a (SIGNOFF OPEN, only noise_figure and model_agreement
+         open, as before)
+
+R_L raised over a shorter LNA lost S11 at ss_cold (attempt 1)
+  Cause  the LNA cut to 180/0.35 um took 0.36 pF off the port and its gamma at
+         ff_hot from 1.92 to 1.88, and S11 at ss_cold improved by 0.16 dB. Raising
+         R_L on top of it lowered the core's conductance under the same shunt
+         susceptance (Z_in 59.0 - j41.8 ohm at 197 ohm, 61.6 - j48.9 ohm at
+         215 ohm). Holding S11 at 197 ohm would need about 1 pF less at the port,
+         more than the LNA and both switch arrays can give. A still shorter LNA
+         lowered gamma to 1.75 at ff_hot but raised its gate by 17 and 43 mV, so
+         the passive switches lost overdrive at ss_cold (R_sw 15.1 and 19.6 ohm
+         static, against 13.2)
+  Fix    1a kept, R_L left at 179 ohm. 1d gains 0.07 dB more at ff_hot but
+         puts the trim at code 0 at every corner (gm·Rs 1.02 at ss_cold with
+         nowhere lower to go), so it was not taken
+  Run    rx at ss_cold for 1a to 1e, at tt for 1a and 1b
+
+A wider LNA lost the trim and S11 (attempt 2)
+  Cause  400/0.5 um moves the LNA toward weak inversion, but at ff_hot its gamma
+         only fell from 1.92 to 1.90, and its gm at the DAC's lowest current
+         (1.53 mA) is already 1.10 / Rs at 27 C, so the trim sits at code 0 with
+         gm·Rs 1.16 at ss_cold; 0.44 pF more at the port gave S11 -8.90 dB there
+  Fix    none; the LNA stays at the width that centres the DAC's range
+  Run    rx at ss_cold and tt
+
+Narrower passive switches lost S11 at ss_cold (attempt 3)
+  Cause  224 um in place of 256 um took 0.13 pF off the port but raised R_sw at
+         ss_cold from 14.6 to 16.7 ohm (static), which lifted the real part of
+         Z_in to 59.3 ohm; S11 -9.62 dB. R_sw barely enters the NF estimate near
+         gm·Rs = 1, so narrower switches buy NF only through a higher R_L, which
+         the match then refuses
+  Fix    none; the passive switches stay at 256 um
+  Run    rx at ss_cold and tt
