@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches' post scripts call python3, so the environment's comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test deps pytest signoff typical layout plot clean
+.PHONY: test deps pytest signoff typical layout plot noise-budget clean
 
 # Everything CI runs
 test: pytest signoff
@@ -71,6 +71,10 @@ layout:
 # Picture of the drawn core for the documents
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/rf_core.gds doc/rf_core_layout.png
+
+# NF estimate from .noise at the three corners, outside CI
+noise-budget: deps
+	python3 bench/noise_budget.py
 
 clean:
 	rm -rf build .pytest_cache

@@ -6,9 +6,9 @@
 # ---------------------------------------------------------------------------
 # Sizes (ip/lna.spice, ip/mixer_active.spice, ip/mixer_passive.spice)
 # ---------------------------------------------------------------------------
-set lna_w         250
-set lna_l         0.5
-set lna_nf        50
+set lna_w         180
+set lna_l         0.35
+set lna_nf        36
 set lna_dummies   2
 
 set active_w      64
