@@ -11,6 +11,7 @@ PATHS = 8
 WINDOW = 50
 CURRENT_TOLERANCE = 0.01
 DRIFT_DB = 0.05
+RS = 50.0
 
 GATE = "v(xdut.rf)"
 COLUMNS = ["time", "v(src)", "v(rf_in)", GATE, *[f"v(bb{k})" for k in range(PATHS)], "i(vlna)", "i(vdd)", "i(vlo)"]
@@ -50,6 +51,20 @@ def window_figures(run0, run180, freq, start):
     }
 
 
+def leak_dbm(run0, run180, freq, start, order=1):
+    """Power into the 50 ohm source at order times the LO, over the WINDOW cycles
+    from start. The mean of the two tone phases removes the tone and keeps the
+    LO."""
+    def common(name):
+        return sum(harmonic.phasor(run["time"], run[name], order * freq, start, order * WINDOW) for run in (run0, run180)) / 2
+
+    current = (common("v(rf_in)") - common("v(src)")) / RS
+    watts = abs(current) ** 2 * RS / 2
+    if not watts > 0:
+        raise MeasurementError(f"no power at {order} times the LO in the source")
+    return 10 * math.log10(watts / 1e-3)
+
+
 def analyse(path0, path180, freq, vdd, cycles, iref):
     """Figures over the last WINDOW cycles of a pair of runs, each of which must
     have reached the self-biased periodic state."""
@@ -83,6 +98,8 @@ def analyse(path0, path180, freq, vdd, cycles, iref):
         "cg_drift_db": drift,
         "s11_drift_db": abs(figures["s11_db"] - earlier["s11_db"]),
         "power_mw": -supply * vdd * 1e3,
+        "lo_leak_dbm": leak_dbm(run0, run180, freq, last),
+        "lo8_leak_dbm": leak_dbm(run0, run180, freq, last, 8),
     }
     if not all(math.isfinite(value) for value in figures.values()):
         raise MeasurementError("a receiver figure is not finite")

@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from anser.receiver import COLUMNS, analyse, window_figures
+from anser.receiver import COLUMNS, analyse, leak_dbm, window_figures
 from anser.waveform import MeasurementError
 
 FREQUENCY = 403.5e6
@@ -19,11 +19,15 @@ VDD       = 1.8
 SOURCE    = 0.02
 IMPEDANCE = complex(40, -20)
 GM        = 0.021
+LEAK      = 0.5e-3
+LEAK8     = 0.2e-3
 
 
-def record(phase_deg, gain=complex(0.6, -0.5), lna_current=1.8e-3, dac_current=1.8e-3, creep=0.0, points=POINTS):
+def record(phase_deg, gain=complex(0.6, -0.5), lna_current=1.8e-3, dac_current=1.8e-3, creep=0.0, points=POINTS,
+           leak=LEAK, leak8=LEAK8, source_leak=0.0):
     """A tone pair's run with known answers. The pattern across the paths and a
-    fixed offset pattern, which the pair must cancel, ride on 0.66 V."""
+    fixed offset pattern, which the pair must cancel, ride on 0.66 V. The LO
+    leaks to the port at once and eight times the LO, in both runs alike."""
     time = np.linspace(0, CYCLES / FREQUENCY, CYCLES * points + 1)
     omega = 2 * math.pi * FREQUENCY
     turn = cmath.exp(1j * math.radians(phase_deg))
@@ -31,8 +35,9 @@ def record(phase_deg, gain=complex(0.6, -0.5), lna_current=1.8e-3, dac_current=1
     gamma = (IMPEDANCE - 50) / (IMPEDANCE + 50)
     port = source * (1 + gamma) / 2
     pattern = gain * port * (1 + creep * time / time[-1])
-    run = {"time": time, "v(src)": (source * np.exp(1j * omega * time)).real,
-           "v(rf_in)": (port * np.exp(1j * omega * time)).real + 0.001 * np.cos(2 * omega * time)}
+    lo = (source_leak + leak) * np.cos(omega * time + 0.4) + leak8 * np.cos(8 * omega * time - 1.1)
+    run = {"time": time, "v(src)": (source * np.exp(1j * omega * time)).real + source_leak * np.cos(omega * time + 0.4),
+           "v(rf_in)": (port * np.exp(1j * omega * time)).real + 0.001 * np.cos(2 * omega * time) + lo}
     for k in range(8):
         offset = 0.003 * math.cos(2 * math.pi * k / 8 + 1.0)
         run[f"v(bb{k})"] = 0.66 + offset + (pattern * cmath.exp(2j * math.pi * k / 8)).real + 0.01 * np.cos(omega * time + k)
@@ -61,6 +66,24 @@ def test_known_figures():
     assert figures["gmrs"] == pytest.approx(GM * 50, abs=1e-3)
 
 
+def test_lo_leak_power():
+    # 0.5 mV across 50 ohm is 10 uA, 2.5 nW or -56.02 dBm; 0.2 mV is -63.98 dBm.
+    run0, run180 = record(0, points=400), record(180, points=400)
+    start = 250 / FREQUENCY
+    assert leak_dbm(run0, run180, FREQUENCY, start) == pytest.approx(-56.02, abs=0.02)
+    assert leak_dbm(run0, run180, FREQUENCY, start, 8) == pytest.approx(-63.98, abs=0.02)
+
+
+def test_lo_leak_is_taken_across_the_source_resistor():
+    run0, run180 = record(0, points=400, source_leak=0.2e-3), record(180, points=400, source_leak=0.2e-3)
+    assert leak_dbm(run0, run180, FREQUENCY, 250 / FREQUENCY) == pytest.approx(-56.02, abs=0.02)
+
+
+def test_tone_is_not_leak():
+    run0, run180 = record(0, leak=0.0), record(180, leak=0.0)
+    assert leak_dbm(run0, run180, FREQUENCY, 250 / FREQUENCY) < -150
+
+
 def test_pair_order_does_not_flip_the_match():
     forward = window_figures(record(0), record(180), FREQUENCY, 250 / FREQUENCY)
     backward = window_figures(record(180), record(0), FREQUENCY, 250 / FREQUENCY)
@@ -80,6 +103,7 @@ def test_analyse_files(tmp_path):
     assert figures["power_mw"] == pytest.approx(VDD * (1.8e-3 + IREF + 4e-3) * 1e3, rel=1e-6)
     assert figures["idac_ma"] == pytest.approx(1.8, rel=1e-6)
     assert figures["current_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["lo_leak_dbm"] == pytest.approx(-56.02, abs=0.05)
 
 
 def test_unsettled_current_fails(tmp_path):
