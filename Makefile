@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test deps pytest signoff typical clean
+.PHONY: test deps pytest signoff typical crossings mismatch clean
 
 # Everything CI runs
 test: pytest signoff
@@ -38,6 +38,22 @@ signoff: deps
 # Whole receiver at the typical corner, with its figures
 typical: deps
 	$(SIGNOFF) sim signoff/anser.toml receive rx --corner tt --samples 0
+
+# ---------------------------------------------------------------------------
+# Sweeps outside CI
+# ---------------------------------------------------------------------------
+# The crossing corners, one block bench after another and then rx, one run at a
+# time; results in build/crossings/. About 20 CPU minutes here.
+crossings: deps
+	$(PYTHON) sweeps/crossings.py
+
+# rx at tt over 30 mismatch seeds, after the plain tt run and its two band edges;
+# 33 runs and about 70 CPU minutes here, MISMATCH_JOBS at a time.
+MISMATCH_JOBS ?= 2
+mismatch: deps
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/anser.toml rx --corner tt --samples 30 -j $(MISMATCH_JOBS) --out build/mismatch 2>&1 | tee build/mismatch.log
+	$(PYTHON) sweeps/mismatch.py build/mismatch
 
 clean:
 	rm -rf build .pytest_cache

@@ -18,23 +18,23 @@
 * switch ties bb0 to rf, as at any instant of the running LO. The bias current
 * into the joined baseband nodes sets the LNA at its operating current, and the
 * bypass makes them AC ground.
-Vdd   vdd    0  {vdd}
-Ibias vdd    bb  {ibias}
-Cbb   bb     0  1u
-Iprobe 0     rf  dc 0 ac 1
+Vdd    vdd     0    {vdd}
+Ibias  vdd     bb   {ibias}
+Cbb    bb      0    1u
+Iprobe 0       rf   dc 0 ac 1
 
 * Gates held at vdd, the DC level of the LO buffer's high output
-Von   lo_on  0  {vdd}
-Voff  lo_off 0  0
+Von    lo_on   0    {vdd}
+Voff   lo_off  0    0
 
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Vlna  vss_lna 0  0
+Vlna   vss_lna 0    0
 
-Xdut  rf bb bb bb bb bb bb bb bb
-+     lo_on lo_off lo_off lo_off lo_off lo_off lo_off lo_off
-+     lo_off lo_off lo_off lo_off lo_on lo_off lo_off lo_off 0 vss_lna rf_core
+Xdut   rf bb bb bb bb bb bb bb bb
++      lo_on lo_off lo_off lo_off lo_off lo_off lo_off lo_off
++      lo_off lo_off lo_off lo_off lo_on lo_off lo_off lo_off 0 vss_lna rf_core
 
 * ---------------------------------------------------------------------------
 * Measurements

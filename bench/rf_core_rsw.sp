@@ -17,30 +17,30 @@
 * passive switch ties it to rf, so rf settles at the LNA's own V_GS for 1.8 mA.
 * The switch under test (bb1, gated by lo_p5) then sits at that channel level,
 * with bb1 held there by the switch alone.
-Vdd   vdd    0  {vdd}
-Ibias vdd    bb0  {ibias}
-Iprobe 0     bb1  dc 0 ac 1
+Vdd    vdd     0    {vdd}
+Ibias  vdd     bb0  {ibias}
+Iprobe 0       bb1  dc 0 ac 1
 
 * Gates held at vdd, the DC level of the LO buffer's high output
-Von   lo_on  0  {vdd}
-Voff  lo_off 0  0
+Von    lo_on   0    {vdd}
+Voff   lo_off  0    0
 
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Vlna  vss_lna 0  0
+Vlna   vss_lna 0    0
 
-Xdut  rf bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7
-+     lo_on lo_off lo_off lo_off lo_off lo_off lo_off lo_off
-+     lo_off lo_off lo_off lo_off lo_on lo_on lo_off lo_off 0 vss_lna rf_core
+Xdut   rf bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7
++      lo_on lo_off lo_off lo_off lo_off lo_off lo_off lo_off
++      lo_off lo_off lo_off lo_off lo_on lo_on lo_off lo_off 0 vss_lna rf_core
 
 * Unused paths at the same level, off
-Rbb2  bb2    rf  1meg
-Rbb3  bb3    rf  1meg
-Rbb4  bb4    rf  1meg
-Rbb5  bb5    rf  1meg
-Rbb6  bb6    rf  1meg
-Rbb7  bb7    rf  1meg
+Rbb2   bb2     rf   1meg
+Rbb3   bb3     rf   1meg
+Rbb4   bb4     rf   1meg
+Rbb5   bb5     rf   1meg
+Rbb6   bb6     rf   1meg
+Rbb7   bb7     rf   1meg
 
 * ---------------------------------------------------------------------------
 * Measurements
