@@ -41,6 +41,28 @@ LO buffers over their power budget
          whole IP stays inside the 20 mW limit
   Run    bench/lo_buffer.sp at tt; rx at tt
 
+Input match missed at ss, 1.62 V and 85 C
+  Cause  a crossing of the corners, ss devices at 85 C and 1.62 V with res and
+         cap high; S11 after trim is -8.98 dB against the -9 dB limit, Z_in =
+         52.5 - j38.9 ohm (50.3 - j34.9 ohm at ss_cold). The switch resistance
+         (13.2 ohm at DC) and the port capacitance (2.07 pF) equal their ss_cold
+         values there. What differs is the LO buffer, at its slowest (flat top
+         211 ps against 235 ps, passive pulse 290 ps against 305 ps), and R_L, at
+         its highest (211 ohm against 182 ohm); gm·Rs is 0.856 after the trim at
+         27 C. S11 still moved 0.11 dB between the last two 50-cycle windows
+  Fix    none yet; the circuits were not changed for the crossings, and the case
+         stands in the crossings and mismatch document, section 6
+  Run    make crossings (rx at ss_hot); rf_core_rsw and rf_core_port at ss_hot
+
+Passive switch resistance over its budget at ss_cold
+  Cause  the self-biased channel sits at the LNA's V_GS, 0.71 V at ss_cold, not
+         at the 0.6 V assumed in sizing, so one switch with its gate at 1.62 V
+         measures 13.2 ohm against the architecture's budget of 8 ohm (5.5 ohm at
+         tt, 4.4 ohm at ff_hot)
+  Fix    none; the match still holds at ss_cold (S11 -9.68 dB), and the budget
+         is not a row of the specification
+  Run    bench/rf_core_rsw.sp at tt, ss_cold and ff_hot
+
 2. Benches and measurement
 ==========================
 
