@@ -43,9 +43,9 @@ typical: deps
 # Sweeps outside CI
 # ---------------------------------------------------------------------------
 # The crossing corners, one block bench after another and then rx, one run at a
-# time; results in build/crossings/. About 20 CPU minutes here.
+# time; results in build/crossings/. About 13 CPU minutes here.
 crossings: deps
-	$(PYTHON) sweeps/crossings.py
+	SIGNOFF=$(SIGNOFF) $(PYTHON) sweeps/crossings.py
 
 # rx at tt over 30 mismatch seeds, after the plain tt run and its two band edges;
 # 33 runs and about 70 CPU minutes here, MISMATCH_JOBS at a time.

@@ -108,7 +108,7 @@ def run_block(name, corner, folder):
 
 
 def run_rx(name, folder):
-    command = ["signoff", "sim", CONFIG, "rx", "--corner", name, "--samples", "0", "--at", "flo_mhz=403.5",
+    command = [os.environ.get("SIGNOFF", "signoff"), "sim", CONFIG, "rx", "--corner", name, "--samples", "0", "--at", "flo_mhz=403.5",
                "--out", str(folder.relative_to(ROOT)), "-j", "1"]
     with open(folder.parent / "rx.signoff.log", "w") as stream:
         subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
