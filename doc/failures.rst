@@ -49,10 +49,12 @@ Input match missed at ss, 1.62 V and 85 C
          values there. What differs is the LO buffer, at its slowest (flat top
          211 ps against 235 ps, passive pulse 290 ps against 305 ps), and R_L, at
          its highest (211 ohm against 182 ohm); gm·Rs is 0.856 after the trim at
-         27 C. S11 still moved 0.11 dB between the last two 50-cycle windows
+         27 C. A 700-cycle tone pair settles at -8.90 dB, so the miss is not
+         one of the 300-cycle window
   Fix    none yet; the circuits were not changed for the crossings, and the case
          stands in the crossings and mismatch document, section 6
-  Run    make crossings (rx at ss_hot); rf_core_rsw and rf_core_port at ss_hot
+  Run    make crossings (rx at ss_hot); receive at ss_hot, code 7, 700 cycles;
+         rf_core_rsw and rf_core_port at ss_hot
 
 Passive switch resistance over its budget at ss_cold
   Cause  the self-biased channel sits at the LNA's V_GS, 0.71 V at ss_cold, not
