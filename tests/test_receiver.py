@@ -75,6 +75,7 @@ def test_lo_leak_power():
 
 
 def test_lo_leak_is_taken_across_the_source_resistor():
+    # 0.2 mV of LO on the source and 0.7 mV on the port leave 0.5 mV across Rs.
     run0, run180 = record(0, points=400, source_leak=0.2e-3), record(180, points=400, source_leak=0.2e-3)
     assert leak_dbm(run0, run180, FREQUENCY, 250 / FREQUENCY) == pytest.approx(-56.02, abs=0.02)
 
