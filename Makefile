@@ -48,7 +48,7 @@ crossings: deps
 	SIGNOFF=$(SIGNOFF) $(PYTHON) sweeps/crossings.py
 
 # rx at tt over 30 mismatch seeds, after the plain tt run and its two band edges;
-# 33 runs and about 70 CPU minutes here, MISMATCH_JOBS at a time.
+# 33 runs and about 85 CPU minutes here, MISMATCH_JOBS at a time.
 MISMATCH_JOBS ?= 2
 mismatch: deps
 	@mkdir -p build

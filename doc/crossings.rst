@@ -166,3 +166,26 @@ kept in the failures document.
 
 Every other row that rx reports holds at every crossing. The stability, start-up
 and receive testbenches were not run at the crossings.
+
+7. Mismatch at tt
+=================
+
+The trimmed receiver was run at tt over 30 fixed mismatch seeds, outside CI, with
+``make mismatch`` (``signoff sim signoff/anser.toml rx --corner tt --samples 30``,
+one run at a time, then ``sweeps/mismatch.py build/mismatch``). CI runs the first
+five of the same seeds. Each sample runs its own trim search, which chose code 5
+in 12 samples, code 6 in 17 and code 7 in one. The spread over the 30 samples is
+given below, from the schematic.
+
+==============  ========  ========  ========  ==================
+Figure          Min       Max       Mean      Standard deviation
+==============  ========  ========  ========  ==================
+cg_db           -1.706    -1.633    -1.654    0.016
+s11_db          -11.92    -11.64    -11.85    0.059
+gmrs            0.945     0.976     0.961     0.0078
+power_mw        13.84     14.00     13.92     0.041
+==============  ========  ========  ========  ==================
+
+Every sample meets the rows conversion_gain, s11 and gmrs with wide margin. The
+same run gave S11 of -11.88 and -11.85 dB with the LO at 402 and 405 MHz, without
+mismatch.
