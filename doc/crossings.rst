@@ -139,8 +139,8 @@ those rows hold at every crossing. Power is highest at 1.98 V (16.9 mW at ff_col
 ===========
 
 S11 misses its -9 dB limit at ss_hot, ss devices at 85 C and 1.62 V with res and
-cap high, with -8.98 dB (Z_in = 52.5 - j38.9 ohm). The rf_core testbenches at
-that corner give the same switch resistance and port capacitance as at ss_cold
+cap high, with -8.98 dB (Z_in = 52.5 - j38.9 ohm). bench/rf_core_rsw.sp and
+bench/rf_core_port.sp at that corner give the same switch resistance and port capacitance as at ss_cold
 (13.2 ohm with the gate at 1.62 V, 2.07 pF). The corner combines the slowest LO
 buffer (flat top 211 ps, passive pulse 290 ps) with the highest R_L at ss
 (211 ohm), and gm·Rs is 0.856 after the trim at 27 C.
@@ -149,8 +149,8 @@ S11 also moved 0.11 dB between the last two windows, so the tone pair was run
 again for 700 cycles at the trimmed code
 (``signoff sim sweeps/crossings.toml receive --corner ss_hot --samples 0 --at code=7 --at cycles=700``),
 and the figures of anser/receiver.py were taken over later 50-cycle windows of
-its records. S11 settles further from the limit, so the miss is not an artefact
-of the 300-cycle window.
+its records. S11 settles at -8.90 dB, further past the limit, so the miss is not
+an artefact of the 300-cycle window.
 
 =====================  =======  =======  ===============
 Window ends at cycle   cg_db    s11_db   Z_in (ohm)
@@ -164,8 +164,9 @@ Window ends at cycle   cg_db    s11_db   Z_in (ohm)
 The circuits were not changed for these runs, so the case is open. The miss is
 kept in the failures document.
 
-Every other row that rx reports holds at every crossing. The stability, start-up
-and receive testbenches were not run at the crossings.
+Every other row that rx reports holds at every crossing. The stability and
+start-up testbenches were not run at the crossings, and receive only at ss_hot as
+above.
 
 7. Mismatch at tt
 =================
