@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches' post scripts call python3, so the environment's comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test deps pytest signoff typical layout plot noise-budget clean
+.PHONY: test deps pytest signoff typical layout plot noise-budget crossings mismatch clean
 
 # Everything CI runs
 test: pytest signoff
@@ -73,8 +73,24 @@ plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/rf_core.gds doc/rf_core_layout.png
 
 # NF estimate from .noise at the three corners, outside CI
-noise-budget: deps
+noise-budget: deps layout
 	python3 bench/noise_budget.py
+
+# ---------------------------------------------------------------------------
+# Sweeps outside CI
+# ---------------------------------------------------------------------------
+# The crossing corners, one block bench after another and then rx, one run at a
+# time; results in build/crossings/. About 13 CPU minutes here.
+crossings: deps layout
+	SIGNOFF=$(SIGNOFF) python3 sweeps/crossings.py
+
+# rx at tt over 30 mismatch seeds, after the plain tt run and its two band edges;
+# 33 runs and about 85 CPU minutes here, MISMATCH_JOBS at a time.
+MISMATCH_JOBS ?= 2
+mismatch: deps layout
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/anser.toml rx --corner tt --samples 30 -j $(MISMATCH_JOBS) --out build/mismatch 2>&1 | tee build/mismatch.log
+	python3 sweeps/mismatch.py build/mismatch
 
 clean:
 	rm -rf build .pytest_cache
