@@ -72,9 +72,9 @@ layout:
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/rf_core.gds doc/rf_core_layout.png
 
-# NF estimate from .noise at the three corners, outside CI
+# NF estimate from .noise at the three corners on the extracted core, outside CI
 noise-budget: deps layout
-	python3 bench/noise_budget.py
+	python3 bench/noise_budget.py --core build/layout/rf_core.spice
 
 # ---------------------------------------------------------------------------
 # Sweeps outside CI

@@ -376,11 +376,12 @@ PARTS = [("source", "source, with harmonic folding"), ("load", "load R_L"), ("ln
          ("switch", "passive switches"), ("dac", f"DAC through {RL_MISMATCH:.0%} R_L mismatch")]
 
 
-def report(results):
+def report(results, core):
     corners = list(results)
     width = 44
-    lines = ["Noise budget of the receiver: an estimate from .noise of the schematic blocks at each corner and",
-             "the first-harmonic equation, not a measurement of the clocked circuit. Source at 290 K, IF 100 kHz.",
+    source = f"rf_core from {core}" if core else "rf_core's schematic"
+    lines = [f"Noise budget of the receiver: an estimate from .noise of the blocks ({source}) at each corner",
+             "and the first-harmonic equation, not a measurement of the clocked circuit. Source at 290 K, IF 100 kHz.",
              "", f"{'':{width}}" + "".join(f"{name:>10}" for name in corners)]
     for key, label, form in ROWS:
         lines.append(f"{label:{width}}" + "".join(f"{form.format(results[name][0][key]):>10}" for name in corners))
@@ -433,7 +434,7 @@ def main():
     except (OSError, ValueError, MeasurementError) as error:
         print(f"noise_budget: {error}", file=sys.stderr)
         return 1
-    print(report(results))
+    print(report(results, arguments.core))
     return 0
 
 
