@@ -78,6 +78,7 @@ cwa1   lo_a1  0  20f
 .meas tran flat_top_ps          param='(t_p0_fall_96 - t_p0_rise_96)*1e12'
 .meas tran width_active_ps      param='(t_a0_fall_mid - t_a0_rise_mid)*1e12'
 .meas tran active_excess_ps     param='width_active_ps - width_passive_ps'
+.meas tran active_delay_ps      param='(t_a0_rise_mid + t_a0_fall_mid - t_p0_rise_mid - t_p0_fall_mid)*0.5e12'
 .meas tran overlap_active_ps    param='(t_a0_fall_100 - t_a1_rise_100)*1e12'
 .meas tran rise_ps              param='(t_p0_rise_80 - t_p0_rise_20)*1e12'
 .meas tran fall_ps              param='(t_p0_fall_20 - t_p0_fall_80)*1e12'
