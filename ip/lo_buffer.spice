@@ -25,19 +25,21 @@ XMP4P lo_p n3p  vdd vdd sky130_fd_pr__pfet_01v8 w=170  l=0.15 nf=20 ad=27.1  as=
 
 * active delay
 * Every active window is held back against its passive window, so the loop gain
-* turns forward and cancels part of the port capacitance's lag. The two stages
-* are alike, so their rise and fall skews cancel and the active width is kept.
-XMN5A d1a  n2   vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.2  nf=1  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ long for delay, loads n2 as stage 3A did
-XMP5A d1a  n2   vdd vdd sky130_fd_pr__pfet_01v8 w=7    l=0.2  nf=1  ad=2.03  as=2.03  pd=14.6 ps=14.6 $ balanced
-XMN6A d2a  d1a  vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.2  nf=1  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as stage 5A, skews cancel
-XMP6A d2a  d1a  vdd vdd sky130_fd_pr__pfet_01v8 w=7    l=0.2  nf=1  ad=2.03  as=2.03  pd=14.6 ps=14.6 $ as stage 5A
+* turns forward and cancels part of the lag that the port capacitance brings.
+* Channels of 0.3 um give about 70 ps a stage at tt with little power, and the
+* delay grows 1.65 times from ff_hot to ss_cold, where the match needs it most.
+* The two stages are alike, so their rise and fall skews cancel in the width.
+XMN5A d1a  n2   vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.3  nf=1  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ long channel for delay
+XMP5A d1a  n2   vdd vdd sky130_fd_pr__pfet_01v8 w=7    l=0.3  nf=1  ad=2.03  as=2.03  pd=14.6 ps=14.6 $ balanced
+XMN6A d2a  d1a  vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.3  nf=1  ad=0.87  as=0.87  pd=6.58 ps=6.58 $ as stage 5A, skews cancel
+XMP6A d2a  d1a  vdd vdd sky130_fd_pr__pfet_01v8 w=7    l=0.3  nf=1  ad=2.03  as=2.03  pd=14.6 ps=14.6 $ as stage 5A
 
 * active branch
-* lo_a is 31 to 33 ps wider than lo_p at the corners, and its centre lags that of
-* lo_p by 76 ps at tt, 104 ps at ss_cold and 62 ps at ff_hot. Its width falls by
+* lo_a is 32 to 34 ps wider than lo_p at the corners, and its centre lags that of
+* lo_p by 132 ps at tt, 182 ps at ss_cold and 110 ps at ff_hot. Its width falls by
 * about 6 ps per um of XMP3A at tt and 8 ps per um at ss_cold.
 XMN3A n3a  d2a  vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58 ps=8.58 $ fast n3a fall, lo_a rises early
-XMP3A n3a  d2a  vdd vdd sky130_fd_pr__pfet_01v8 w=9    l=0.15 nf=2  ad=2.61  as=2.61  pd=19.2 ps=19.2 $ slow n3a rise, sets the active width
+XMP3A n3a  d2a  vdd vdd sky130_fd_pr__pfet_01v8 w=9.5  l=0.15 nf=2  ad=2.76  as=2.76  pd=20.2 ps=20.2 $ slow n3a rise, sets the active width
 XMN4A lo_a n3a  vss vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2  ad=2.32  as=2.32  pd=17.2 ps=17.2 $ fall near 35 ps into 0.09 pF
 XMP4A lo_a n3a  vdd vdd sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=4  ad=5.22  as=5.22  pd=37.7 ps=37.7 $ strong pull-up, overlap at 1.0 V
 
