@@ -117,11 +117,37 @@ Input match at ss_cold lost on the extracted core
          columns of the passive switches. At code 8, Z_in is 46.1 - j37.6 ohm
          and S11 -8.72 dB, against 50.7 - j35.3 ohm and -9.61 dB on the
          schematic without wire loads
-  Fix    none yet; the trimmed figure (rx) cannot run on the extracted core
-         until the trim measures the LNA through the core's ports
+  Fix    every active window held back against its passive window by two
+         matched inverters of 0.3 um channel ahead of stage 3A of the LO
+         buffer, which turns the loop gain forward against the lag of the port
+         capacitance. The centre of lo_a lags that of lo_p by 132 ps at tt,
+         182 ps at ss_cold and 110 ps at ff_hot (-8 to -11 ps before), with
+         the passive gap at 7.3 to 8.4 ps, lo_a 32 to 34 ps wider than lo_p
+         and active overlap 11.6 to 19.9 ps. After trim at ss_cold (code 8)
+         S11 is -12.09 dB with Z_in = 63.0 - j25.7 ohm and cg_db -2.73 dB;
+         at tt (code 6) S11 is -14.89 dB (-14.86 and -14.93 dB at 402 and
+         405 MHz) and at ff_hot (code 5) -13.50 dB. At code 8 cg_db is
+         -1.65, -2.73 and -1.43 dB at tt, ss_cold and ff_hot. The loop gain
+         at code 15 is 0.45 at ss_cold and 0.61 at ff_hot, and power is
+         15.9 mW at tt and 20.8 mW at ff_hot, where no limit applies; the
+         delay stages take about 0.6 mW at tt
   Tried  metal1 on 40 % of each column, at the end where its strip runs:
          0.25 pF on rf, but up to 4.7 um of local interconnect then sits in
          series with every column, an estimated 13 ohm more per passive switch
-         that the capacitance-only extraction does not show; not taken
+         that the capacitance-only extraction does not show; not taken.
+         Bench clocks delayed ideally on a second set of buffers that drove
+         only the passive switches (receive, code 8, 300 cycles): S11 at
+         ss_cold -8.71, -9.06, -9.56, -10.38 and -11.92 dB with the active
+         windows 0, 40, 80, 120 and 180 ps late, at tt -10.70, -14.16 and
+         -18.52 dB for 0, 120 and 180 ps, and at ff_hot -10.90 and -13.47 dB
+         for 0 and 120 ps, so every corner gains from the delay. A first
+         pair at 0.2 um (centre lag 76, 104 and 62 ps at tt, ss_cold and
+         ff_hot) gave S11 -10.32 dB at ss_cold; the 0.3 um pair was taken
+         for its larger margin. One 0.5 um stage ahead of a short one let the
+         active excess range over 45 to 105 ps between the corners, and a
+         small first stage unloaded n2 and cut the passive gap at ss_cold
+         to 3.3 ps
   Run    receive at ss_cold, 300 cycles, code 8, on the schematic and on the
-         folded extraction
+         folded extraction; the LO buffer bench (schematic) at tt, ss_cold
+         and ff_hot; rx and receive at every corner and stability at ss_cold
+         and ff_hot on the folded extraction
