@@ -90,4 +90,9 @@ cwa1   lo_a1  0  20f
 * ---------------------------------------------------------------------------
 .tran 1p {ncycles*tper}
 
+* One thread, because ngspice otherwise spreads the models over every core.
+.control
+set num_threads=1
+.endc
+
 .end
