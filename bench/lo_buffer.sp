@@ -1,6 +1,6 @@
 lo_buffer bench: two adjacent phases with their switch loads
 * ---------------------------------------------------------------------------
-* lo_buffer.sp  pulse widths, gap, flat top and power of lo_buffer
+* lo_buffer.sp  widths, gap, delay, flat top and power of lo_buffer
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
