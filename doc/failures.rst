@@ -145,7 +145,8 @@ CI over its CPU budget once the core is extracted
 ===============
 
 The NF estimate of the first circuit was 8.01 dB at ff_hot against the
-specification's 6 dB. Three sizing attempts aimed at ff_hot followed. Each had to
+specification's 6 dB. Three sizing attempts aimed at ff_hot followed, and a fourth once
+the drawn core's input match had been restored. Each had to
 keep every met row, with S11 at ss_cold no worse than the first circuit's
 -9.68 dB, because the extracted core will add port capacitance. The table below
 gives every sizing that was simulated. NF is the estimate of `make noise-budget`
@@ -261,6 +262,25 @@ Narrower passive switches lost S11 at ss_cold (attempt 3)
          the match then refuses
   Fix    none; the passive switches stay at 256 um
   Run    rx at ss_cold and tt
+
+R_L raised once the loop's lag was turned back (attempt 4)
+  Cause  with the active LO windows held back against the passive ones (see
+         the layout section), the extracted core had S11 to spare at ss_cold
+         (-12.05 dB at R_L 179 ohm), so R_L was raised again to 197 ohm, the
+         sizing 1b whose NF estimate is 7.78 dB at ff_hot (0.19 dB better).
+         On the extracted core S11 was -10.53, -16.41 and -15.40 dB at
+         ss_cold, tt and ff_hot, conversion gain -2.53, -1.46 and -1.23 dB,
+         and the loop gain at code 15 0.47 (ss_cold) and 0.58 (ff_hot). At the
+         crossing of ss devices at 85 C and 1.62 V, where R_L reaches about
+         233 ohm, rx failed itself: cg_db still moved 0.051 dB between its
+         last two 50-cycle windows. At R_L 179 ohm the same crossing settles
+         with S11 -10.68 dB
+  Fix    none; R_L stays at 179 ohm, because 0.19 dB of an estimate that is
+         1.8 dB over its limit is not worth a loop that settles too slowly at
+         a corner inside the specification's ranges
+  Run    rx at tt, ss_cold and ff_hot (403.5 MHz only) and stability at
+         ss_cold and ff_hot, on the extracted core with both R_L values;
+         rx at the ss_hot crossing (sweeps/crossings.toml) with both
 
 5. Layout
 =========
