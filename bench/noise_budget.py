@@ -15,9 +15,10 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from anser import ngspice, trim
+from anser import blocks, ngspice, trim
+from anser.blocks import core
 from anser.noise import BOLTZMANN, dac_density, load_impedance, noise_factor
-from anser.waveform import MeasurementError, read_table
+from anser.waveform import MeasurementError
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 BLOCKS = ["ip/rf_core.spice", "ip/lna.spice", "ip/mixer_active.spice", "ip/mixer_passive.spice",
@@ -35,11 +36,10 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 CODES       = range(16)
 TRIM_VDD    = 1.8
 TRIM_TEMP   = 27
-IREF        = 20e-6
-BBCM_TRIM   = 0.7
+IREF        = blocks.IREF
 
 # equivalent
-RS          = 50.0
+RS          = blocks.RS
 FLO         = 403.5e6
 FIF         = 100e3
 PATHS       = 8
@@ -91,38 +91,6 @@ def netlist(core):
 # The LNA is reached through rf_core's ports: lo_a0 high and every other LO line
 # low, so its drain feeds bb0 through one active switch. The baseband nodes follow
 # the gate, as they do in the loop, and the current is read at vss_lna.
-
-SWEEP = """* noise budget, DAC codes and LNA sweep
-{header}
-{netlist}
-.option sparse
-
-Vdd   vdd  0 {{vdd}}
-Vlo   lo   0 {{vdd}}
-Vzero zero 0 0
-Iref  iref 0 {iref}
-Vt0   trim0 0 0
-Vt1   trim1 0 0
-Vt2   trim2 0 0
-Vt3   trim3 0 0
-Vout  out  0 {bbcm}
-Xdac  iref trim0 trim1 trim2 trim3 out vdd 0 bias_dac
-
-Vg    g    0 0.6
-Ebb   bb   0 g 0 1
-Vlna  s    0 0
-{core}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{codes}
-dc vg 0.3 1.0 1m
-let id = i(vlna)
-wrdata {table} id
-.endc
-.end
-"""
 
 NOISE = """* noise budget, .noise at the operating point
 {header}
@@ -229,34 +197,6 @@ print dac_density
 """
 
 
-def core(name, rf, bb, source, active=(0,), passive=()):
-    """rf_core by its ports, with the LO lines of the listed paths high. bb is one
-    node for every path or a list of eight."""
-    nodes = bb if isinstance(bb, list) else [bb] * PATHS
-    lo_a = ["lo" if path in active else "zero" for path in range(PATHS)]
-    lo_p = ["lo" if path in passive else "zero" for path in range(PATHS)]
-    return f"X{name} {rf} {' '.join(nodes)}\n+ {' '.join(lo_a)}\n+ {' '.join(lo_p)} 0 {source} rf_core\n"
-
-
-def dac_lines(codes, level):
-    lines = []
-    for code in codes:
-        lines += [f"alter vt{bit} dc = {level * (code >> bit & 1)}" for bit in range(4)]
-        lines += ["op", f"let idac{code} = i(vout)", f"print idac{code}"]
-    return "\n".join(lines)
-
-
-def sweep(folder, name, head, cells, codes, level):
-    """DAC currents at codes and the LNA current against its gate, the baseband
-    nodes following the gate."""
-    deck = SWEEP.format(header=head, netlist=cells, iref=IREF, bbcm=BBCM_TRIM, core=core("core", "g", "bb", "s"),
-                        codes=dac_lines(codes, level), table=f"{name}.txt")
-    output = ngspice.run(deck, folder, name)
-    currents = ngspice.values(output, [f"idac{code}" for code in codes])
-    table = read_table(folder / f"{name}.txt", ["v-sweep", "id"])
-    return currents, table["v-sweep"], table["id"]
-
-
 def measure(corner, cells, folder):
     settings = CORNERS[corner]
     vdd, temp = settings["vdd"], settings["temp"]
@@ -267,14 +207,12 @@ def measure(corner, cells, folder):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # Trim at the corner's process, 1.8 V and 27 C
-    currents, gate, drain = sweep(folder, "trim", header(corner, TRIM_VDD, TRIM_TEMP), cells, CODES, TRIM_VDD)
-    slope = np.gradient(drain, gate)
-    table = {code: float(np.interp(trim.crossing(gate, drain, currents[f"idac{code}"]), gate, slope)) * RS
-             for code in CODES}
+    currents, gate, drain = blocks.sweep(folder, "trim", header(corner, TRIM_VDD, TRIM_TEMP), cells, CODES, TRIM_VDD)
+    table = blocks.gm_rs_by_code(currents, gate, drain, CODES)
     code = trim.nearest_code(table)
 
     # Operating point at the corner
-    currents, gate, drain = sweep(folder, "corner", header(corner, vdd, temp), cells, [code], vdd)
+    currents, gate, drain = blocks.sweep(folder, "corner", header(corner, vdd, temp), cells, [code], vdd)
     idac = currents[f"idac{code}"]
     bias = trim.crossing(gate, drain, idac)
     bbcm = bias + idac * RL_NOMINAL / PATHS  # one path's share of I_dac above the baseband

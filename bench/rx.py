@@ -11,89 +11,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-import numpy as np
-
-from anser import ngspice, trim
+from anser import blocks, ngspice, trim
 from anser.environment import corner
 from anser.receiver import analyse
-from anser.waveform import MeasurementError, read_table
+from anser.waveform import MeasurementError
 
 CODES = range(16)
 MID_CODE = 8
-IREF = 20e-6
-RS = 50.0
+IREF = blocks.IREF
 CYCLES = 300
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
-BBCM_VOLTS = 0.7
-
-# ---------------------------------------------------------------------------
-# Block runs of the DAC and the LNA
-# ---------------------------------------------------------------------------
-# The LNA is reached through rf_core's own ports, because a drawn core is one flat
-# cell. Active switch 0 is on and every passive switch off, and the baseband nodes
-# follow the gate as they do in the loop, so the drain sits one switch drop below it.
-# The DAC output is held at the baseband level.
-
-BLOCKS = """* rx block runs
-.include "{header}"
-{conditions}
-.include "{netlist}"
-
-Vdd   vdd  0 {{vdd}}
-Iref  iref 0 {iref}
-Vt0   trim0 0 0
-Vt1   trim1 0 0
-Vt2   trim2 0 0
-Vt3   trim3 0 0
-Vout  out  0 {bbcm}
-Xdac  iref trim0 trim1 trim2 trim3 out vdd 0 bias_dac
-
-Vg    g    0 0.6
-{baseband}
-Va0   lo_a0 0 {{vdd}}
-{lo_off}
-Xcore g bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7
-+ lo_a0 lo_a1 lo_a2 lo_a3 lo_a4 lo_a5 lo_a6 lo_a7
-+ lo_p0 lo_p1 lo_p2 lo_p3 lo_p4 lo_p5 lo_p6 lo_p7 0 s rf_core
-Vs    s    0 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-{codes}
-dc vg 0.3 1.0 1m
-let id = i(vs)
-wrdata lna_{label}.txt id
-.endc
-.end
-"""
-
-BASEBAND = "\n".join(f"Vb{k}   bb{k}  g 0" for k in range(8))
-LO_OFF = "\n".join([f"Va{k}   lo_a{k} 0 0" for k in range(1, 8)] + [f"Vp{k}   lo_p{k} 0 0" for k in range(8)])
-
-
-def block_deck(header, netlist, label, conditions, codes, level):
-    lines = []
-    for code in codes:
-        lines += [f"alter vt{bit} dc = {level * (code >> bit & 1)}" for bit in range(4)]
-        lines += ["op", f"let idac{code} = i(vout)", f"print idac{code}"]
-    return BLOCKS.format(header=header, netlist=netlist, label=label, conditions=conditions, iref=IREF,
-                         bbcm=BBCM_VOLTS, baseband=BASEBAND, lo_off=LO_OFF, codes="\n".join(lines))
-
-
-def gm_rs_by_code(folder, header, netlist, label, conditions, codes, level):
-    output = ngspice.run(block_deck(header, netlist, label, conditions, codes, level), folder, f"blocks_{label}")
-    currents = ngspice.values(output, [f"idac{code}" for code in codes])
-    sweep = read_table(folder / f"lna_{label}.txt", ["v-sweep", "id"])
-    gate, drain = sweep["v-sweep"], sweep["id"]
-    gm = np.gradient(drain, gate)
-    table = {}
-    for code in codes:
-        current = currents[f"idac{code}"]
-        volts = trim.crossing(gate, drain, current)
-        table[code] = float(np.interp(volts, gate, gm)) * RS
-    return table, currents
 
 # ---------------------------------------------------------------------------
 # In-circuit runs
@@ -119,12 +47,15 @@ def main():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
         # Trim at the corner's process, 1.8 V and 27 C
+        cells = f'.include "{netlist}"'
         nominal = f".temp {TRIM_TEMP}\n.param vdd = {TRIM_VDD}"
-        table, currents = gm_rs_by_code(folder, header, netlist, "trim", nominal, CODES, TRIM_VDD)
+        currents, gate, drain = blocks.sweep(folder, "trim", f'.include "{header}"', cells, CODES, TRIM_VDD, nominal)
+        table = blocks.gm_rs_by_code(currents, gate, drain, CODES)
         code = trim.nearest_code(table)
 
         # Spread before trim, at the corner itself
-        untrimmed, _ = gm_rs_by_code(folder, header, netlist, "corner", "", [MID_CODE], vdd)
+        spread = blocks.sweep(folder, "corner", f'.include "{header}"', cells, [MID_CODE], vdd)
+        untrimmed = blocks.gm_rs_by_code(*spread, [MID_CODE])
 
         ngspice.run(receiver_deck(header, netlist, code), folder, "receiver")
         figures = analyse(folder / "receive_0.txt", folder / "receive_180.txt", freq, vdd, CYCLES, IREF)
