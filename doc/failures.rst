@@ -51,19 +51,26 @@ Input match missed at ss, 1.62 V and 85 C
          its highest (211 ohm against 182 ohm); gm·Rs is 0.856 after the trim at
          27 C. A 700-cycle tone pair settles at -8.90 dB, so the miss is not
          one of the 300-cycle window
-  Fix    none yet; the circuits were not changed for the crossings, and the case
-         stands in the crossings and mismatch document, section 6
+  Fix    the active LO windows held back against the passive ones (see the
+         layout section) turn the loop gain forward; on the extracted core S11
+         at this crossing is -10.68 dB after trim (code 7), Z_in = 71.4 -
+         j29.6 ohm
   Run    make crossings (rx at ss_hot); receive at ss_hot, code 7, 700 cycles;
-         rf_core_rsw and rf_core_port at ss_hot
+         rf_core_rsw and rf_core_port at ss_hot; make crossings again on the
+         extracted core with the delayed active windows
 
 Passive switch resistance over its budget at ss_cold
   Cause  the self-biased channel sits at the LNA's V_GS, 0.71 V at ss_cold, not
          at the 0.6 V assumed in sizing, so one switch with its gate at 1.62 V
          measures 13.2 ohm against the architecture's budget of 8 ohm (5.5 ohm at
          tt, 4.4 ohm at ff_hot)
-  Fix    none; the match still holds at ss_cold (S11 -9.68 dB), and the budget
-         is not a row of the specification
-  Run    bench/rf_core_rsw.sp at tt, ss_cold and ff_hot
+  Fix    none; the match still holds at ss_cold, and the budget is not a row
+         of the specification. On the extracted core with the 180/0.35 um LNA
+         the channel sits at 0.72 V and the switch measures 14.8 ohm at
+         ss_cold (5.7 ohm at tt, 4.4 ohm at ff_hot), where rx gives S11
+         -12.0 dB with the delayed active windows
+  Run    bench/rf_core_rsw.sp at tt, ss_cold and ff_hot, on the schematic and
+         in signoff/rf_core.toml on the extracted core
 
 2. Benches and measurement
 ==========================
