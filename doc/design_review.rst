@@ -7,9 +7,11 @@ Anser receiver front-end: design review
 
 The plan was reviewed before any circuit existed, from the specification and the
 plan alone, by hand calculation. A second reading of the plan later added two
-cases. Each case below names the run or test that shows it on the circuit. A case
-is marked *covered* once that run exists in CI, and *open* where the run is not
-built yet.
+cases. The first whole circuit was then read as netlists and waveforms at tt, and
+the plan for the drawn core and the model was read with short runs; those two
+readings added the last nine cases. Each case below names the run or test that
+shows it on the circuit. A case is marked *covered* once that run exists in CI or
+as a recorded make target, and *open* where the run is not built yet.
 
 2. Findings
 ===========
@@ -92,6 +94,88 @@ The table lists every case, its severity, what was done and where it is shown.
        and a gate still outside 2 % in its last LO cycle reads as the whole record,
        which is over the limit.
      - startup; tests/test_startup.py
+     - covered
+   * - The noise figure misses by 1.3 to 2 dB. .noise gives the LNA a gamma of
+       1.75 to 1.93, not 0.6, and the load's noise is not cancelled at the
+       baseband node that the passive mixer ties to the input.
+     - blocks noise_figure
+     - A noise budget from .noise of every block at each corner on the
+       extracted core (make noise-budget, doc/noise_budget.rst), and four
+       recorded sizing attempts aimed at ff_hot with S11 at ss_cold held
+       (doc/failures.rst, section 4). The LNA is now 180/0.35 um; the estimate
+       is 7.97 dB at ff_hot, and the first-harmonic equations allow no better
+       than 6.75 dB there with S11 at its limit. The row stays open with its
+       best estimate until the model gives its figure.
+     - make noise-budget at the three corners; later the model's nf_db
+     - open
+   * - The LO leaks to the antenna: the switching of both arrays kicks charge
+       into the port, and the LO is in band.
+     - risk: emission in the MedRadio band
+     - The receive bench prints the LO power delivered into the 50 ohm source at
+       f_LO and 8 f_LO (lo_leak_dbm, lo8_leak_dbm), from the average of its 0 and
+       180 degree runs. The arrays are drawn in a common-centroid order with the
+       rf net symmetric to the eight passive switches.
+     - receive at every corner (printed, no row)
+     - covered
+   * - C_B takes 2.2 mm2 of single MIM.
+     - cost
+     - The area is stated in the README; the baseband capacitors stay
+       schematic.
+     - README, area table
+     - covered
+   * - S11 at ss_cold has 0.7 dB of margin, which extraction and the crossings
+       can take.
+     - risks s11
+     - Every sizing attempt is judged on S11 at ss_cold. The drawn core put
+       0.44 pF on rf and took S11 at ss_cold to -8.72 dB. Every active LO window
+       now lags its passive window by 110 to 180 ps (two matched stages in the
+       active branch of lo_buffer), which turns the loop gain forward against
+       the port's lag: S11 at ss_cold is about -12 dB on the extracted core, and
+       -10.7 dB at the worst crossing (ss devices at 85 C and 1.62 V).
+     - rx at ss_cold on the extracted core; make crossings
+     - covered
+   * - The planted faults stop failing once the core is drawn: the in-phase patch
+       touched a block that is no longer simulated, and a patch to the layout
+       script leaves the copied GDS as it was.
+     - blocks faults
+     - The in-phase slip is planted in the top level's wiring of the core's LO
+       lines, which stays schematic. The layout fault (two swapped LO straps of
+       the passive array) rebuilds the layout in its copy with make layout.
+     - faults of signoff/anser.toml (spec:s11) and signoff/rf_core.toml (lvs)
+     - covered
+   * - The trim's block runs lose their LNA once rf_core comes from its layout,
+       because the extraction holds no lna subcircuit.
+     - blocks every rx row
+     - rx measures the LNA through rf_core's own ports: active switch 0 on,
+       every passive switch off, the baseband nodes tied to the gate and the
+       current read at vss_lna.
+     - rx at every corner on the extracted core
+     - covered
+   * - The extracted core runs four times slower, since Magic extracts every
+       finger as a device.
+     - risks every time-out
+     - make layout folds the fingers on the same nets into the schematic's
+       devices (layout/merge_fingers.py), and signoff takes that netlist through
+       the cell's extracted key, matched against the schematic with Magic's
+       capacitance kept. A 20-cycle receive run took 11.3 s on the schematic,
+       37.0 s on Magic's netlist and 17.3 s on the folded one.
+     - CI's report and the times in the README
+     - covered
+   * - An R_sw row of 8 ohm at ss_cold fails when measured honestly, because the
+       switch channel sits near 0.7 V.
+     - risks a false row
+     - The one-path bench (bench/rf_core_rsw.sp) biases the switch channel at the
+       level that the drawn LNA sets when it carries its current, and prints
+       r_sw_ohm. rf_core's own row bounds the port capacitance, derived from the
+       specification's S11 at ss_cold.
+     - rf_core_rsw and rf_core_port in signoff/rf_core.toml
+     - covered
+   * - A weak-inversion LNA breaks S11 at ss_cold through its gate capacitance.
+     - risks s11
+     - The noise budget carries the port capacitance, and every attempt is
+       judged on S11 at ss_cold. A 400/0.5 um LNA took S11 at ss_cold to
+       -8.90 dB and was not kept.
+     - attempts in doc/failures.rst, each with rx at ss_cold
      - covered
 
 3. Found sound
