@@ -9,8 +9,9 @@ The sign-off corners move process, supply, temperature and the passives together
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff,
 1.98 V, 85 C, res and cap low). The ranges of the specification also allow the
 crossings below, each of which is an extreme corner with one setting moved. They
-are run once, outside CI. Every figure in this document comes from the schematic
-(no block is drawn yet), with the LO at 403.5 MHz.
+are run once, outside CI. The block testbenches simulate the schematic blocks;
+the receiver runs simulate rf_core from its extraction (folded fingers) and the
+other blocks from their schematics. The LO is at 403.5 MHz.
 
 The crossing corners are listed below.
 
@@ -48,21 +49,21 @@ one phase with its switch loads. The figures come from bench/lo_buffer.sp in
 ==============  ========  ============  =============  ===========  ============  =========  ==========
 Corner          Gap (ps)  Passive (ps)  Flat top (ps)  Active (ps)  Overlap (ps)  Rise (ps)  Power (mW)
 ==============  ========  ============  =============  ===========  ============  =========  ==========
-tt              7.6       300           237            331          14.7          30         1.41
-ss_cold         7.1       305           235            338          12.7          34         1.07
-ff_hot          6.5       298           235            326          15.8          29         1.93
-ss_hot          22.5      290           211            329          2.1           37         1.12
-ff_cold         5.1       301           250            322          12.0          24         1.75
-ff_hot_low      14.6      297           226            328          4.1           35         1.18
-ff_hot_rc_high  6.5       298           235            326          15.8          29         1.93
-ss_cold_rc_low  7.1       305           235            338          12.7          34         1.07
+tt              8.3       299           236            333          16.9          30         1.49
+ss_cold         8.3       304           233            338          12.8          34         1.13
+ff_hot          7.3       297           234            329          18.8          29         2.03
+ss_hot          23.4      289           210            327          0.4           37         1.18
+ff_cold         5.9       300           249            323          13.2          24         1.85
+ff_hot_low      15.5      296           225            332          7.6           35         1.25
+ff_hot_rc_high  7.3       297           234            329          18.8          29         2.03
+ss_cold_rc_low  8.3       304           233            338          12.8          34         1.13
 ==============  ========  ============  =============  ===========  ============  =========  ==========
 
-The passive pulses never overlap; the smallest gap is 5.1 ps at ff_cold. The
+The passive pulses never overlap; the smallest gap is 5.9 ps at ff_cold. The
 active overlap, which keeps the LNA drain from floating between windows, falls to
-2.1 ps at ss_hot and 4.1 ps at ff_hot_low, against 12.7 to 15.8 ps at the
+0.4 ps at ss_hot and 7.6 ps at ff_hot_low, against 12.8 to 18.8 ps at the
 sign-off corners. It stays positive, so the active mixer still makes before it
-breaks, but with little margin at 1.62 V and 85 C.
+breaks, but with almost no margin at ss devices, 1.62 V and 85 C.
 
 3. Bias DAC
 ===========
@@ -116,77 +117,64 @@ The table gives the trimmed receiver as rx reports it: the code chosen at the
 corner's process, 1.8 V and 27 C, conversion gain, S11 and Z_in at the pin, gm·Rs
 after trim and at code 8, power, and the S11 drift between the last two 50-cycle
 windows. The figures come from the rx runs in ``make crossings``, whose command is
-given in section 1.
+given in section 1, on the extracted core.
 
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 Corner          Code  cg_db  s11_db  Z_in (ohm)    gmrs   gmrs_untrimmed  power_mw  S11 drift (dB)
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
-tt              6     -1.65  -11.87  38.9 - j20.5  0.965  1.025           13.9      0.03
-ss_cold         7     -2.61  -9.68   50.3 - j34.9  1.065  1.119           11.0      0.04
-ff_hot          5     -1.50  -11.58  34.9 - j17.1  0.871  0.938           18.5      0.01
-ss_hot          7     -2.80  -8.98   52.5 - j38.9  0.856  0.907           11.4      0.11
-ff_cold         5     -1.08  -10.84  30.7 - j13.4  1.078  1.154           16.9      0.00
-ff_hot_low      5     -2.39  -11.68  40.1 - j22.0  0.866  0.936           11.9      0.02
-ff_hot_rc_high  5     -1.06  -11.89  42.6 - j23.1  0.870  0.938           18.5      0.13
-ss_cold_rc_low  7     -3.53  -11.19  44.5 - j26.5  1.066  1.119           11.0      0.05
+tt              5     -1.69  -16.32  44.0 - j13.2  0.961  1.036           15.8      0.05
+ss_cold         7     -2.92  -12.04  69.2 - j23.6  1.064  1.111           12.5      0.13
+ff_hot          3     -1.45  -14.33  37.7 - j11.8  0.864  0.956           20.6      0.05
+ss_hot          7     -3.02  -10.68  71.4 - j29.6  0.861  0.908           13.0      0.15
+ff_cold         3     -1.18  -12.46  32.6 - j9.5   1.056  1.167           19.1      0.08
+ff_hot_low      3     -2.42  -16.43  45.7 - j14.0  0.858  0.948           13.4      0.00
+ff_hot_rc_high  3     -0.98  -16.56  47.6 - j14.5  0.863  0.956           20.6      0.03
+ss_cold_rc_low  7     -3.86  -14.68  57.1 - j18.8  1.066  1.111           12.5      0.03
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 
-Conversion gain stays at -3.53 dB or better and gm·Rs within 0.856 to 1.078, so
-those rows hold at every crossing. Power is highest at 1.98 V (16.9 mW at ff_cold,
-18.5 mW at 85 C); the specification bounds it at tt only.
+Conversion gain stays at -3.86 dB or better, S11 at -10.68 dB or better and
+gm·Rs within 0.858 to 1.066, so those rows hold at every crossing. Power is
+highest at 1.98 V (19.1 mW at ff_cold, 20.6 mW at 85 C); the specification bounds
+it at tt only.
 
 6. Findings
 ===========
 
-S11 misses its -9 dB limit at ss_hot, ss devices at 85 C and 1.62 V with res and
-cap high, with -8.98 dB (Z_in = 52.5 - j38.9 ohm). bench/rf_core_rsw.sp and
-bench/rf_core_port.sp at that corner give the same switch resistance and port capacitance as at ss_cold
-(13.2 ohm with the gate at 1.62 V, 2.07 pF). The corner combines the slowest LO
-buffer (flat top 211 ps, passive pulse 290 ps) with the highest R_L at ss
-(211 ohm), and gm·Rs is 0.856 after the trim at 27 C.
+The first circuit, on the schematic and with the active and passive LO windows
+centred on each other, missed S11 at ss_hot with -8.98 dB (Z_in = 52.5 -
+j38.9 ohm), and a 700-cycle tone pair
+(``signoff sim sweeps/crossings.toml receive --corner ss_hot --samples 0 --at code=7 --at cycles=700``)
+settled at -8.90 dB, so the miss was real. The corner combines the slowest LO
+buffer (flat top 210 ps, passive pulse 289 ps) with the highest R_L at ss
+(211 ohm). The LO buffer now holds every active window back against its passive
+window, which turns the loop gain forward against the lag of the port
+capacitance, and the same crossing gives S11 -10.68 dB on the extracted core.
 
-S11 also moved 0.11 dB between the last two windows, so the tone pair was run
-again for 700 cycles at the trimmed code
-(``signoff sim sweeps/crossings.toml receive --corner ss_hot --samples 0 --at code=7 --at cycles=700``),
-and the figures of anser/receiver.py were taken over later 50-cycle windows of
-its records. S11 settles at -8.90 dB, further past the limit, so the miss is not
-an artefact of the 300-cycle window.
+The active overlap at ss_hot is 0.4 ps. The receiver works there (gm·Rs 0.861,
+the LNA current within 0.72 % of the DAC's), but a slower LO buffer would open a
+gap between the active windows at that crossing.
 
-=====================  =======  =======  ===============
-Window ends at cycle   cg_db    s11_db   Z_in (ohm)
-=====================  =======  =======  ===============
-300                    -2.80    -8.98    52.5 - j38.9
-400                    -2.78    -8.91    52.5 - j39.3
-500                    -2.78    -8.90    52.5 - j39.3
-700                    -2.78    -8.90    52.5 - j39.3
-=====================  =======  =======  ===============
-
-The circuits were not changed for these runs, so the case is open. The miss is
-kept in the failures document.
-
-Every other row that rx reports holds at every crossing. The stability and
-start-up testbenches were not run at the crossings, and receive only at ss_hot as
-above.
+The stability and start-up testbenches were not run at the crossings.
 
 7. Mismatch at tt
 =================
 
 The trimmed receiver was run at tt over 30 fixed mismatch seeds, outside CI, with
-``make mismatch`` (``signoff sim signoff/anser.toml rx --corner tt --samples 30``,
-one run at a time, then ``sweeps/mismatch.py build/mismatch``). CI runs the first
-five of the same seeds. Each sample runs its own trim search, which chose code 5
-in 12 samples, code 6 in 17 and code 7 in one. The spread over the 30 samples is
-given below, from the schematic.
+``make mismatch MISMATCH_JOBS=6`` (``signoff sim signoff/anser.toml rx --corner tt --samples 30``,
+then ``sweeps/mismatch.py build/mismatch``), on the extracted core. CI runs the
+first five of the same seeds. Each sample runs its own trim search, which chose
+code 4 in 11 samples, code 5 in 18 and code 6 in one. The spread over the 30
+samples is given below.
 
 ==============  ========  ========  ========  ==================
 Figure          Min       Max       Mean      Standard deviation
 ==============  ========  ========  ========  ==================
-cg_db           -1.706    -1.633    -1.654    0.016
-s11_db          -11.92    -11.64    -11.85    0.059
-gmrs            0.945     0.976     0.961     0.0078
-power_mw        13.84     14.00     13.92     0.041
+cg_db           -1.731    -1.668    -1.696    0.016
+s11_db          -16.71    -16.13    -16.36    0.146
+gmrs            0.944     0.971     0.957     0.0072
+power_mw        15.71     15.85     15.78     0.038
 ==============  ========  ========  ========  ==================
 
 Every sample meets the rows conversion_gain, s11 and gmrs with wide margin. The
-same run gave S11 of -11.88 and -11.85 dB with the LO at 402 and 405 MHz, without
-mismatch.
+same run gave S11 of -16.26 and -16.58 dB with the LO at 402 and 405 MHz, without
+mismatch. The run took 121 CPU minutes for its 33 rx runs on this machine.
