@@ -9,10 +9,12 @@ ngspice has no periodic noise analysis and its devices are silent in transient,
 so the noise figure of the receiver is an estimate. Each noise source is taken
 from .noise of its block at the operating point that the block has in the
 circuit at the corner, and the sources are combined in the first-harmonic
-equivalent of the architecture (section 3). Every figure in this document comes
-from the schematic, in one run of `make noise-budget` (bench/noise_budget.py) on
-the sizing with the LNA at 180/0.35 um, and is an estimate, not a measurement of
-the clocked circuit. The source is at 290 K and the IF at 100 kHz.
+equivalent of the architecture (section 3). The figures of sections 3 to 5 come
+from the schematic, in one run of bench/noise_budget.py without --core on the
+sizing with the LNA at 180/0.35 um, made before the core was drawn; section 7
+gives the same run on the extracted core, which `make noise-budget` now makes.
+Every figure is an estimate, not a measurement of the clocked circuit. The
+source is at 290 K and the IF at 100 kHz.
 
 2. Equivalent circuit
 =====================
@@ -239,7 +241,48 @@ The noise_figure row therefore stays open with its best figure.
 - The DAC's noise reaches bbcm and splits equally over matched loads, where the
   first harmonic rejects it. A 1 % mismatch of R_L is assumed for the DAC part;
   the kit's n-diffusion resistor has no mismatch model.
-- The bench's trim search reaches the LNA drain through an active switch, so its
-  code can differ by one from the rx testbench's, whose block run holds the
-  drain 40 mV below the gate. One code is 2 % of the current and about 0.02 dB
-  of NF.
+- The bench's trim search is the rx testbench's own block run (anser/blocks.py),
+  which reaches the LNA drain through an active switch, so both pick the same
+  code. One code is 2 % of the current and about 0.02 dB of NF.
+
+7. Extracted core
+=================
+
+`make noise-budget` runs the same bench on rf_core's extraction
+(``python3 bench/noise_budget.py --core build/layout/rf_core.spice``). The
+drawn core adds about 0.4 pF at the port, and the table below gives its
+estimate at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - capacitance of rf_core's rf port (pF)
+     - 1.927
+     - 1.989
+     - 1.884
+   * - port capacitance at the pin (pF)
+     - 2.227
+     - 2.293
+     - 2.161
+   * - noise factor F
+     - 5.414
+     - 4.627
+     - 6.266
+   * - NF estimate (dB)
+     - 7.34
+     - 6.65
+     - 7.97
+   * - NF estimate in the load current (dB)
+     - 4.77
+     - 4.31
+     - 5.20
+
+The bound at ff_hot, with γ and port capacitance as measured on the extracted
+core, is 6.75 dB (gm·Rs 0.75, R_L 308 ohm). The estimate leaves out the LO
+timing: the active windows of the receiver lag their passive windows by 110 to
+180 ps, which the first-harmonic equivalent does not hold.
