@@ -87,7 +87,8 @@ def merge(text):
             (drain, gate, source, body), model, params = parse_device(fields, where)
             key = (model, gate, body, params["l"], frozenset((drain, source)))
             if key not in devices:
-                devices[key] = {"nodes": (drain, gate, source, body), "w": 0.0, "nf": 0}
+                first, second = sorted((drain, source))
+                devices[key] = {"nodes": (first, gate, second, body), "w": 0.0, "nf": 0}
                 order.append(key)
             devices[key]["w"] += params["w"]
             devices[key]["nf"] += int(round(params.get("nf", 1.0)))
@@ -100,7 +101,7 @@ def merge(text):
             if len(fields) != 4:
                 raise NetlistError(f"{where}: a capacitor needs two nodes and a value")
             number(fields[3], where)
-            passive.append(" ".join(fields))
+            passive.append(fields)
         else:
             raise NetlistError(f"{where}: not a MOS finger or a capacitor: {line!r}")
     if subckt is None or not footer:
@@ -108,6 +109,11 @@ def merge(text):
     if not devices:
         raise NetlistError("no device in the input")
 
+    # Magic writes its elements in an order that changes from run to run, and the
+    # order of a netlist moves a 300-cycle figure by a few hundredths of a dB, so
+    # devices (drain and source in name order) and capacitors are written sorted.
+    order.sort(key=lambda key: devices[key]["nodes"] + (key[0], key[3]))
+    capacitors = sorted((min(a, b), max(a, b), value) for _, a, b, value in passive)
     out = header + [subckt]
     for index, key in enumerate(order):
         device = devices[key]
@@ -121,7 +127,8 @@ def merge(text):
             f"XM{index} {drain} {gate} {source} {body} {key[0]} "
             f"w={device['w']:.6g} l={key[3]:.6g} nf={device['nf']} "
             f"ad={sizes[0]:.6g} as={sizes[2]:.6g} pd={sizes[1]:.6g} ps={sizes[3]:.6g}")
-    out += passive + footer
+    out += [f"C{index} {a} {b} {value}" for index, (a, b, value) in enumerate(capacitors)]
+    out += footer
     return "\n".join(out) + "\n"
 
 

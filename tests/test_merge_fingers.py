@@ -86,3 +86,18 @@ def test_incomplete_input_fails(text, message):
 def test_command_fails_on_missing_file(tmp_path):
     assert merge_fingers.main(["merge_fingers.py", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+
+def test_element_order_does_not_matter():
+    text = (CASES / "fingers.spice").read_text()
+    lines = text.splitlines()
+    start, end = lines.index(".subckt cell a b g h vss") + 1, lines.index(".ends")
+    body, elements = lines[start:end], []
+    for line in body:
+        if line.startswith("+"):
+            elements[-1] += "\n" + line
+        else:
+            elements.append(line)
+    shuffled = lines[:start] + "\n".join(reversed(elements)).splitlines() + lines[end:]
+    assert merge_fingers.merge("\n".join(shuffled)) == merge_fingers.merge(text)
