@@ -14,24 +14,15 @@
 * Clock
 * ---------------------------------------------------------------------------
 * Every phase starts high, so the operating point is the self-biased state with all
-* sixteen switches on. Phase k leaves that hold at the centre of its window, (k+1/2)/8
-* of a period, and then runs at 12.5 %, high while cos(omega t) of its window is
-* above cos(pi/8).
-* The edges are tanh-shaped, 40 ps from 10 to 90 % as a 50 ps linear edge, with no
-* corners. A pulse source's corners are breakpoints, 32 a cycle, and cost a fifth of
-* each run's time; the gain and S11 agree within 0.04 dB at a tenfold tighter reltol.
-.param omega  = {6.28318530718*flo_mhz*1e6}
-.param sharp  = {2.1972246/(0.8*edge*omega*0.38268343)}    $ 2 atanh(0.8) over 40 ps of the slope at sin(pi/8)
-.func  window(k) {(time < (k+0.5)*period/8) ? 1 : cos(omega*(time - (k+0.5)*period/8))}
-.func  phase(k)  {vdd*0.5*(1 + tanh(sharp*(window(k) - 0.92387953)))}    $ cos(pi/8)
-Bc0   clk0    0  V = phase(0)
-Bc1   clk1    0  V = phase(1)
-Bc2   clk2    0  V = phase(2)
-Bc3   clk3    0  V = phase(3)
-Bc4   clk4    0  V = phase(4)
-Bc5   clk5    0  V = phase(5)
-Bc6   clk6    0  V = phase(6)
-Bc7   clk7    0  V = phase(7)
+* sixteen switches on. Phase k falls at (k+1)/8 of the first period and then runs at 12.5 %.
+Vc0   clk0    0  pulse({vdd} 0 {1*period/8-edge/2} {edge} {edge} {7*period/8-edge} {period})
+Vc1   clk1    0  pulse({vdd} 0 {2*period/8-edge/2} {edge} {edge} {7*period/8-edge} {period})
+Vc2   clk2    0  pulse({vdd} 0 {3*period/8-edge/2} {edge} {edge} {7*period/8-edge} {period})
+Vc3   clk3    0  pulse({vdd} 0 {4*period/8-edge/2} {edge} {edge} {7*period/8-edge} {period})
+Vc4   clk4    0  pulse({vdd} 0 {5*period/8-edge/2} {edge} {edge} {7*period/8-edge} {period})
+Vc5   clk5    0  pulse({vdd} 0 {6*period/8-edge/2} {edge} {edge} {7*period/8-edge} {period})
+Vc6   clk6    0  pulse({vdd} 0 {7*period/8-edge/2} {edge} {edge} {7*period/8-edge} {period})
+Vc7   clk7    0  pulse({vdd} 0 {8*period/8-edge/2} {edge} {edge} {7*period/8-edge} {period})
 Rc0   clk0    lo_in0  100
 Rc1   clk1    lo_in1  100
 Rc2   clk2    lo_in2  100

@@ -131,22 +131,36 @@ CI ended SIGNOFF FAIL on a host slower than the build machine
 
 CI over its CPU budget once the core is extracted
   Cause  the extracted core made a 300-cycle receive run about 20 % slower
-         (138 s against 165 s at ss_cold), which took the estimate for the
-         slower CI host past 200 CPU minutes. Every transient bench is paced by
-         the 32 corners a cycle of the bench's pulse clocks, each a breakpoint.
-  Fix    the bench clocks are tanh-edged sources with the same 40 ps from 10 to
-         90 % and no corners (bench/fixture.spice): 28 % fewer steps and 19 %
-         less CPU time on a 60-cycle run. At ss_cold on the extracted core S11
-         reads -8.65 dB with them and -8.72 dB with pulses, and -8.69 and
-         -8.73 dB with reltol at 1e-4, so the bench clock moves S11 by
-         0.04 dB and reltol 1e-3 adds at most 0.04 dB. The ramp run of the
-         startup bench also takes trtol = 20 (13 % fewer steps); settle_us at
-         ss_cold stayed at 3.24 us and the final gate at 0.695 V.
-  Tried  a settled run of 150 cycles in place of 300: the LNA current was
-         still 1.4 % from the DAC's, so the bench failed itself
-  Run    receive at ss_cold on the extracted core with both clocks and both
-         reltol values; startup at tt with the 150-cycle settled run, and at
-         ss_cold with trtol = 20
+         (138 s against 165 s at ss_cold), and the two delay stages of each
+         LO buffer add devices to every transient run. A clean-clone CI run
+         here took 19 minutes on 8 cores and 96 CPU minutes, against 55 for
+         the first circuit. Every transient bench is paced by the 32 corners a
+         cycle of the bench's pulse clocks, each a breakpoint.
+  Fix    the ramp run of the startup bench takes trtol = 20 and reltol = 3e-3,
+         because its figure is a settling time against a 2 % band. The other
+         benches keep
+         reltol 1e-3 and the pulse clocks. The CPU time of CI stays over the
+         aim of about 200 CPU minutes on a host three times slower; see the
+         README for the figures of the last run
+  Tried  tanh-edged bench clocks with the same 40 ps from 10 to 90 % and no
+         corners: 28 % fewer steps and 19 % less CPU time on a 60-cycle run,
+         and S11 at ss_cold within 0.04 dB of the pulse clocks on the first
+         extracted core. They were dropped: without breakpoints the step grid
+         no longer repeats from cycle to cycle, so cg_db moved 0.02 to 0.045 dB
+         between the last two 50-cycle windows at tt (0.007 dB with pulses)
+         against the bench's own 0.05 dB settling gate, the planted in-phase
+         fault stopped settling at tt and ff_hot (with pulses it settles and
+         fails S11 at tt and ff_hot), and with the delayed active
+         windows cg_db at tt read 0.19 dB lower than with pulses. A settled
+         startup run of 150 cycles in place of 300 left the LNA current 1.4 %
+         from the DAC's, so the bench failed itself. ngspice's bypass option
+         saved nothing; reltol 3e-3 on every bench saved 31 % on a 60-cycle
+         run and moved S11 at ss_cold by 0.12 dB, and was not taken for the
+         gated figures
+  Run    receive at ss_cold and tt on the extracted core with both clocks and
+         reltol 1e-3 and 1e-4; rx at tt and ss_cold with reltol 2e-3 and 3e-3;
+         startup at tt with the 150-cycle settled run and at ss_cold with
+         trtol = 20; the clean-clone CI run
 
 4. Noise sizing
 ===============
