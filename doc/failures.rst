@@ -132,9 +132,9 @@ CI ended SIGNOFF FAIL on a host slower than the build machine
 CI over its CPU budget once the core is extracted
   Cause  the extracted core made a 300-cycle receive run about 20 % slower
          (138 s against 165 s at ss_cold), and the two delay stages of each
-         LO buffer add devices to every transient run. A clean-clone CI run
-         here took 19 minutes on 8 cores and 96 CPU minutes, against 55 for
-         the first circuit. Every transient bench is paced by the 32 corners a
+         LO buffer add devices to every transient run. The last clean-clone
+         CI run here took 21 minutes on 8 cores and 111 CPU minutes, against
+         12 to 13 minutes and 55 CPU minutes for the first circuit. Every transient bench is paced by the 32 corners a
          cycle of the bench's pulse clocks, each a breakpoint.
   Fix    the ramp run of the startup bench takes trtol = 20 and reltol = 3e-3,
          because its figure is a settling time against a 2 % band. The other

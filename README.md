@@ -10,6 +10,14 @@ mode and centres the cancellation of switch noise at gm·Rs = 1. A series
 capacitor inside the IP keeps the self-biased gate off the pin, so the input
 takes a grounded source or antenna with no external part.
 
+The LNA and both switch arrays form the drawn core, rf_core, laid out in Magic
+from the kit's device generators with the eight paths of each array in a
+common-centroid order. Every bench simulates the core's extraction; the loads,
+the DAC, the LO buffers and the series capacitor stay schematic. Each LO buffer
+holds its active window back against its passive window (by 110 to 180 ps), which
+turns the loop gain forward against the lag of the port capacitance and keeps the
+match at ss_cold on the drawn core.
+
 ## 1. Block diagram
 
 ```
@@ -36,14 +44,14 @@ The blocks are one file each in `ip/`.
 | Cell | File | Contents |
 |---|---|---|
 | anser_rx | ip/anser_rx.spice | top level, wiring only |
-| rf_core | ip/rf_core.spice | lna, mixer_active, mixer_passive |
-| lna | ip/lna.spice | nfet_01v8_lvt, 250/0.5 um, source on its own pin |
+| rf_core | ip/rf_core.spice, layout/rf_core.tcl | lna, mixer_active, mixer_passive; drawn |
+| lna | ip/lna.spice | nfet_01v8_lvt, 180/0.35 um in 36 fingers, source on its own pin |
 | mixer_active | ip/mixer_active.spice | 8 lvt switches, 64/0.15 um |
 | mixer_passive | ip/mixer_passive.spice | 8 lvt switches, 256/0.15 um, bb<k> gated by lo_p<k+4> |
 | dc_block | ip/dc_block.spice | 100 pF of stacked MIM in series with the input |
 | bb_load | ip/bb_load.spice | 8 n-diffusion R_L of 179 ohm, 8 MIM C_B of 560 pF, 50 pF on bbcm |
 | bias_dac | ip/bias_dac.spice | PMOS mirror of iref, 1.53 to 2.04 mA in 16 codes |
-| lo_buffer | ip/lo_buffer.spice | one phase, inverter chain with a passive and an active output |
+| lo_buffer | ip/lo_buffer.spice | one phase, inverter chain with a passive output and a delayed active output |
 
 ## 2. Ports
 
@@ -61,66 +69,129 @@ The ports of anser_rx are listed below in netlist order.
 
 ## 3. Results
 
-Every figure below comes from the schematic (no block is drawn yet) in one run of
-`signoff run signoff/anser.toml`, bench and corner as named. The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff,
-1.98 V, 85 C, res and cap low); the LO is at 403.5 MHz unless stated.
+Every figure below comes from one clean-clone run of `.ci/run` (`make test`),
+bench and corner as named. Every bench simulates rf_core from its extraction
+(Magic, capacitance only, fingers folded by `make layout`) and the other blocks
+from their schematics; signoff's own table calls these rows "schematic" because
+of those blocks, and each run's cells.spice holds "rf_core, extracted by the
+project". The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and
+cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low); the LO is at 403.5 MHz
+unless stated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function (cg_db at code 8) | at least -5 dB | -1.63 | -2.59 | -1.49 | receive |
-| conversion_gain (after trim) | at least -5 dB | -1.65 | -2.61 | -1.50 | rx |
-| s11 (after trim) | at most -9 dB | -11.87 | -9.68 | -11.58 | rx |
-| s11_band_edges, 402 and 405 MHz | at most -9 dB | -11.88, -11.85 | | | rx |
-| gmrs (after trim) | 0.75 to 1.25 | 0.965 | 1.065 | 0.871 | rx |
-| gmrs_untrimmed (code 8, stretch) | reported | 1.025 | 1.119 | 0.938 | rx |
-| power | at most 20 mW at tt | 13.9 | 11.0 | 18.5 | rx |
-| loop_gain (code 15, port open) | at most 0.8 | 0.47 | 0.33 | 0.52 | stability |
-| startup (settle_us, code 0) | at most 5 us | 2.85 | 3.24 | 2.50 | startup |
-| gate_grounded_port (own row) | 0.5 to 0.8 V | 0.652 | 0.695 | 0.608 | startup |
+| function (cg_db at code 8) | at least -5 dB | -1.46 | -2.89 | -1.39 | receive |
+| conversion_gain (after trim) | at least -5 dB | -1.50 | -2.91 | -1.43 | rx |
+| s11 (after trim) | at most -9 dB | -17.58 | -12.13 | -14.32 | rx |
+| s11_band_edges, 402 and 405 MHz | at most -9 dB | -17.19, -17.19 | | | rx |
+| gmrs (after trim) | 0.75 to 1.25 | 0.963 | 1.064 | 0.865 | rx |
+| gmrs_untrimmed (code 8, stretch) | reported | 1.036 | 1.111 | 0.956 | rx |
+| power | at most 20 mW at tt | 15.8 | 12.5 | 20.6 | rx |
+| loop_gain (code 15, port open) | at most 0.8 | 0.65 | 0.52 | 0.59 | stability |
+| startup (settle_us, code 0) | at most 5 us | 2.88 | 3.28 | 2.52 | startup |
+| gate_grounded_port (own row) | 0.5 to 0.8 V | 0.665 | 0.710 | 0.620 | startup |
+| noise_figure | at most 6 dB | open | open | open | model, not built |
+| model_agreement | at most 1 dB | open | open | open | model, not built |
 
-The trim chose codes 6, 7 and 5 at tt, ss_cold and ff_hot. Over five mismatch
-seeds at tt, conversion gain lies between -1.71 and -1.64 dB, S11 between -11.87
-and -11.64 dB and gm·Rs between 0.953 and 0.966. The input impedance after trim
-is 38.9 - j20.5 ohm at tt and 50.3 - j34.9 ohm at ss_cold.
+The trim chose codes 5, 7 and 3 at tt, ss_cold and ff_hot. Over five mismatch
+seeds at tt, conversion gain lies between -1.59 and -1.47 dB, S11 between -17.38
+and -16.68 dB and gm·Rs between 0.949 and 0.962. The input impedance after trim
+is 44.0 - j11.0 ohm at tt, 69.1 - j23.2 ohm at ss_cold and 37.7 - j11.8 ohm at
+ff_hot. Power at ss_cold and ff_hot is printed by rx; the specification bounds
+it at tt only.
 
-The rows noise_figure and model_agreement, and the stretch row iip3_oob, need the
-Verilog-A model, which is not built yet; they stand in `signoff/pending`, as do
-the drawn core and its layout fault. The rows conversion_gain, s11 and
-s11_band_edges ask for the extracted core and are met here on the schematic only.
+The drawn core has a configuration of its own (signoff/rf_core.toml), which the
+same run signed off (SIGNOFF PASS): DRC (KLayout and Magic), LVS, extraction, the
+layout fault and the rows below, on the extracted core.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| port_capacitance (own row) | at most 2.5 pF | 2.04 | 2.10 | 1.93 | rf_core_port |
+| switch_resistance (stretch, ohm) | reported | 5.68 | 14.84 | 4.43 | rf_core_rsw |
+
+The port capacitance limit follows from the specification's S11 of -9 dB at
+ss_cold, first order, from the schematic core; signoff/rf_core.toml gives the
+derivation. The switch resistance is one passive switch with its gate at vdd
+and its channel at the level that the drawn LNA sets at 1.8 mA (0.68, 0.72 and
+0.63 V), far over the architecture's 8 ohm budget at ss_cold, where the match
+still holds.
+
+The receive bench also prints the LO power that reaches the 50 ohm source, from
+the average of its two runs: -66.4, -80.2 and -66.7 dBm at f_LO and -31.7,
+-34.0 and -31.9 dBm at 8 f_LO at tt, ss_cold and ff_hot.
+
+The noise figure is an estimate from .noise of the extracted core's blocks and
+the first-harmonic equation (`make noise-budget`, doc/noise_budget.rst): 7.34,
+6.65 and 7.97 dB at tt, ss_cold and ff_hot, over the 6 dB limit. The equations
+allow no better than 6.75 dB at ff_hot with S11 at its limit, so the row is
+expected to stay unmet; the Verilog-A model will give the row's figure. The
+crossings of the specification's ranges and a 30-seed mismatch run are recorded
+in doc/crossings.rst, and the design failures in doc/failures.rst.
 
 Notes on the figures:
 
 - gm·Rs is Re(I_lna / V_gate) at the LO times 50 ohm, with V_gate the LNA gate
   behind the series capacitor. gmrs_untrimmed is the block-run estimate (DAC and
-  LNA alone) at code 8 at the corner, the spread before trim.
+  LNA through rf_core's ports) at code 8 at the corner, the spread before trim.
 - Each 300-cycle figure is half the difference of two runs with the tone at 0
   and 180 degrees, from an operating point with every clock phase held high. A
   run fails itself unless the LNA current is within 1 % of the DAC current and
   cg_db moved less than 0.05 dB between the last two 50-cycle windows. S11
-  settles more slowly than the gain and moved up to 0.05 dB between those
-  windows; its drift is printed by every run as s11_drift_db.
-- Power counts vdd and vdd_lo; eight LO buffers take about 11.3 mW of the
-  13.9 mW at tt.
-- The longest single run is the startup bench, at most 7.7 minutes on one thread
-  (its settled run and its 5.7 us ramp, wall time with the other runs sharing
-  8 cores); an rx run takes about 2 minutes. The whole of CI took 12 to 13 minutes
-  on 8 cores and 54 to 57 CPU minutes in two runs. The startup bench has a
-  60-minute time-out and the others 30 minutes, since the CI host took twice as
-  long for the fault check as this machine on two cores.
+  settles more slowly than the gain; its drift is printed by every run as
+  s11_drift_db (at most 0.17 dB in this run, with S11 at least 3 dB inside its
+  limit).
+- Power counts vdd and vdd_lo. The eight LO buffers take most of it; the drawn
+  core's LO wiring and the delay stages took it from 13.9 mW (first circuit) to
+  15.8 mW at tt.
+
+### Area
+
+The table gives the area of each block. rf_core is drawn; the other blocks are
+schematic, so their area is that of their capacitor plates or an estimate from
+their devices (twice the gate area for diffusion and contacts), with no wiring.
+
+| Block | Area (mm²) | Source |
+|---|---|---|
+| rf_core | 0.0087 | drawn, 181.25 x 48.05 um (signoff's rf_core.area_um2) |
+| bb_load C_B | 2.240 | 32 plates of 264.6 x 264.6 um of single MIM |
+| bb_load bypass and R_L | 0.025 | one 158 x 158 um plate; R_L bodies 192 um² |
+| dc_block | 0.025 | two stacked pairs of 111.6 x 111.6 um |
+| bias_dac and 8 lo_buffer | about 0.01 | device estimate |
+| total | about 2.31 | |
+
+C_B takes 97 % of the area. Stacking a second MIM layer over it, as the input
+capacitor does, would halve it; the baseband capacitors stay schematic.
+
+### CI time
+
+The clean-clone run took 21 minutes 16 s on this machine's 8 cores and 111 CPU
+minutes (user and system), with SIGNOFF OPEN on signoff/anser.toml and SIGNOFF
+PASS on signoff/rf_core.toml. The spec check took 1010 s and the fault check
+242 s; the drawn core's configuration took 25 s. The longest single runs are the
+startup bench's, 654 to 717 s of wall time with the other runs sharing the
+cores, against a 60-minute time-out; an rx run took about 5 minutes in the same
+run, against 30. On a host two to three times slower the whole run would take
+about 45 to 65 minutes on 8 cores and 220 to 335 CPU minutes, over the aims of
+30 minutes and about 200 CPU minutes, and a 2-core machine of that speed might
+not finish within CI's 120 minutes. The CPU time has grown from 55 minutes on
+the first circuit because the extracted core and the LO buffers' delay stages
+make every transient run slower; doc/failures.rst (section 3) records what was
+tried.
 
 ## 4. Use
 
 The project needs `signoff`, the sign-off command installed on this machine
-(`signoff help`), ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with
-NumPy and pytest, make and patch. `signoff run` judges every row of the
-specification at the corners tt, ss_cold and ff_hot and with five mismatch
-seeds. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that everything that failed is on the list of open items in
-`signoff/pending`.
+(`signoff help`), ngspice 45, Magic, netgen and KLayout, the sky130A PDK under
+`$PDK_ROOT` (default /opt/pdk), Python 3 with its venv module, make and patch.
+The Makefile makes its own Python environment with NumPy and pytest under
+build/venv, because a system Python may refuse pip. `signoff run` judges every
+row of the specification at the corners tt, ss_cold and ff_hot and with five
+mismatch seeds, and the drawn core's DRC, LVS and extraction. Only a run whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed is on the list of open items in `signoff/pending`.
 
-On a fresh machine, this runs the whole receiver at the typical corner and
-prints its figures (make installs NumPy and pytest where they are missing):
+On a fresh machine, this draws the core and runs the whole receiver at the
+typical corner, printing its figures:
 
     make typical
 
@@ -129,15 +200,26 @@ and this passes the tests (pytest, then `signoff run` on every configuration in
 
     make test
 
-`.ci/run` installs what the tests use and then runs `make test`.
+`.ci/run` installs what the tests use and then runs `make test`. The targets
+below are run by hand and their results are recorded in doc/.
+
+| Target | What it does | Record |
+|---|---|---|
+| layout | draws rf_core (build/layout/rf_core.gds) and folds its extraction | |
+| plot | the picture of the layout | doc/rf_core_layout.png |
+| noise-budget | NF estimate from .noise at the three corners, extracted core | doc/noise_budget.rst |
+| crossings | block benches and rx at the five crossing corners | doc/crossings.rst |
+| mismatch | rx at tt over 30 mismatch seeds | doc/crossings.rst |
 
 ## 5. Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | the blocks |
-| bench/ | testbenches (ngspice decks) and their post scripts; bench/rx.py is the trim and in-circuit bench |
-| anser/ | measurement code: first harmonics, S11, gm·Rs, the decay fit, the trim search |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| layout/ | the Magic script that draws rf_core, the finger folding of its extraction, the layout picture's generator |
+| bench/ | testbenches (ngspice decks) and their post scripts; bench/rx.py is the trim and in-circuit bench, bench/noise_budget.py the noise estimate |
+| anser/ | measurement code: first harmonics, S11, gm·Rs, LO leakage, the decay fit, the trim search and its block runs, the noise equations |
+| sweeps/ | the crossings and mismatch runs outside CI |
+| signoff/ | the sign-off configurations (receiver and drawn core), the locked limits and the open items |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review and the failures met on the way |
+| doc/ | the design review, the failures met on the way, the noise budget, the crossings and mismatch, the layout picture |
