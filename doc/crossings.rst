@@ -122,17 +122,17 @@ given in section 1, on the extracted core.
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 Corner          Code  cg_db  s11_db  Z_in (ohm)    gmrs   gmrs_untrimmed  power_mw  S11 drift (dB)
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
-tt              5     -1.69  -16.32  44.0 - j13.2  0.961  1.036           15.8      0.05
-ss_cold         7     -2.92  -12.04  69.2 - j23.6  1.064  1.111           12.5      0.13
-ff_hot          3     -1.45  -14.33  37.7 - j11.8  0.864  0.956           20.6      0.05
-ss_hot          7     -3.02  -10.68  71.4 - j29.6  0.861  0.908           13.0      0.15
-ff_cold         3     -1.18  -12.46  32.6 - j9.5   1.056  1.167           19.1      0.08
-ff_hot_low      3     -2.42  -16.43  45.7 - j14.0  0.858  0.948           13.4      0.00
-ff_hot_rc_high  3     -0.98  -16.56  47.6 - j14.5  0.863  0.956           20.6      0.03
-ss_cold_rc_low  7     -3.86  -14.68  57.1 - j18.8  1.066  1.111           12.5      0.03
+tt              5     -1.50  -17.58  44.0 - j11.0  0.963  1.036           15.8      0.04
+ss_cold         7     -2.91  -12.13  69.1 - j23.2  1.064  1.111           12.5      0.11
+ff_hot          3     -1.43  -14.32  37.7 - j11.8  0.865  0.956           20.6      0.02
+ss_hot          7     -3.00  -10.77  71.4 - j29.1  0.862  0.908           13.0      0.13
+ff_cold         3     -1.20  -12.18  32.2 - j9.8   1.055  1.167           19.1      0.06
+ff_hot_low      3     -2.40  -16.47  45.5 - j13.8  0.858  0.948           13.4      0.01
+ff_hot_rc_high  3     -1.00  -16.43  47.9 - j14.8  0.864  0.956           20.6      0.09
+ss_cold_rc_low  7     -3.83  -14.79  56.8 - j18.5  1.066  1.111           12.5      0.03
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 
-Conversion gain stays at -3.86 dB or better, S11 at -10.68 dB or better and
+Conversion gain stays at -3.83 dB or better, S11 at -10.77 dB or better and
 gm·Rs within 0.858 to 1.066, so those rows hold at every crossing. Power is
 highest at 1.98 V (19.1 mW at ff_cold, 20.6 mW at 85 C); the specification bounds
 it at tt only.
@@ -148,9 +148,9 @@ settled at -8.90 dB, so the miss was real. The corner combines the slowest LO
 buffer (flat top 210 ps, passive pulse 289 ps) with the highest R_L at ss
 (211 ohm). The LO buffer now holds every active window back against its passive
 window, which turns the loop gain forward against the lag of the port
-capacitance, and the same crossing gives S11 -10.68 dB on the extracted core.
+capacitance, and the same crossing gives S11 -10.77 dB on the extracted core.
 
-The active overlap at ss_hot is 0.4 ps. The receiver works there (gm·Rs 0.861,
+The active overlap at ss_hot is 0.4 ps. The receiver works there (gm·Rs 0.862,
 the LNA current within 0.72 % of the DAC's), but a slower LO buffer would open a
 gap between the active windows at that crossing.
 
@@ -169,12 +169,15 @@ samples is given below.
 ==============  ========  ========  ========  ==================
 Figure          Min       Max       Mean      Standard deviation
 ==============  ========  ========  ========  ==================
-cg_db           -1.731    -1.668    -1.696    0.016
-s11_db          -16.71    -16.13    -16.36    0.146
-gmrs            0.944     0.971     0.957     0.0072
-power_mw        15.71     15.85     15.78     0.038
+cg_db           -1.687    -1.468    -1.566    0.051
+s11_db          -17.63    -16.15    -17.07    0.376
+gmrs            0.945     0.973     0.959     0.0072
+power_mw        15.70     15.84     15.77     0.037
 ==============  ========  ========  ========  ==================
 
 Every sample meets the rows conversion_gain, s11 and gmrs with wide margin. The
-same run gave S11 of -16.26 and -16.58 dB with the LO at 402 and 405 MHz, without
-mismatch. The run took 121 CPU minutes for its 33 rx runs on this machine.
+largest change of cg_db between the last two 50-cycle windows among the samples
+was 0.047 dB, close to the 0.05 dB at which a run fails itself as not settled.
+The same run gave S11 of -17.19 dB with the LO at 402 and at 405 MHz, without
+mismatch. It took 137 CPU minutes for its 33 rx runs on this machine (25 minutes
+on six of its cores).

@@ -130,8 +130,8 @@ The table lists every case, its severity, what was done and where it is shown.
        0.44 pF on rf and took S11 at ss_cold to -8.72 dB. Every active LO window
        now lags its passive window by 110 to 180 ps (two matched stages in the
        active branch of lo_buffer), which turns the loop gain forward against
-       the port's lag: S11 at ss_cold is about -12 dB on the extracted core, and
-       -10.7 dB at the worst crossing (ss devices at 85 C and 1.62 V).
+       the port's lag: S11 at ss_cold is -12.1 dB on the extracted core, and
+       -10.8 dB at the worst crossing (ss devices at 85 C and 1.62 V).
      - rx at ss_cold on the extracted core; make crossings
      - covered
    * - The planted faults stop failing once the core is drawn: the in-phase patch

@@ -53,8 +53,8 @@ Input match missed at ss, 1.62 V and 85 C
          one of the 300-cycle window
   Fix    the active LO windows held back against the passive ones (see the
          layout section) turn the loop gain forward; on the extracted core S11
-         at this crossing is -10.68 dB after trim (code 7), Z_in = 71.4 -
-         j29.6 ohm
+         at this crossing is -10.77 dB after trim (code 7), Z_in = 71.4 -
+         j29.1 ohm
   Run    make crossings (rx at ss_hot); receive at ss_hot, code 7, 700 cycles;
          rf_core_rsw and rf_core_port at ss_hot; make crossings again on the
          extracted core with the delayed active windows
@@ -301,7 +301,8 @@ R_L raised once the loop's lag was turned back (attempt 4)
          a corner inside the specification's ranges
   Run    rx at tt, ss_cold and ff_hot (403.5 MHz only) and stability at
          ss_cold and ff_hot, on the extracted core with both R_L values;
-         rx at the ss_hot crossing (sweeps/crossings.toml) with both
+         rx at the ss_hot crossing (sweeps/crossings.toml) with both; all
+         with the tanh-edged bench clocks that were in use then (section 3)
 
 5. Layout
 =========
