@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,12 +14,11 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from anser import blocks, ngspice, trim
+from anser import blocks, kit, ngspice, trim
 from anser.blocks import core
 from anser.noise import BOLTZMANN, dac_density, load_impedance, noise_factor
 from anser.waveform import MeasurementError
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 BLOCKS = ["ip/rf_core.spice", "ip/lna.spice", "ip/mixer_active.spice", "ip/mixer_passive.spice",
           "ip/dc_block.spice", "ip/bb_load.spice", "ip/bias_dac.spice"]
 
@@ -29,8 +27,6 @@ CORNERS = {
     "ss_cold": dict(process="ss", vdd=1.62, temp=-20, res="high", cap="high"),
     "ff_hot":  dict(process="ff", vdd=1.98, temp=85,  res="low",  cap="low"),
 }
-RESCAP = {"nom": "typical", "high": "high", "low": "low"}
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # trim search, as in the rx testbench
 CODES       = range(16)
@@ -49,29 +45,12 @@ RL_MISMATCH = 0.01
 # ---------------------------------------------------------------------------
 # Corner header
 # ---------------------------------------------------------------------------
-# Same form as the header that signoff writes for a corner: continuous models,
-# the process corner with its specialised cells, and the res and cap corner.
 
 
 def header(corner, vdd, temp):
     settings = CORNERS[corner]
-    process, resistor, capacitor = settings["process"], settings["res"], settings["cap"]
-    rescap = f"res_{RESCAP[resistor]}__cap_{RESCAP[capacitor]}"
-    lines = [f"* {corner}",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1",
-             f".include {PDK}/continuous/parameters_fet_{process}.spice",
-             f".include {PDK}/continuous/parameters_res_{resistor}.spice",
-             f".include {PDK}/continuous/parameters_cap_{capacitor}.spice"]
-    lines += [f".include {PDK}/continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [f".include {PDK}/corners/{process}.spice",
-              f".include {PDK}/corners/{process}/specialized_cells.spice",
-              f".include {PDK}/rescap/{rescap}.spice",
-              f".include {PDK}/rescap/{rescap}__lin.spice",
-              ".option seed=1 reltol=1e-3",
-              f".temp {temp}",
-              f".param vdd={vdd}"]
+    lines = [kit.models(corner, settings["process"], settings["res"], settings["cap"]),
+             ".option seed=1 reltol=1e-3", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 
@@ -202,9 +181,7 @@ def measure(corner, cells, folder):
     vdd, temp = settings["vdd"], settings["temp"]
     folder.mkdir(parents=True, exist_ok=True)
 
-    # The kit's models need the HSPICE compatibility mode, which ngspice reads
-    # from .spiceinit in the folder it runs in, as it does in signoff's runs.
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
 
     # Trim at the corner's process, 1.8 V and 27 C
     currents, gate, drain = blocks.sweep(folder, "trim", header(corner, TRIM_VDD, TRIM_TEMP), cells, CODES, TRIM_VDD)

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from anser import ngspice
+from anser import kit, ngspice
 from anser.waveform import MeasurementError
 
 CONFIG = "sweeps/crossings.toml"
@@ -32,13 +32,6 @@ BENCHES = {
 RX = ["code", "cg_db", "s11_db", "zin_re_ohm", "zin_im_ohm", "gmrs", "gmrs_untrimmed", "power_mw",
       "current_error_pct", "cg_drift_db", "s11_drift_db"]
 
-# Same start-up lines as the sign-off tool's own runs, so that the figures compare
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 # ---------------------------------------------------------------------------
 # Corner header
@@ -57,21 +50,7 @@ def corners():
 
 
 def header(corner):
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-    process = corner["process"]
-    res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
-    rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{cap}.spice",
-             *[f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")],
-             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    for name in files:
-        if not (library / name).is_file():
-            raise MeasurementError(f"the kit has no {library / name}")
-    lines = [f"* {corner['name']}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1", *[f".include {library / name}" for name in files]]
-    return "\n".join(lines)
+    return kit.models(corner["name"], corner["process"], corner.get("res", "nom"), corner.get("cap", "nom"))
 
 # ---------------------------------------------------------------------------
 # Block benches
@@ -143,7 +122,7 @@ def main():
         corner = known[name]
         folder = OUT / name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / ".spiceinit").write_text(kit.SPICEINIT)
         results[name] = {"corner": corner}
 
         benches = [*BENCHES, *([] if args.blocks_only else ["rx"])]
