@@ -11,7 +11,7 @@ PATHS = 8
 WINDOW = 50
 CURRENT_TOLERANCE = 0.01
 DRIFT_DB = 0.05
-RS = 50.0
+RS = port.SOURCE_RESISTANCE
 
 GATE = "v(xdut.rf)"
 COLUMNS = ["time", "v(src)", "v(rf_in)", GATE, *[f"v(bb{k})" for k in range(PATHS)], "i(vlna)", "i(vdd)", "i(vlo)"]

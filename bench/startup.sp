@@ -49,7 +49,8 @@ wrdata startup_settled.txt v(xdut.rf) i(vlna) i(vdd)
 alterparam ramp = 1
 reset
 * The ramp run takes a looser step and error control, because its figure is a
-* large-signal settling time against a 2 % band: about 40 % less CPU time.
+* large-signal settling time against a 2 % band. On a 60-cycle run trtol 20 cut
+* the steps by 13 % and reltol 3e-3 the CPU time by 31 %.
 option trtol = 20
 option reltol = 3e-3
 tran 10p $&tramped 0 20p
