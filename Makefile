@@ -7,6 +7,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 VENV    ?= build/venv
 MAGIC   ?= magic
+OPENVAF ?= openvaf
 PDK_ROOT ?= /opt/pdk
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
@@ -15,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches' post scripts call python3, so the environment's comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test deps pytest signoff typical layout plot noise-budget crossings mismatch clean
+.PHONY: test deps pytest signoff typical layout model plot noise-budget crossings mismatch clean
 
 # Everything CI runs
 test: pytest signoff
@@ -40,7 +41,7 @@ pytest: deps
 
 # Every configuration, whole; then each verdict's failed items again, so that the
 # tail of a log shows them, and the open items, whatever the verdict.
-signoff: deps layout
+signoff: deps layout model
 	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 		log=build/$$(basename $$config .toml).signoff.log; \
@@ -55,8 +56,8 @@ signoff: deps layout
 	exit $$status
 
 # Whole receiver at the typical corner, with its figures
-typical: deps layout
-	$(SIGNOFF) sim signoff/anser.toml receive rx --corner tt --samples 0
+typical: deps layout model
+	$(SIGNOFF) sim signoff/anser.toml receive rx model --corner tt --samples 0
 
 # Drawn core: GDS, Magic's extraction finger by finger, and the folded netlist that
 # sign-off simulates. Old outputs go first, because Magic exits 0 on a script error.
@@ -67,6 +68,13 @@ layout:
 	@test -s build/layout/rf_core.gds && test -s build/layout/rf_core_fingers.spice \
 		|| { tail -20 build/layout/magic.log; echo "layout: Magic wrote no GDS or netlist" >&2; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/layout/rf_core_fingers.spice build/layout/rf_core.spice
+
+# Baseband model for ngspice, compiled by OpenVAF. The old file goes first, so that
+# a failed compile leaves nothing for the model bench to load.
+model:
+	@mkdir -p build/model
+	@rm -f build/model/anser_bb.osdi
+	$(OPENVAF) model/anser_bb.va -o build/model/anser_bb.osdi
 
 # Picture of the drawn core for the documents
 plot: layout

@@ -2,7 +2,6 @@
 # noise.py  first-harmonic noise factor of the receiver
 # ---------------------------------------------------------------------------
 
-import cmath
 import math
 
 from anser.waveform import MeasurementError

@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,9 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np
 
-from anser import blocks, kit, ngspice, trim
-from anser.blocks import core
-from anser.noise import BOLTZMANN, dac_density, load_impedance, noise_factor
+from anser import blocks, kit, parts
+from anser.noise import dac_density, load_impedance, noise_factor
 from anser.waveform import MeasurementError
 
 BLOCKS = ["ip/rf_core.spice", "ip/lna.spice", "ip/mixer_active.spice", "ip/mixer_passive.spice",
@@ -29,17 +27,13 @@ CORNERS = {
 }
 
 # trim search, as in the rx testbench
-CODES       = range(16)
-TRIM_VDD    = 1.8
-TRIM_TEMP   = 27
-IREF        = blocks.IREF
+TRIM_VDD    = parts.TRIM_VDD
+TRIM_TEMP   = parts.TRIM_TEMP
 
 # equivalent
 RS          = blocks.RS
 FLO         = 403.5e6
-FIF         = 100e3
-PATHS       = 8
-RL_NOMINAL  = 179.0
+FIF         = parts.FIF
 RL_MISMATCH = 0.01
 
 # ---------------------------------------------------------------------------
@@ -65,172 +59,20 @@ def netlist(core):
     return "\n".join(f'.include "{path}"' for path in files) + "\n"
 
 # ---------------------------------------------------------------------------
-# Decks
+# Block runs
 # ---------------------------------------------------------------------------
-# The LNA is reached through rf_core's ports: lo_a0 high and every other LO line
-# low, so its drain feeds bb0 through one active switch. The baseband nodes follow
-# the gate, as they do in the loop, and the current is read at vss_lna.
-
-NOISE = """* noise budget, .noise at the operating point
-{header}
-{netlist}
-.option sparse
-
-Vdd   vdd  0 {{vdd}}
-Vlo   lo   0 {{vdd}}
-Vzero zero 0 0
-
-* LNA at its current
-Vg    g    0 dc {bias} ac 1
-Vbb   bb   0 {bias}
-Vlna  s    0 0
-Hlna  nlna 0 Vlna 1
-{lna}
-* Passive switch of bb0 on, lo_p4 high
-Vpr   prf  0 {bias}
-Vpd   pdrv 0 dc {bias} ac 1
-Vpb   pdrv pbb0 0
-Hpas  npas 0 Vpb 1
-Vpo   pbb  0 {bias}
-{passive}
-
-* Two active switches in series through y, LNA off with its source at the gate level
-Var   arf  0 {bias}
-Vad   abb0 0 dc {bias} ac 1
-Vab   abb1 adrv 0
-Vao   adrv 0 {bias}
-Hact  nact 0 Vab 1
-{active}
-
-* Baseband load of bb0, the other paths and bbcm held
-Vcm   lcm  0 {bbcm}
-Vld   ldrv 0 dc {bias} ac 1
-Vlb   ldrv lbb0 0
-Hload nload 0 Vlb 1
-Vlo7  lbb  0 {bias}
-Xload lbb0 lbb lbb lbb lbb lbb lbb lbb lcm 0 bb_load
-
-* DAC at the code into bbcm
-Iref  iref 0 {iref}
-Vt0   trim0 0 {trim0}
-Vt1   trim1 0 {trim1}
-Vt2   trim2 0 {trim2}
-Vt3   trim3 0 {trim3}
-Vdo   dout 0 dc {bbcm} ac 1
-Vdi   dcm  dout 0
-Hdac  ndac 0 Vdi 1
-Xdac  iref trim0 trim1 trim2 trim3 dcm vdd 0 bias_dac
-
-* Port: pin through the series capacitor, gate side biased through 1 Gohm
-Vpin  pin  0 dc 0 ac 1
-Vqb   qbias 0 {bias}
-Rqb   qbias qrf 1g
-Vqbb  qbb  0 {bias}
-Xblk  pin qrf 0 dc_block
-{port}
-
-* Gate side alone
-Vgs   gdrv 0 dc {bias} ac 1
-Vgb   gbb  0 {bias}
-{gate}
-
-.control
-set num_threads=1
-op
-let ilna = i(vlna)
-let idac = i(vdi)
-print ilna idac
-
-ac lin 1 {flo} {flo}
-let gm_re = real(i(vlna))
-let gm_im = imag(i(vlna))
-let port_re = real(-i(vpin))
-let port_im = imag(-i(vpin))
-let gate_im = imag(-i(vgs))
-print gm_re gm_im port_re port_im gate_im
-
-ac lin 1 {fif} {fif}
-let passive_re = real(i(vpb))
-let active_re = real(i(vab))
-let load_re = real(i(vlb))
-let load_im = imag(i(vlb))
-print passive_re active_re load_re load_im
-
-noise v(nlna) vg lin 1 {flo} {flo}
-let lna_density = onoise_spectrum^2
-print lna_density
-noise v(npas) vpd lin 1 {fif} {fif}
-let passive_density = onoise_spectrum^2
-print passive_density
-noise v(nact) vad lin 1 {fif} {fif}
-let active_density = onoise_spectrum^2
-print active_density
-noise v(nload) vld lin 1 {fif} {fif}
-let load_density = onoise_spectrum^2
-print load_density
-noise v(ndac) vdo lin 1 {fif} {fif}
-let dac_density = onoise_spectrum^2
-print dac_density
-.endc
-.end
-"""
 
 
 def measure(corner, cells, folder):
     settings = CORNERS[corner]
     vdd, temp = settings["vdd"], settings["temp"]
     folder.mkdir(parents=True, exist_ok=True)
-
     (folder / ".spiceinit").write_text(kit.SPICEINIT)
 
-    # Trim at the corner's process, 1.8 V and 27 C
-    currents, gate, drain = blocks.sweep(folder, "trim", header(corner, TRIM_VDD, TRIM_TEMP), cells, CODES, TRIM_VDD)
-    table = blocks.gm_rs_by_code(currents, gate, drain, CODES)
-    code = trim.nearest_code(table)
-
-    # Operating point at the corner
-    currents, gate, drain = blocks.sweep(folder, "corner", header(corner, vdd, temp), cells, [code], vdd)
-    idac = currents[f"idac{code}"]
-    bias = trim.crossing(gate, drain, idac)
-    bbcm = bias + idac * RL_NOMINAL / PATHS  # one path's share of I_dac above the baseband
-
-    # .noise at that point
-    bits = {f"trim{bit}": vdd * (code >> bit & 1) for bit in range(4)}
-    deck = NOISE.format(header=header(corner, vdd, temp), netlist=cells, bias=f"{bias:.5f}", bbcm=f"{bbcm:.5f}",
-                        iref=IREF, flo=FLO, fif=FIF, lna=core("lna", "g", "bb", "s"),
-                        passive=core("pas", "prf", ["pbb0"] + ["pbb"] * 7, "0", active=(), passive=(4,)),
-                        active=core("act", "arf", ["abb0", "abb1"] + ["abb0"] * 6, "arf", active=(0, 1)),
-                        port=core("port", "qrf", "qbb", "0"), gate=core("gate", "gdrv", "gbb", "0"), **bits)
-    names = ["ilna", "idac", "gm_re", "gm_im", "port_re", "port_im", "gate_im", "passive_re", "active_re",
-             "load_re", "load_im", "lna_density", "passive_density", "active_density", "load_density", "dac_density"]
-    found = ngspice.values(ngspice.run(deck, folder, "noise"), names)
-    for name, value in found.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"{corner}: {name} is not finite")
-
-    # Figures
-    kelvin = temp + 273.15
-    heat = 4 * BOLTZMANN * kelvin
-    omega_lo, omega_if = 2 * math.pi * FLO, 2 * math.pi * FIF
-    figures = dict(code=code, gmrs_block=table[code], idac_ma=found["idac"] * 1e3, bias_v=bias,
-                   gm_ms=found["gm_re"] * 1e3, gm_phase_deg=math.degrees(math.atan2(found["gm_im"], found["gm_re"])))
-    if not abs(found["ilna"] - idac) <= 0.01 * idac:
-        raise MeasurementError(f"{corner}: LNA current {found['ilna']:.4g} A is not the DAC's {idac:.4g} A")
-    if not (found["gm_re"] > 0 and found["passive_re"] > 0 and found["active_re"] > 0 and found["load_re"] > 0):
-        raise MeasurementError(f"{corner}: a conductance has the wrong sign; see {folder}/noise.log")
-    figures["gamma"] = found["lna_density"] / (heat * found["gm_re"])
-    figures["r_passive"] = 1 / found["passive_re"]
-    figures["passive_excess"] = found["passive_density"] / (heat * found["passive_re"])
-    figures["r_active"] = 1 / (2 * found["active_re"])
-    figures["active_excess"] = found["active_density"] / (heat * found["active_re"])
-    figures["r_load"] = 1 / found["load_re"]
-    figures["c_load_pf"] = found["load_im"] / omega_if * 1e12
-    figures["load_excess"] = found["load_density"] / (heat * found["load_re"])
-    figures["c_port_pf"] = found["port_im"] / omega_lo * 1e12
-    figures["c_gate_pf"] = found["gate_im"] / omega_lo * 1e12
-    figures["dac_density"] = found["dac_density"]
-    figures["kelvin"] = kelvin
-    return figures
+    code, table, idac, bias = parts.trimmed(folder, header(corner, TRIM_VDD, TRIM_TEMP), header(corner, vdd, temp),
+                                            cells, vdd)
+    figures = parts.measure(folder, header(corner, vdd, temp), cells, vdd, temp, code, idac, bias, FLO)
+    return figures | dict(code=code, gmrs_block=table[code])
 
 # ---------------------------------------------------------------------------
 # Estimate

@@ -4,16 +4,14 @@
 # ---------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from anser import blocks, ngspice, trim
+from anser import blocks, ngspice, receiver, trim
 from anser.environment import corner
-from anser.receiver import analyse
 from anser.waveform import MeasurementError
 
 CODES = range(16)
@@ -22,23 +20,6 @@ IREF = blocks.IREF
 CYCLES = 300
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
-
-# ---------------------------------------------------------------------------
-# In-circuit runs
-# ---------------------------------------------------------------------------
-
-
-def receiver_deck(header, netlist, code):
-    """The receive testbench at this code, with the corner's header after its own
-    defaults, since the last .param wins."""
-    bench = ROOT / "bench"
-    text = (bench / "receive.sp").read_text()
-    text = re.sub(r"(?m)^\.include\s+(\S+)\s*$", lambda match: f'.include "{(bench / match[1]).resolve()}"', text)
-    text = re.sub(r"(?m)^\.end\s*$", "", text)
-    corner = f'.include "{netlist}"\n.include "{header}"\n.param code = {code}\n'
-    if ".control" not in text:
-        raise MeasurementError("bench/receive.sp has no control section")
-    return text.replace(".control", corner + ".control", 1) + ".end\n"
 
 
 def main():
@@ -57,8 +38,8 @@ def main():
         spread = blocks.sweep(folder, "corner", f'.include "{header}"', cells, [MID_CODE], vdd)
         untrimmed = blocks.gm_rs_by_code(*spread, [MID_CODE])
 
-        ngspice.run(receiver_deck(header, netlist, code), folder, "receiver")
-        figures = analyse(folder / "receive_0.txt", folder / "receive_180.txt", freq, vdd, CYCLES, IREF)
+        ngspice.run(receiver.deck(ROOT / "bench" / "receive.sp", header, netlist, code), folder, "receiver")
+        figures = receiver.analyse(folder / "receive_0.txt", folder / "receive_180.txt", freq, vdd, CYCLES, IREF)
     except (KeyError, ValueError, OSError, MeasurementError) as error:
         print(f"rx: {error}", file=sys.stderr)
         return 1
