@@ -127,7 +127,14 @@ def test_card_rejects_a_negative_capacitance():
     found = parts.parameters(dict(FOUND, pin_im=FOUND["across_im"] * 0.9), *_sweep(), idac=1.7e-3, bias=0.65,
                              temp=27, flo=403.5e6)
     with pytest.raises(MeasurementError):
-        model.card(found, 403.5e6)
+        model.card(found | dict(r_window=6.0), 403.5e6)
+
+
+def test_window_resistance_by_hand():
+    # 10 mV each way, 1 mA and -1 mA: <g> = 0.1 S, so R_sw = 1 / (8 * 0.1)
+    assert parts.window_figure(1e-3, -1e-3) == pytest.approx(1.25)
+    with pytest.raises(MeasurementError):
+        parts.window_figure(-1e-3, 1e-3)
 
 
 def test_model_run_needs_the_compiled_model(tmp_path):

@@ -6,6 +6,7 @@ import math
 
 import pytest
 
+from anser import blocks
 from anser.noise import FOLDING, dac_density, first_order, load_impedance, noise_factor
 from anser.waveform import MeasurementError
 
@@ -142,7 +143,7 @@ def test_bench_header_takes_the_corner_files(corner, files):
 
 
 def test_bench_reaches_rf_core_by_its_ports():
-    line = _bench().core("pas", "prf", ["pbb0"] + ["pbb"] * 7, "0", active=(), passive=(4,))
+    line = blocks.core("pas", "prf", ["pbb0"] + ["pbb"] * 7, "0", active=(), passive=(4,))
     nodes = line.replace("\n+", " ").split()
     assert nodes[0] == "Xpas" and nodes[-1] == "rf_core"
     assert len(nodes) == 2 + 27
