@@ -45,11 +45,8 @@ def cycle_means(t, x, freq):
     return ends, np.diff(sums) / period
 
 
-def settling_time(run, final, vdd, freq):
-    """Time from the supply's 90 % point until the gate, averaged over each LO
-    cycle, stays within 2 % of final. A gate still outside the band in the last
-    cycle reads as the whole record after the 90 % point, so a short run can
-    never pass for a settled one."""
+def supply_mark(run, vdd):
+    """Time at which the supply first reaches 90 % of vdd."""
     t, supply = run["time"], run["v(vdd)"]
     above = np.nonzero(supply >= SUPPLY_MARK * vdd)[0]
     if above.size == 0:
@@ -57,7 +54,16 @@ def settling_time(run, final, vdd, freq):
     mark = above[0]
     if mark == 0:
         raise MeasurementError("the supply starts above its 90 % point: no ramp")
-    t90 = np.interp(SUPPLY_MARK * vdd, supply[mark - 1:mark + 1], t[mark - 1:mark + 1])
+    return np.interp(SUPPLY_MARK * vdd, supply[mark - 1:mark + 1], t[mark - 1:mark + 1])
+
+
+def settling_time(run, final, vdd, freq):
+    """Time from the supply's 90 % point until the gate, averaged over each LO
+    cycle, stays within 2 % of final. A gate still outside the band in the last
+    cycle reads as the whole record after the 90 % point, so a short run can
+    never pass for a settled one."""
+    t = run["time"]
+    t90 = supply_mark(run, vdd)
 
     ends, gate = cycle_means(t, run[GATE], freq)
     deviation = np.abs(gate - final)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from anser.startup import final_gate, settling_time
+from anser.startup import final_gate, settling_time, supply_mark
 from anser.waveform import MeasurementError
 
 FREQUENCY = 403.5e6
@@ -40,6 +40,12 @@ def test_final_gate_rejects_drift_and_current():
         final_gate(settled(drift=0.02), FREQUENCY, 300, IREF)
     with pytest.raises(MeasurementError, match="not settled"):
         final_gate(settled(lna=1.50e-3), FREQUENCY, 300, IREF)
+
+
+def test_supply_mark_known():
+    # 0 to 1.8 V over 0.6 us crosses 1.62 V at 0.54 us
+    assert supply_mark(ramp(0.5e-6), VDD) == pytest.approx(0.54e-6, abs=1e-10)
+    assert supply_mark(ramp(0.5e-6), VDD / 2) == pytest.approx(0.27e-6, abs=1e-10)
 
 
 def test_settling_time_known():
