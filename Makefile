@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches' post scripts call python3, so the environment's comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test deps pytest signoff typical layout plot noise-budget crossings mismatch clean
+.PHONY: test deps pytest signoff typical layout plot plots noise-budget crossings mismatch clean
 
 # Everything CI runs
 test: pytest signoff
@@ -71,6 +71,18 @@ layout:
 # Picture of the drawn core for the documents
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/rf_core.gds doc/rf_core_layout.png
+
+# Datasheet plots from the records of a sign-off run; PLOTS picks some of s11,
+# gain, nf and startup. matplotlib goes into the environment here only, because
+# CI draws no plots.
+PLOTS_RUN ?= build/signoff/anser
+PLOTS ?=
+plots: deps $(VENV)/.matplotlib
+	python3 doc/plots.py --run $(PLOTS_RUN) $(PLOTS)
+
+$(VENV)/.matplotlib: $(VENV)/.ready
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
 
 # NF estimate from .noise at the three corners on the extracted core, outside CI
 noise-budget: deps layout
