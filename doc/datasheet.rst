@@ -1,0 +1,414 @@
+=====================================
+Anser receiver front-end: datasheet
+=====================================
+
+1. Design
+=========
+
+Anser is a current-reuse receiver front-end for the 402 to 405 MHz MedRadio band
+on SKY130 (sky130A, 1.8 V devices only). A common-source LNA is stacked under an
+8-path active mixer, and each path ends in an RC load with its pole near 1.5 MHz.
+An 8-path passive mixer ties each baseband node back to the input half an LO
+period after its own active window. That frequency-translational loop sets a
+50 ohm match from the LO, biases the LNA gate from the baseband common mode and
+centres the cancellation of switch noise at gm·Rs = 1. The baseband follows the
+port, so conversion gain is near unity. A 4-bit PMOS DAC sets the LNA current
+through the loads, and its code trims gm·Rs for the process corner. A series
+capacitor inside the IP keeps the self-biased gate off the pin, so the input
+takes a grounded source or antenna with no external part.
+
+::
+
+               vdd                 vdd
+                |                   |
+      iref ->[bias_dac]<- trim<3:0> |
+                | I_dac (common mode only)
+              bbcm ---+---- ... ---+            bb_load: 8 x R_L from bbcm,
+                     R_L          R_L                    8 x C_B to vss
+                      |            |
+      bb<0> ----------+  ...  bb<7>+----------> eight baseband outputs
+        |  |                  |  |
+        |  +--[active k]--y   |  +--[passive]--+
+        |       (lo_a<k>) |   |   (lo_p<k+4>)  |
+        |              [lna] gate = rf --------+--[dc_block]-- rf_in
+        |                 |
+        |              vss_lna
+      lo_in<k> ->[lo_buffer x8]-> lo_a<k> (active switch k)
+                                  lo_p<k> (passive switch of bb<k+4>)
+
+The blocks are listed below. The LNA and both switch arrays form rf_core, which
+is drawn in Magic from the kit's device generators with the eight paths of each
+array in a common-centroid order. Every other block is simulated from its
+schematic.
+
+=============  ==========================================================  ==========
+Cell           Contents                                                    Drawn
+=============  ==========================================================  ==========
+anser_rx       top level, wiring only                                      no
+rf_core        lna, mixer_active and mixer_passive                         yes
+lna            nfet_01v8_lvt, 180/0.35 um in 36 fingers                    in rf_core
+mixer_active   8 lvt switches of 64/0.15 um                                in rf_core
+mixer_passive  8 lvt switches of 256/0.15 um, bb<k> gated by lo_p<k+4>     in rf_core
+dc_block       100 pF of stacked MIM in series with the input              no
+bb_load        8 n-diffusion R_L of 179 ohm, 8 MIM C_B of 560 pF           no
+bias_dac       PMOS mirror of iref, 1.53 to 2.04 mA in 16 codes            no
+lo_buffer      one phase, passive output and delayed active output         no
+=============  ==========================================================  ==========
+
+Each LO buffer holds its active window back against its passive window, by
+110 ps at ff_hot to 182 ps at ss_cold. The delay turns the loop gain forward
+against the lag of the port capacitance and keeps the match at ss_cold on the
+drawn core.
+
+2. Ports
+========
+
+The ports of anser_rx are listed below in netlist order.
+
+================  =========  ==============================================  ===========================================
+Port              Direction  Level                                           Function
+================  =========  ==============================================  ===========================================
+rf_in             in         any DC, 50 ohm source                           antenna input
+bb0 to bb7        out        DC at the LNA gate bias, about 0.6 to 0.7 V     baseband phases, path k on bb<k>
+lo_in0 to lo_in7  in         0 or vdd, 12.5 % duty                           8-phase LO, lo_in k high in window k
+trim0 to trim3    in         0 or vdd, static                                DAC code, trim0 is the LSB
+iref              in         20 uA sunk                                      reference of bias_dac
+vdd, vdd_lo       supply     1.62 to 1.98 V, same level                      core and LO buffers
+vss, vss_lna      ground     0 V                                             vss_lna is the LNA source alone
+================  =========  ==============================================  ===========================================
+
+3. Operating conditions
+=======================
+
+The IP is specified over the conditions below. The testbenches drive it as the
+last column says.
+
+=================  =============================================  =============================================
+Condition          Range                                          Testbench
+=================  =============================================  =============================================
+Supply             1.62 to 1.98 V on vdd and vdd_lo               ideal sources
+Temperature        -20 to 85 C                                    -20 C at ss_cold, 85 C at ff_hot
+Process            tt, ss and ff, kit resistors and capacitors    the sign-off corners below
+                   low, nominal or high
+LO                 402 to 405 MHz, 8 phases of 12.5 % duty        pulses of 50 ps edges through 100 ohm each
+Reference current  20 uA into iref                                ideal current source
+Trim code          static, 0 or vdd on trim0 to trim3             sources through 1 kohm
+Source             50 ohm at any DC level                         ideal source behind 50 ohm, no capacitor
+Baseband load      1 pF on each bb output                         1 pF for the next stage
+=================  =============================================  =============================================
+
+The sign-off corners, at which every row of section 4 is judged, are listed
+below. The LO is at 403.5 MHz unless a row says otherwise.
+
+=======  =======  =======  ========  ===========
+Corner   Process  vdd (V)  Temp (C)  Res and cap
+=======  =======  =======  ========  ===========
+tt       tt       1.80     27        nominal
+ss_cold  ss       1.62     -20       high
+ff_hot   ff       1.98     85        low
+=======  =======  =======  ========  ===========
+
+4. Specification
+================
+
+4.1 Receiver
+------------
+
+Every transistor figure in this section comes from one clean-clone run of
+``.ci/run`` (``make test``) at commit da0640a, by the bench named. In that run
+every bench simulated rf_core from its extraction (Magic, capacitance only,
+fingers folded by ``make layout``) and the other blocks from their schematics.
+The column Kind calls this *extracted*. The sign-off tool's own table labels
+the same rows "schematic", because of the blocks that stay schematic. The rows
+marked *model* come from the Verilog-A model, which is not built yet. The run's
+verdict on signoff/anser.toml was SIGNOFF OPEN, with noise_figure and
+model_agreement open.
+
+The table below holds every row of the specification and the project's own row
+gate_grounded_port. A blank cell is a corner at which the row is not run.
+
+========================  ==================  =====================  =====================  =====================  =========  ============
+Row                       Limit               tt                     ss_cold                ff_hot                 Kind       Run
+========================  ==================  =====================  =====================  =====================  =========  ============
+function_typical          at least -5 dB      -1.46                                                                extracted  CI, receive
+function                  at least -5 dB      -1.46                  -2.89                  -1.39                  extracted  CI, receive
+conversion_gain           at least -5 dB      -1.50                  -2.91                  -1.43                  extracted  CI, rx
+s11                       at most -9 dB       -17.58                 -12.13                 -14.32                 extracted  CI, rx
+s11_band_edges            at most -9 dB       -17.19 and -17.19                                                    extracted  CI, rx
+gmrs                      0.75 to 1.25        0.963                  1.064                  0.865                  extracted  CI, rx
+gmrs_untrimmed (stretch)  reported            1.036                  1.111                  0.956                  extracted  CI, rx
+power                     at most 20 mW, tt   15.8                   12.5                   20.6                   extracted  CI, rx
+noise_figure              at most 6 dB        pending the model run  pending the model run  pending the model run  model      model
+model_agreement           at most 1 dB        pending the model run  pending the model run  pending the model run  model      model
+iip3_oob (stretch)        at least +10 dBm    pending the model run  pending the model run  pending the model run  model      model
+loop_gain                 at most 0.8         0.65                   0.52                   0.59                   extracted  CI, stability
+startup                   at most 5 us        2.88                   3.28                   2.52                   extracted  CI, startup
+conversion_gain_mismatch  at least -5 dB      -1.59 to -1.47                                                       extracted  CI, rx
+s11_mismatch              at most -9 dB       -17.38 to -16.68                                                     extracted  CI, rx
+gmrs_mismatch             0.75 to 1.25        0.949 to 0.962                                                       extracted  CI, rx
+gate_grounded_port        0.5 to 0.8 V        0.665                  0.710                  0.620                  extracted  CI, startup
+========================  ==================  =====================  =====================  =====================  =========  ============
+
+The rows are measured as follows.
+
+- function and function_typical hold the DAC at mid code 8. Every other rx row
+  is taken after trim (section 5), at the code chosen for the corner.
+- Conversion gain is the first-harmonic amplitude across the eight baseband
+  outputs over the amplitude at rf_in, with the tone at the LO, over the last 50
+  of 300 LO cycles from the self-biased operating point. Each figure is half the
+  difference of two runs with the tone at 0 and 180 degrees. S11 comes from the
+  same pair.
+- s11_band_edges is S11 with the LO at 402 and at 405 MHz, in that order, at tt.
+- gm·Rs is Re(I_lna / V_gate) at the LO times 50 ohm, with V_gate the LNA gate
+  behind the series capacitor. gmrs_untrimmed is the trim's block-run estimate at
+  code 8, at the corner.
+- Power counts vdd and vdd_lo, with the LO buffers and without the bench's clock
+  sources. The limit applies at tt only.
+- loop_gain is the first-harmonic gain of the loop at the LO with the input port
+  open and the DAC at code 15, from the decay rate of a baseband pattern.
+- startup is the time from the supply's 90 % point until the LNA gate, averaged
+  over each LO cycle, stays within 2 % of its final value, at code 0 with the LO
+  running. gate_grounded_port is that final value with a grounded 50 ohm source.
+- The mismatch rows give the least and greatest figure over five fixed seeds at
+  tt. Section 6 gives the spread.
+
+Each 300-cycle run fails itself unless the LNA current is within 1 % of the DAC
+current and conversion gain moved less than 0.05 dB between the last two
+50-cycle windows. The input impedance after trim is 44.0 - j11.0 ohm at tt,
+69.1 - j23.2 ohm at ss_cold and 37.7 - j11.8 ohm at ff_hot.
+
+The start-up at tt is shown below, drawn by ``make plots`` (doc/plots.py) from the
+startup bench's ramp record of the same CI run, on the extracted core. The
+dashed lines mark the supply's 90 % point and the settling time that the bench
+measures, and the dotted line the limit.
+
+.. image:: startup_tt.png
+   :width: 640
+
+4.2 Drawn core
+--------------
+
+The drawn core has a sign-off configuration of its own (signoff/rf_core.toml),
+which the same CI run judged SIGNOFF PASS: KLayout and Magic DRC, LVS, the
+extraction, the planted layout fault and the rows below, all on the extracted
+core.
+
+=================  ==============  ======  =======  ======  =========  =================
+Row                Limit           tt      ss_cold  ff_hot  Kind       Run
+=================  ==============  ======  =======  ======  =========  =================
+port_capacitance   at most 2.5 pF  2.04    2.10     1.93    extracted  CI, rf_core_port
+switch_resistance  reported, ohm   5.68    14.84    4.43    extracted  CI, rf_core_rsw
+=================  ==============  ======  =======  ======  =========  =================
+
+The port capacitance limit is the most that keeps the specification's S11 of
+-9 dB at ss_cold, to first order, from the schematic core. The switch resistance
+is one passive switch with its gate at vdd and its channel at the level that the
+drawn LNA sets at 1.8 mA. At ss_cold it is far over the architecture's budget of
+8 ohm, and the match still holds there.
+
+4.3 Model against transistors
+-----------------------------
+
+The model is compared with the transistors at the LO, at each corner and at the
+trimmed code. The table below gives both. model_agreement is the difference of
+the two conversion gains.
+
+=====================================  =====================  =====================  =====================
+Figure at the LO                       tt                     ss_cold                ff_hot
+=====================================  =====================  =====================  =====================
+conversion gain, transistors (dB)      -1.50                  -2.91                  -1.43
+conversion gain, model (dB)            pending the model run  pending the model run  pending the model run
+S11, transistors (dB)                  -17.58                 -12.13                 -14.32
+S11, model (dB)                        pending the model run  pending the model run  pending the model run
+=====================================  =====================  =====================  =====================
+
+The transistor figures are the rx rows of section 4.1. The model's S11 and
+conversion gain against the RF offset from the LO (model_s11_tt.png and
+model_gain_tt.png, drawn by ``make plots``) are pending the model run.
+
+5. Trim
+=======
+
+The trim search picks, for each process corner, the code that brings gm·Rs
+nearest 1 at 1.8 V and 27 C, and that code then holds at the corner's supply and
+temperature. The search uses block runs of the DAC and of the LNA through
+rf_core's ports (seconds each). The table below gives the code and gm·Rs before
+and after trim, both from those block runs and in the circuit. The in-circuit
+figure at code 8 is the receive bench's; the others are printed by rx. All come
+from the CI run, on the extracted core.
+
+=======  ====  ==========  ==============  ==============  =================  =================
+Corner   Code  I_dac (mA)  Code 8, block   Code 8,         Trimmed, block     Trimmed,
+                           at the corner   in circuit      at 1.8 V and 27 C  in circuit
+=======  ====  ==========  ==============  ==============  =================  =================
+tt       5     1.697       1.036           0.995           1.002              0.963
+ss_cold  7     1.759       1.111           1.076           1.005              1.064
+ff_hot   3     1.634       0.956           0.915           0.997              0.865
+=======  ====  ==========  ==============  ==============  =================  =================
+
+I_dac is the DAC current in the circuit at the trimmed code. The trim removes the
+process spread at 27 C, where the block figure lands within 0.5 % of 1 at every
+corner. In the circuit gm·Rs reads 3 to 4 % below the block run at the same
+code and corner (0.995 against 1.036 at tt at code 8), so the trim, which
+centres the block figure, leaves the in-circuit figure at 0.963 at tt. The
+corner's temperature moves it further, up at -20 C (1.064) and down at 85 C
+(0.865). Measured in the circuit, the error of gm·Rs from 1 is 0.5, 7.6 and
+8.5 % at code 8 and 3.7, 6.4 and 13.5 % after trim, at tt, ss_cold and ff_hot.
+Every figure stays inside the gmrs row's range of 0.75 to 1.25.
+
+6. Mismatch
+===========
+
+The trimmed receiver was run at tt over five fixed mismatch seeds in CI and over
+30 seeds outside CI (``make mismatch``), whose first five are the same seeds. The
+30-seed run is recorded in the crossings and mismatch document, section 7, on the
+extracted core. Its spread is given below with the CI run's range.
+
+==========  ================  =======  =======  =======  ==================
+Figure      5 seeds, CI       Min      Max      Mean     Standard deviation
+==========  ================  =======  =======  =======  ==================
+cg_db       -1.591 to -1.469  -1.687   -1.468   -1.566   0.051
+s11_db      -17.38 to -16.68  -17.63   -16.15   -17.07   0.376
+gmrs        0.949 to 0.962    0.945    0.973    0.959    0.0072
+power_mw    15.72 to 15.78    15.70    15.84    15.77    0.037
+==========  ================  =======  =======  =======  ==================
+
+Each sample runs its own trim search. Over the 30 seeds it chose code 4 in 11
+samples, code 5 in 18 and code 6 in one; over the five CI seeds, code 4 in three
+and code 5 in two. Every sample meets conversion_gain, s11 and gmrs with wide
+margin.
+
+7. Crossings
+============
+
+The specification's ranges also allow corners that the sign-off corners do not
+cover. Five crossings, each an extreme corner with one setting moved, were run
+once outside CI (``make crossings``) and are recorded in the crossings and
+mismatch document. The trimmed receiver gave the figures below there, on the
+extracted core.
+
+==============  ==================================  ====  =====  ======  =====  ========
+Corner          Setting                             Code  cg_db  s11_db  gmrs   power_mw
+==============  ==================================  ====  =====  ======  =====  ========
+ss_hot          ss, 1.62 V, 85 C, res and cap high  7     -3.00  -10.77  0.862  13.0
+ff_cold         ff, 1.98 V, -20 C, low              3     -1.20  -12.18  1.055  19.1
+ff_hot_low      ff, 1.62 V, 85 C, low               3     -2.40  -16.47  0.858  13.4
+ff_hot_rc_high  ff, 1.98 V, 85 C, high              3     -1.00  -16.43  0.864  20.6
+ss_cold_rc_low  ss, 1.62 V, -20 C, low              7     -3.83  -14.79  1.066  12.5
+==============  ==================================  ====  =====  ======  =====  ========
+
+Conversion gain, S11 and gm·Rs hold at every crossing. The tightest case is
+ss_hot, with S11 at -10.77 dB and the overlap of adjacent active LO windows down
+to 0.4 ps against 12.8 ps or more at the sign-off corners. At every crossing
+the DAC stays monotonic, the passive LO windows never overlap and the baseband
+pole stays between 1.18 and 2.14 MHz. The stability and start-up benches were
+not run at the crossings.
+
+8. LO leakage at the port
+=========================
+
+The LO reaches the antenna because both switch arrays kick charge into the port,
+and the LO is in band. The receive bench prints the power delivered into the
+50 ohm source at f_LO and at 8 f_LO, from the mean of its 0 and 180 degree runs
+(which removes the tone), at code 8. The table below gives it from the CI run,
+on the extracted core. The specification sets no limit on it.
+
+=======  ==============  ================
+Corner   f_LO (dBm)      8 f_LO (dBm)
+=======  ==============  ================
+tt       -66.4           -31.7
+ss_cold  -80.2           -34.0
+ff_hot   -66.7           -31.9
+=======  ==============  ================
+
+9. Area
+=======
+
+The drawn core is shown below (``make plot``). The table gives the area of each
+block. rf_core is drawn; the other blocks are schematic, so their area is that of
+their capacitor plates or an estimate from their devices (twice the gate area for
+diffusion and contacts), with no wiring.
+
+.. image:: rf_core_layout.png
+   :width: 640
+
+===============================  ==========  ===============================================
+Block                            Area (mm²)  Source
+===============================  ==========  ===============================================
+rf_core                          0.0087      drawn, 181.25 x 48.05 um
+bb_load C_B                      2.240       32 plates of 264.6 x 264.6 um of single MIM
+bb_load bypass and R_L           0.025       one 158 x 158 um plate, R_L bodies 192 um²
+dc_block                         0.025       two stacked pairs of 111.6 x 111.6 um
+bias_dac and 8 lo_buffer         about 0.01  device estimate
+total                            about 2.31
+===============================  ==========  ===============================================
+
+C_B takes 97 % of the area. Stacking a second MIM layer over it, as the input
+capacitor does, would halve it.
+
+10. Noise figure
+================
+
+ngspice has no periodic noise analysis and its devices are silent in transient,
+so every noise figure here is an estimate. The row noise_figure is judged on the
+model's figure at a 100 kHz IF with the source at 290 K, and that figure is
+pending the model run. Until then the estimate from .noise of each block at its
+in-circuit operating point, combined in the first-harmonic equivalent of the
+architecture (section 3), stands in. It is recorded in the noise budget, whose
+parts are given below from its run on the schematic with the present sizing
+(section 4 of the noise budget) and whose totals are given from its run on the
+extracted core (section 7, ``make noise-budget``).
+
+=======================================  =====================  =====================  =====================
+Part of the noise factor                 tt                     ss_cold                ff_hot
+=======================================  =====================  =====================  =====================
+source, with folding                     1.053                  1.053                  1.053
+load R_L                                 2.440                  1.946                  2.995
+LNA                                      1.912                  1.610                  2.209
+passive switches                         0.004                  0.008                  0.005
+DAC, 1 % R_L mismatch                    0.001                  0.001                  0.001
+noise factor F, schematic                5.411                  4.618                  6.263
+noise factor F, extracted                5.414                  4.627                  6.266
+NF estimate, extracted (dB)              7.34                   6.65                   7.97
+NF, model (dB), row noise_figure         pending the model run  pending the model run  pending the model run
+NF in the load current, extracted (dB)   4.77                   4.31                   5.20
+NF in the load current, model (dB)       pending the model run  pending the model run  pending the model run
+=======================================  =====================  =====================  =====================
+
+The load's noise is the largest part. The loop cancels it in the current of the
+load branch, not in the voltage of the baseband node, which is the output. The
+figure in the load current is what a next stage holding the far end of each R_L
+at a virtual ground would see. It is a figure of its own and not the row.
+
+The equations bound the row. At ff_hot, with R_L free, gm·Rs anywhere from 0.75
+to 1.25, γ and the port capacitance as measured on the extracted core and S11 of
+the equivalent held at -9 dB, no sizing gives less than 6.75 dB (at gm·Rs 0.75
+and R_L 308 ohm). Four sizing attempts are recorded in the failures, section 4,
+and the row is expected to stay unmet. The plot of NF against IF
+(model_nf_tt.png, drawn by ``make plots``) is pending the model run.
+
+11. Open items
+==============
+
+The items below are open. The first five stand in the open items of the
+sign-off (signoff/pending); the rest are risks that no row gates.
+
+==========================  ==================================================================
+Item                        State
+==========================  ==================================================================
+noise_figure                Open. The estimate is 7.97 dB at ff_hot against 6 dB and the bound
+                            6.75 dB. The model's figure is pending the model run.
+model_agreement             Open, pending the model run.
+model                       The Verilog-A model and its bench are not built.
+fault_rl_half_length        The planted circuit fault that must move a model figure needs the
+                            model.
+datasheet                   The model's figures and plots above are pending the model run.
+iip3_oob (stretch)          Pending the model run. The row gates nothing.
+LO leakage                  -66.4 dBm at f_LO into the source at tt (section 8). The
+                            specification sets no limit.
+active LO overlap, ss_hot   0.4 ps at the ss_hot crossing. A slower LO buffer would open a gap
+                            between active windows there.
+crossings                   The stability and start-up benches were not run at the crossings.
+CI time                     111 CPU minutes on this machine. A host two to three times slower
+                            would exceed the aims of 30 minutes and about 200 CPU minutes.
+==========================  ==================================================================

@@ -69,6 +69,10 @@ The ports of anser_rx are listed below in netlist order.
 
 ## 3. Results
 
+The datasheet (doc/datasheet.rst) holds these figures with the trim, the
+mismatch spread, the crossings and the noise figure, and `make plots` draws its
+plots from a sign-off run.
+
 Every figure below comes from one clean-clone run of `.ci/run` (`make test`),
 bench and corner as named. Every bench simulates rf_core from its extraction
 (Magic, capacitance only, fingers folded by `make layout`) and the other blocks
