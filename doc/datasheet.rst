@@ -234,8 +234,8 @@ nearest 1 at 1.8 V and 27 C, and that code then holds at the corner's supply and
 temperature. The search uses block runs of the DAC and of the LNA through
 rf_core's ports (seconds each). The table below gives the code and gm·Rs before
 and after trim, both from those block runs and in the circuit. The in-circuit
-figure at code 8 is the receive bench's; the others are printed by rx. All come
-from the CI run, on the extracted core.
+figure at code 8 is the receive bench's, and rx prints the others. All come from
+the CI run, on the extracted core.
 
 =======  ====  ==========  ==============  ==============  =================  =================
 Corner   Code  I_dac (mA)  Code 8, block   Code 8,         Trimmed, block     Trimmed,
@@ -274,8 +274,8 @@ power_mw    15.72 to 15.78    15.70    15.84    15.77    0.037
 ==========  ================  =======  =======  =======  ==================
 
 Each sample runs its own trim search. Over the 30 seeds it chose code 4 in 11
-samples, code 5 in 18 and code 6 in one; over the five CI seeds, code 4 in three
-and code 5 in two. Every sample meets conversion_gain, s11 and gmrs with wide
+samples, code 5 in 18 and code 6 in one. Over the five CI seeds it chose code 4
+in three and code 5 in two. Every sample meets conversion_gain, s11 and gmrs with wide
 margin.
 
 7. Crossings
@@ -325,7 +325,7 @@ ff_hot   -66.7           -31.9
 =======
 
 The drawn core is shown below (``make plot``). The table gives the area of each
-block. rf_core is drawn; the other blocks are schematic, so their area is that of
+block. rf_core is drawn. The other blocks are schematic, so their area is that of
 their capacitor plates or an estimate from their devices (twice the gate area for
 diffusion and contacts), with no wiring.
 
@@ -357,7 +357,9 @@ in-circuit operating point, combined in the first-harmonic equivalent of the
 architecture (section 3), stands in. It is recorded in the noise budget, whose
 parts are given below from its run on the schematic with the present sizing
 (section 4 of the noise budget) and whose totals are given from its run on the
-extracted core (section 7, ``make noise-budget``).
+extracted core (section 7, ``make noise-budget``). The table below gives the
+parts and totals of the noise factor at the baseband node, with the model's
+figures beside them.
 
 =======================================  =====================  =====================  =====================
 Part of the noise factor                 tt                     ss_cold                ff_hot
@@ -391,7 +393,7 @@ and the row is expected to stay unmet. The plot of NF against IF
 ==============
 
 The items below are open. The first five stand in the open items of the
-sign-off (signoff/pending); the rest are risks that no row gates.
+sign-off (signoff/pending), and the rest are risks that no row gates.
 
 ==========================  ==================================================================
 Item                        State
