@@ -357,3 +357,30 @@ Input match at ss_cold lost on the extracted core
          folded extraction; the LO buffer bench (schematic) at tt, ss_cold
          and ff_hot; rx and receive at every corner and stability at ss_cold
          and ff_hot on the folded extraction
+
+6. Baseband model
+=================
+
+Model gain 0.88 dB over the transistors at ss_cold
+  Cause  the first model took R_sw from the static switch (gate at vdd, 14.6
+         ohm at ss_cold), but the real window is cut short by the LO buffer's
+         edges, and most at ss_cold; conversion gain from the model was -1.10,
+         -2.03 and -1.01 dB against -1.50, -2.91 and -1.43 dB on transistors at
+         tt, ss_cold and ff_hot (errors 0.40, 0.88 and 0.42 dB), and the
+         model's Re(Z_in) was 58.5 ohm at ss_cold against 69.1 ohm
+  Fix    R_sw from a block run of one LO buffer, fed like the benches' clock,
+         driving the passive switch with a 10 mV DC step each way over six LO
+         cycles: R_sw = 1 / (8 <g>) is 6.75, 17.33 and 5.13 ohm against 5.62,
+         14.61 and 4.38 ohm static; errors 0.22, 0.63 and 0.28 dB
+  Run    model at tt, ss_cold and ff_hot, extracted core, before and after
+
+Planted fault that crashed its bench
+  Cause  the first choice of the model's circuit fault, the passive driver's
+         output PMOS at a tenth of its width (17 for 170 um), slowed the passive
+         windows so much that the transistor pair failed its own settling check
+         (LNA current 1.2 % from the DAC's) at tt; signoff does not count a
+         crash as a catch
+  Fix    the fault became R_L of paths 1 to 7 at half length, which the block
+         runs (path 0) do not see: at tt the transistors give -3.16 dB, the
+         model -1.28 dB, cg_error_db 1.88 dB, with every self-check passing
+  Run    model at tt with each patch
