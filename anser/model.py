@@ -222,7 +222,7 @@ def run(folder, values, temp, osdi):
     # out-of-band IIP3, IM3 read at the IF against the in-band gain there
     two = read_table(folder / "model_two_tone.txt", ["time", "v(tbi)", "v(tbq)"])
     gain_if = complex(found["im3_re"], found["im3_im"]) / 2
-    figures["iip3_oob_dbm"] = iip3_dbm(two["time"], two["v(tbi)"], two["v(tbq)"], gain_if)
+    figures["iip3_oob_dbm"] = iip3_dbm(two["time"], two["v(tbi)"], two["v(tbq)"], gain_if, tone=TONE_VOLTS)
 
     # records for the plots
     write_records(folder)
