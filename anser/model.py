@@ -76,40 +76,32 @@ ac dec 20 10k 100Meg
 {sweep_lets}
 wrdata model_ac.txt {sweep_names}
 
-noise v(ubi) vui lin 1 {fif} {fif}
-let node_total = onoise_spectrum
-print node_total
-noise v(uload) vui lin 1 {fif} {fif}
-let load_total = onoise_spectrum
-print load_total
-noise v(ubi) vui dec 10 10k 10Meg
-setplot previous
-wrdata model_node_1.txt onoise_spectrum
-noise v(uload) vui dec 10 10k 10Meg
-setplot previous
-wrdata model_load_1.txt onoise_spectrum
-
+{noise_all}
 alterparam circuit = 0
 reset
-noise v(ubi) vui lin 1 {fif} {fif}
-let node_source = onoise_spectrum
-print node_source
-noise v(uload) vui lin 1 {fif} {fif}
-let load_source = onoise_spectrum
-print load_source
-noise v(ubi) vui dec 10 10k 10Meg
-setplot previous
-wrdata model_node_0.txt onoise_spectrum
-noise v(uload) vui dec 10 10k 10Meg
-setplot previous
-wrdata model_load_0.txt onoise_spectrum
-
+{noise_source}
 * The IM3 product is some 70 dB under the tones, so the run's own error must be far smaller.
 option reltol=1e-6 abstol=1e-15 vntol=1e-10
 tran {step} {stop} 0 {step}
 wrdata model_two_tone.txt v(tbi) v(tbq)
 .endc
 .end
+"""
+
+
+# NF at the IF from the node voltage and from the load current, then NF against IF
+NOISE_RUNS = """noise v(ubi) vui lin 1 {fif} {fif}
+let node_{label} = onoise_spectrum
+print node_{label}
+noise v(uload) vui lin 1 {fif} {fif}
+let load_{label} = onoise_spectrum
+print load_{label}
+noise v(ubi) vui dec 10 10k 10Meg
+setplot previous
+wrdata model_node_{flag}.txt onoise_spectrum
+noise v(uload) vui dec 10 10k 10Meg
+setplot previous
+wrdata model_load_{flag}.txt onoise_spectrum
 """
 
 
@@ -146,7 +138,9 @@ def deck(values, temp, osdi):
     text = " ".join(f"{name}={value:.6g}" for name, value in values.items())
     return DECK.format(temp=temp, amp=TONE_VOLTS, f1=TONE_LOW, f2=TONE_HIGH, card=text, osdi=osdi.resolve(),
                        offset=LO_OFFSET, lo_lets=lo_lets, lo_names=lo_names, im3=IM3, sweep_lets=sweep_lets,
-                       sweep_names=sweep_names, fif=FIF, step=TRAN_STEP, stop=SETTLE + IM3_CYCLES / IM3)
+                       sweep_names=sweep_names, step=TRAN_STEP, stop=SETTLE + IM3_CYCLES / IM3,
+                       noise_all=NOISE_RUNS.format(fif=FIF, label="total", flag=1),
+                       noise_source=NOISE_RUNS.format(fif=FIF, label="source", flag=0))
 
 # ---------------------------------------------------------------------------
 # Figures

@@ -10,6 +10,7 @@ from anser import harmonic, port
 from anser.waveform import MeasurementError, read_table
 
 PATHS = 8
+CYCLES = 300
 WINDOW = 50
 CURRENT_TOLERANCE = 0.01
 DRIFT_DB = 0.05

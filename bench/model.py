@@ -15,9 +15,6 @@ from anser.environment import corner
 from anser.waveform import MeasurementError
 
 OSDI = ROOT / "build" / "model" / "anser_bb.osdi"
-CYCLES = 300
-TRIM_VDD = 1.8
-TRIM_TEMP = 27
 
 
 def main():
@@ -28,7 +25,7 @@ def main():
         corner_header, cells = f'.include "{header}"', f'.include "{netlist}"'
 
         # Trimmed code and its operating point, as rx finds them
-        nominal = f".temp {TRIM_TEMP}\n.param vdd = {TRIM_VDD}"
+        nominal = f".temp {parts.TRIM_TEMP}\n.param vdd = {parts.TRIM_VDD}"
         code, _, idac, bias = parts.trimmed(folder, corner_header, corner_header, cells, vdd, nominal)
 
         # Parameters from the block runs, then the model
@@ -38,7 +35,8 @@ def main():
 
         # Transistors at the same code
         ngspice.run(receiver.deck(ROOT / "bench" / "receive.sp", header, netlist, code), folder, "receiver")
-        circuit = receiver.analyse(folder / "receive_0.txt", folder / "receive_180.txt", freq, vdd, CYCLES, parts.blocks.IREF)
+        circuit = receiver.analyse(folder / "receive_0.txt", folder / "receive_180.txt", freq, vdd, receiver.CYCLES,
+                                   parts.blocks.IREF)
     except (KeyError, ValueError, OSError, MeasurementError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

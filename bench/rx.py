@@ -10,16 +10,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from anser import blocks, ngspice, receiver, trim
+from anser import blocks, ngspice, parts, receiver, trim
 from anser.environment import corner
 from anser.waveform import MeasurementError
 
 CODES = range(16)
 MID_CODE = 8
 IREF = blocks.IREF
-CYCLES = 300
-TRIM_VDD = 1.8
-TRIM_TEMP = 27
+TRIM_VDD = parts.TRIM_VDD
+TRIM_TEMP = parts.TRIM_TEMP
 
 
 def main():
@@ -39,7 +38,7 @@ def main():
         untrimmed = blocks.gm_rs_by_code(*spread, [MID_CODE])
 
         ngspice.run(receiver.deck(ROOT / "bench" / "receive.sp", header, netlist, code), folder, "receiver")
-        figures = receiver.analyse(folder / "receive_0.txt", folder / "receive_180.txt", freq, vdd, CYCLES, IREF)
+        figures = receiver.analyse(folder / "receive_0.txt", folder / "receive_180.txt", freq, vdd, receiver.CYCLES, IREF)
     except (KeyError, ValueError, OSError, MeasurementError) as error:
         print(f"rx: {error}", file=sys.stderr)
         return 1

@@ -185,7 +185,7 @@ tried.
 ## 4. Use
 
 The project needs `signoff`, the sign-off command installed on this machine
-(`signoff help`), ngspice 45, Magic, netgen and KLayout, the sky130A PDK under
+(`signoff help`), ngspice 45, OpenVAF, Magic, netgen and KLayout, the sky130A PDK under
 `$PDK_ROOT` (default /opt/pdk), Python 3 with its venv module, make and patch.
 The Makefile makes its own Python environment with NumPy and pytest under
 build/venv, because a system Python may refuse pip. `signoff run` judges every
@@ -210,6 +210,8 @@ below are run by hand and their results are recorded in doc/.
 | Target | What it does | Record |
 |---|---|---|
 | layout | draws rf_core (build/layout/rf_core.gds) and folds its extraction | |
+| model | compiles the baseband model (build/model/anser_bb.osdi) with OpenVAF | |
+| plots | the datasheet's plots from a sign-off run's records (PLOTS_RUN, default build/signoff/anser) | doc/*.png |
 | plot | the picture of the layout | doc/rf_core_layout.png |
 | noise-budget | NF estimate from .noise at the three corners, extracted core | doc/noise_budget.rst |
 | crossings | block benches and rx at the five crossing corners | doc/crossings.rst |
@@ -220,10 +222,11 @@ below are run by hand and their results are recorded in doc/.
 | Folder | Contents |
 |---|---|
 | ip/ | the blocks |
+| model/ | the baseband model in Verilog-A |
 | layout/ | the Magic script that draws rf_core, the finger folding of its extraction, the layout picture's generator |
-| bench/ | testbenches (ngspice decks) and their post scripts; bench/rx.py is the trim and in-circuit bench, bench/noise_budget.py the noise estimate |
-| anser/ | measurement code: first harmonics, S11, gm·Rs, LO leakage, the decay fit, the trim search and its block runs, the noise equations |
+| bench/ | testbenches (ngspice decks) and their post scripts; bench/rx.py is the trim and in-circuit bench, bench/model.py the model against the transistors, bench/noise_budget.py the noise estimate |
+| anser/ | measurement code: first harmonics, S11, gm·Rs, LO leakage, the decay fit, the trim search and its block runs, the model's parameters and figures, the noise equations |
 | sweeps/ | the crossings and mismatch runs outside CI |
 | signoff/ | the sign-off configurations (receiver and drawn core), the locked limits and the open items |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review, the failures met on the way, the noise budget, the crossings and mismatch, the layout picture |
+| doc/ | the datasheet and its plots (doc/plots.py), the design review, the failures met on the way, the noise budget, the crossings and mismatch, the layout picture |
