@@ -53,10 +53,12 @@ alterparam ramp = 1
 reset
 * The ramp run takes a looser step and error control, because its figure is a
 * large-signal settling time against a 2 % band. On a 60-cycle run trtol 20 cut
-* the steps by 13 % and reltol 3e-3 the CPU time by 31 %.
+* the steps by 13 % and reltol 3e-3 the CPU time by 31 %. A maximum step of 40 ps
+* in place of 20 ps cut the ramp run's CPU time by 22 % at tt and moved settle_us
+* by 4.8 ns at tt and 4.0 ns at ss_cold.
 option trtol = 20
 option reltol = 3e-3
-tran 10p $&tramped 0 20p
+tran 10p $&tramped 0 40p
 wrdata startup_ramp.txt v(xdut.rf) v(vdd)
 .endc
 .end
