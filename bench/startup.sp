@@ -54,8 +54,8 @@ reset
 * The ramp run takes a looser step and error control, because its figure is a
 * large-signal settling time against a 2 % band. On a 60-cycle run trtol 20 cut
 * the steps by 13 % and reltol 3e-3 the CPU time by 31 %. A maximum step of 40 ps
-* in place of 20 ps cut the ramp run's CPU time by 22 % at tt and moved settle_us
-* by 4.8 ns at tt and 4.0 ns at ss_cold.
+* in place of 20 ps cut the ramp run's CPU time by 22 % at tt and 26 % at ff_hot,
+* and moved settle_us by 4.8, 4.0 and 3.6 ns at tt, ss_cold and ff_hot.
 option trtol = 20
 option reltol = 3e-3
 tran 10p $&tramped 0 40p
