@@ -8,11 +8,14 @@
 * ---------------------------------------------------------------------------
 * Parameters
 * ---------------------------------------------------------------------------
+* A settled run of 250 cycles in place of 300 is a sixth shorter (about 19 s of
+* 113 s at ff_hot). It moved gate_final_v by at most 0.22 mV and settle_us by at most
+* 4 ns, and left the LNA current within 0.76 % of the DAC's at ss_cold.
 .param vdd     = 1.8
 .param flo_mhz = 403.5
 .param code    = 0
 .param iref    = 20u
-.param cycles  = 300
+.param cycles  = 250
 .param tramp   = 0.6u
 .param tlimit  = 5u
 .param ramp    = 0
@@ -50,10 +53,12 @@ alterparam ramp = 1
 reset
 * The ramp run takes a looser step and error control, because its figure is a
 * large-signal settling time against a 2 % band. On a 60-cycle run trtol 20 cut
-* the steps by 13 % and reltol 3e-3 the CPU time by 31 %.
+* the steps by 13 % and reltol 3e-3 the CPU time by 31 %. A maximum step of 40 ps
+* in place of 20 ps cut the ramp run's CPU time by 22 % at tt and 26 % at ff_hot,
+* and moved settle_us by 4.8, 4.0 and 3.6 ns at tt, ss_cold and ff_hot.
 option trtol = 20
 option reltol = 3e-3
-tran 10p $&tramped 0 20p
+tran 10p $&tramped 0 40p
 wrdata startup_ramp.txt v(xdut.rf) v(vdd)
 .endc
 .end
