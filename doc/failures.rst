@@ -109,6 +109,34 @@ Start-up read the whole record as unsettled
   Fix    the gate is averaged over each LO cycle before the band is applied
   Run    startup at tt
 
+Receive pair read optimistic at tt under the default step control
+  Cause  with trtol at its default of 7 and a 20 ps maximum step, the 300-cycle
+         pair read cg_db 0.11 dB and S11 0.84 dB high at tt (rx, code 5:
+         -1.50 and -17.58 dB against -1.61 and -16.74 dB with trtol 3.5), and
+         0.17 and 1.8 dB high at code 8 (receive); a 10 ps step and trtol 3.5
+         agreed with each other within 0.01 dB. At ss_cold the default was
+         within 0.02 dB of the tighter runs
+  Fix    the pair runs at trtol 14, which reads cg_db within 0.03 dB and S11
+         within 0.16 dB of trtol 3.5 at tt (rx), ss_cold and ff_hot (receive),
+         with a fifth less CPU time; every figure of receive, rx and model
+         comes from it. A 40 ps maximum step moved cg_db by 0.21 dB at tt and
+         was not taken
+  Run    receive at tt, ss_cold and ff_hot and rx at tt, with trtol 3.5, 7 and
+         14 and with 10, 20 and 40 ps maximum steps
+
+Loop gain depends on the length of its watch (open)
+  Cause  the stability bench subtracts the pattern of the 50 cycles before the
+         kick, taken after 100 settling cycles, but the loop settles to a
+         slightly different pattern, so the kicked envelope falls to a floor of
+         about 0.29 mV at tt and then rises slowly. The exponential fit over
+         320 cycles is mostly that floor: the same records give 0.65, 0.57,
+         0.40 and 0.37 at tt for watches of 320, 280, 200 and 160 cycles
+  Fix    none yet. The figure overestimates the loop gain, so the row's margin
+         is understated, not overstated; a fit of the pattern to a settled
+         value plus a decay would remove the floor and allow a watch of about
+         150 cycles
+  Run    stability at tt, ss_cold and ff_hot, cut at four watch lengths
+
 3. Continuous integration
 =========================
 
@@ -161,6 +189,19 @@ CI over its CPU budget once the core is extracted
          reltol 1e-3 and 1e-4; rx at tt and ss_cold with reltol 2e-3 and 3e-3;
          startup at tt with the 150-cycle settled run and at ss_cold with
          trtol = 20; the clean-clone CI run
+
+CPU time with the model bench
+  Cause  the model bench adds its own transistor pair at every corner and in
+         its planted fault, six 300-cycle pairs in all
+  Fix    the receiver benches solve with KLU (11 to 15 % less CPU time per
+         receive run, figures within 0.001 dB), the startup bench's reference
+         run is 250 cycles (gate within 0.22 mV and settle_us within 4 ns of
+         300 cycles) and its ramp run takes a 40 ps maximum step (a fifth less
+         CPU time, settle_us within 7 ns), and the pair runs at trtol 14
+         (section 2). The CPU time of the clean-clone run is in the README
+  Tried  a shorter stability watch: the figure moves with the watch (section 2)
+  Run    receive, stability and startup at tt, ss_cold and ff_hot, each before
+         and after
 
 4. Noise sizing
 ===============
