@@ -32,6 +32,11 @@ Rs    src     rf_in  50
 * ---------------------------------------------------------------------------
 .save v(src) v(rf_in) v(xdut.rf) v(bb0) v(bb1) v(bb2) v(bb3) v(bb4) v(bb5) v(bb6) v(bb7)
 +     i(vlna) i(vdd) i(vlo)
+* trtol 14 in place of the default 7, as a netlist option so that both runs of the
+* pair take it. Against trtol 3.5 it read cg_db within 0.06 dB and S11 within
+* 0.14 dB at tt (receive and rx) and ss_cold, where the default had read rx at tt
+* 0.20 dB and 1.2 dB high, and it takes a fifth less CPU time.
+.option trtol=14
 .tran 10p {cycles*period} 0 20p
 
 * ---------------------------------------------------------------------------
@@ -43,11 +48,6 @@ Rs    src     rf_in  50
 set wr_singlescale
 set wr_vecnames
 set numdgt = 15
-* trtol 14 in place of the default 7. Against runs with trtol 3.5, this setting
-* read cg_db within 0.03 dB and S11 within 0.16 dB at tt, ss_cold and ff_hot,
-* where the default had read them 0.11 and 0.84 dB high at tt (rx, code 5), and
-* it takes a fifth less CPU time.
-option trtol = 14
 run
 wrdata receive_0.txt v(src) v(rf_in) v(xdut.rf) v(bb0) v(bb1) v(bb2) v(bb3) v(bb4) v(bb5) v(bb6) v(bb7) i(vlna) i(vdd) i(vlo)
 alterparam phase = 180
