@@ -111,16 +111,21 @@ Start-up read the whole record as unsettled
 
 Receive pair read optimistic at tt under the default step control
   Cause  with trtol at its default of 7 and a 20 ps maximum step, the 300-cycle
-         pair read cg_db 0.11 dB and S11 0.84 dB high at tt (rx, code 5:
-         -1.50 and -17.58 dB against -1.61 and -16.74 dB with trtol 3.5), and
-         0.17 and 1.8 dB high at code 8 (receive); a 10 ps step and trtol 3.5
-         agreed with each other within 0.01 dB. At ss_cold the default was
-         within 0.02 dB of the tighter runs
-  Fix    the pair runs at trtol 14, which reads cg_db within 0.03 dB and S11
-         within 0.16 dB of trtol 3.5 at tt (rx), ss_cold and ff_hot (receive),
-         with a fifth less CPU time; every figure of receive, rx and model
-         comes from it. A 40 ps maximum step moved cg_db by 0.21 dB at tt and
-         was not taken
+         pair read high at tt: rx (code 5) gave cg_db -1.50 and S11 -17.58 dB
+         against -1.70 and -16.35 dB with trtol 3.5, and receive (code 8)
+         -1.46 and -18.50 dB against -1.64 and -16.57 dB; a 10 ps step and
+         trtol 3.5 agreed with each other within 0.01 dB on receive. At
+         ss_cold the default was within 0.03 dB of the tighter runs
+  Fix    the pair runs with the netlist option trtol = 14, which reads cg_db
+         within 0.06 dB and S11 within 0.14 dB of trtol 3.5 at tt (rx and
+         receive) and ss_cold, with a fifth less CPU time; every figure of
+         receive, rx and model comes from it. A 40 ps maximum step moved cg_db
+         by 0.21 dB at tt and was not taken
+  Tried  the same option set by the control section's option command before
+         the first run, in one clean-clone run: rx at tt read -1.59 dB against
+         -1.64 dB with the netlist option and receive at tt -1.51 dB against
+         -1.61 dB, as if the pair's second run, after reset, had not taken it;
+         the option moved into the netlist
   Run    receive at tt, ss_cold and ff_hot and rx at tt, with trtol 3.5, 7 and
          14 and with 10, 20 and 40 ps maximum steps
 
