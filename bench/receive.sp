@@ -34,8 +34,8 @@ Rs    src     rf_in  50
 +     i(vlna) i(vdd) i(vlo)
 * trtol 14 in place of the default 7, as a netlist option so that both runs of the
 * pair take it. Against trtol 3.5 it read cg_db within 0.06 dB and S11 within
-* 0.14 dB at tt (receive and rx) and ss_cold, where the default had read rx at tt
-* 0.20 dB and 1.2 dB high, and it takes a fifth less CPU time.
+* 0.15 dB at tt (receive and rx), ss_cold and ff_hot (receive), where the default
+* had read rx at tt 0.20 dB and 1.2 dB high, and it takes a fifth less CPU time.
 .option trtol=14
 .tran 10p {cycles*period} 0 20p
 

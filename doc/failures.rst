@@ -117,8 +117,8 @@ Receive pair read optimistic at tt under the default step control
          trtol 3.5 agreed with each other within 0.01 dB on receive. At
          ss_cold the default was within 0.03 dB of the tighter runs
   Fix    the pair runs with the netlist option trtol = 14, which reads cg_db
-         within 0.06 dB and S11 within 0.14 dB of trtol 3.5 at tt (rx and
-         receive) and ss_cold, with a fifth less CPU time; every figure of
+         within 0.06 dB and S11 within 0.15 dB of trtol 3.5 at tt (rx and
+         receive), ss_cold and ff_hot, with a fifth less CPU time; every figure of
          receive, rx and model comes from it. A 40 ps maximum step moved cg_db
          by 0.21 dB at tt and was not taken
   Tried  the same option set by the control section's option command before
