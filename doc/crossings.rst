@@ -116,25 +116,26 @@ R_L is n-diffusion with a positive temperature coefficient, so it spans 149 ohm
 The table gives the trimmed receiver as rx reports it: the code chosen at the
 corner's process, 1.8 V and 27 C, conversion gain, S11 and Z_in at the pin, gm·Rs
 after trim and at code 8, power, and the S11 drift between the last two 50-cycle
-windows. The figures come from the rx runs in ``make crossings``, whose command is
-given in section 1, on the extracted core.
+windows. The crossing rows come from the rx runs in ``make crossings`` at commit
+ad8237d (the pair at trtol 14), whose command is given in section 1, on the
+extracted core; the sign-off rows are the clean-clone CI run at the same commit.
 
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 Corner          Code  cg_db  s11_db  Z_in (ohm)    gmrs   gmrs_untrimmed  power_mw  S11 drift (dB)
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
-tt              5     -1.50  -17.58  44.0 - j11.0  0.963  1.036           15.8      0.04
-ss_cold         7     -2.91  -12.13  69.1 - j23.2  1.064  1.111           12.5      0.11
-ff_hot          3     -1.43  -14.32  37.7 - j11.8  0.865  0.956           20.6      0.02
-ss_hot          7     -3.00  -10.77  71.4 - j29.1  0.862  0.908           13.0      0.13
-ff_cold         3     -1.20  -12.18  32.2 - j9.8   1.055  1.167           19.1      0.06
-ff_hot_low      3     -2.40  -16.47  45.5 - j13.8  0.858  0.948           13.4      0.01
-ff_hot_rc_high  3     -1.00  -16.43  47.9 - j14.8  0.864  0.956           20.6      0.09
-ss_cold_rc_low  7     -3.83  -14.79  56.8 - j18.5  1.066  1.111           12.5      0.03
+tt              5     -1.64  -16.43  43.8 - j12.9  0.963  1.036           15.8      0.02
+ss_cold         7     -2.91  -12.16  69.0 - j23.0  1.064  1.111           12.5      0.11
+ff_hot          3     -1.44  -14.26  37.6 - j11.8  0.863  0.956           20.6      0.03
+ss_hot          7     -2.97  -10.87  71.2 - j28.7  0.862  0.908           13.0      0.14
+ff_cold         3     -1.07  -12.60  32.6 - j8.7   1.057  1.167           19.2      0.02
+ff_hot_low      3     -2.41  -16.41  45.6 - j13.9  0.858  0.948           13.4      0.01
+ff_hot_rc_high  3     -1.00  -16.46  47.7 - j14.7  0.862  0.956           20.6      0.07
+ss_cold_rc_low  7     -3.84  -14.83  56.8 - j18.4  1.066  1.111           12.5      0.02
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 
-Conversion gain stays at -3.83 dB or better, S11 at -10.77 dB or better and
+Conversion gain stays at -3.84 dB or better, S11 at -10.87 dB or better and
 gm·Rs within 0.858 to 1.066, so those rows hold at every crossing. Power is
-highest at 1.98 V (19.1 mW at ff_cold, 20.6 mW at 85 C); the specification bounds
+highest at 1.98 V (19.2 mW at ff_cold, 20.6 mW at 85 C); the specification bounds
 it at tt only.
 
 6. Findings
@@ -148,7 +149,7 @@ settled at -8.90 dB, so the miss was real. The corner combines the slowest LO
 buffer (flat top 210 ps, passive pulse 289 ps) with the highest R_L at ss
 (211 ohm). The LO buffer now holds every active window back against its passive
 window, which turns the loop gain forward against the lag of the port
-capacitance, and the same crossing gives S11 -10.77 dB on the extracted core.
+capacitance, and the same crossing gives S11 -10.87 dB on the extracted core.
 
 The active overlap at ss_hot is 0.4 ps. The receiver works there (gm·Rs 0.862,
 the LNA current within 0.72 % of the DAC's), but a slower LO buffer would open a
@@ -161,23 +162,22 @@ The stability and start-up testbenches were not run at the crossings.
 
 The trimmed receiver was run at tt over 30 fixed mismatch seeds, outside CI, with
 ``make mismatch MISMATCH_JOBS=6`` (``signoff sim signoff/anser.toml rx --corner tt --samples 30``,
-then ``sweeps/mismatch.py build/mismatch``), on the extracted core. CI runs the
-first five of the same seeds. Each sample runs its own trim search, which chose
-code 4 in 11 samples, code 5 in 18 and code 6 in one. The spread over the 30
-samples is given below.
+then ``sweeps/mismatch.py build/mismatch``) at commit ad8237d, on the extracted
+core. CI runs the first five of the same seeds. Each sample runs its own trim
+search, which chose codes 4 to 6 (mean 4.67). The spread over the 30 samples is
+given below.
 
 ==============  ========  ========  ========  ==================
 Figure          Min       Max       Mean      Standard deviation
 ==============  ========  ========  ========  ==================
-cg_db           -1.687    -1.468    -1.566    0.051
-s11_db          -17.63    -16.15    -17.07    0.376
-gmrs            0.945     0.973     0.959     0.0072
-power_mw        15.70     15.84     15.77     0.037
+cg_db           -1.671    -1.622    -1.649    0.014
+s11_db          -16.51    -16.24    -16.40    0.076
+gmrs            0.946     0.973     0.959     0.0072
+power_mw        15.71     15.85     15.78     0.037
 ==============  ========  ========  ========  ==================
 
 Every sample meets the rows conversion_gain, s11 and gmrs with wide margin. The
 largest change of cg_db between the last two 50-cycle windows among the samples
-was 0.047 dB, close to the 0.05 dB at which a run fails itself as not settled.
-The same run gave S11 of -17.19 dB with the LO at 402 and at 405 MHz, without
-mismatch. It took 137 CPU minutes for its 33 rx runs on this machine (25 minutes
-on six of its cores).
+was 0.010 dB, against the 0.05 dB at which a run fails itself as not settled
+(0.047 dB with the pair's earlier default step control). The same run gave S11
+of -16.46 and -16.40 dB with the LO at 402 and at 405 MHz, without mismatch.

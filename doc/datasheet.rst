@@ -115,39 +115,39 @@ ff_hot   ff       1.98     85        low
 ------------
 
 Every transistor figure in this section comes from one clean-clone run of
-``.ci/run`` (``make test``) at commit da0640a, by the bench named. In that run
+``.ci/run`` (``make test``) at commit ad8237d, by the bench named. In that run
 every bench simulated rf_core from its extraction (Magic, capacitance only,
 fingers folded by ``make layout``) and the other blocks from their schematics.
 The column Kind calls this *extracted*. The sign-off tool's own table labels
 the same rows "schematic", because of the blocks that stay schematic. The rows
-marked *model* come from the Verilog-A model, which is not built yet. The run's
-verdict on signoff/anser.toml was SIGNOFF OPEN, with noise_figure and
-model_agreement open.
+marked *model* come from the Verilog-A model (section 4.3), with its parameters
+from block runs of the same corner on the extracted core. The run's verdict on
+signoff/anser.toml was SIGNOFF OPEN, with noise_figure the one open item.
 
 The table below holds every row of the specification and the project's own row
 gate_grounded_port. A blank cell is a corner at which the row is not run.
 
-========================  ==================  =====================  =====================  =====================  =========  ============
-Row                       Limit               tt                     ss_cold                ff_hot                 Kind       Run
-========================  ==================  =====================  =====================  =====================  =========  ============
-function_typical          at least -5 dB      -1.46                                                                extracted  CI, receive
-function                  at least -5 dB      -1.46                  -2.89                  -1.39                  extracted  CI, receive
-conversion_gain           at least -5 dB      -1.50                  -2.91                  -1.43                  extracted  CI, rx
-s11                       at most -9 dB       -17.58                 -12.13                 -14.32                 extracted  CI, rx
-s11_band_edges            at most -9 dB       -17.19 and -17.19                                                    extracted  CI, rx
-gmrs                      0.75 to 1.25        0.963                  1.064                  0.865                  extracted  CI, rx
-gmrs_untrimmed (stretch)  reported            1.036                  1.111                  0.956                  extracted  CI, rx
-power                     at most 20 mW, tt   15.8                   12.5                   20.6                   extracted  CI, rx
-noise_figure              at most 6 dB        pending the model run  pending the model run  pending the model run  model      model
-model_agreement           at most 1 dB        pending the model run  pending the model run  pending the model run  model      model
-iip3_oob (stretch)        at least +10 dBm    pending the model run  pending the model run  pending the model run  model      model
-loop_gain                 at most 0.8         0.65                   0.52                   0.59                   extracted  CI, stability
-startup                   at most 5 us        2.88                   3.28                   2.52                   extracted  CI, startup
-conversion_gain_mismatch  at least -5 dB      -1.59 to -1.47                                                       extracted  CI, rx
-s11_mismatch              at most -9 dB       -17.38 to -16.68                                                     extracted  CI, rx
-gmrs_mismatch             0.75 to 1.25        0.949 to 0.962                                                       extracted  CI, rx
-gate_grounded_port        0.5 to 0.8 V        0.665                  0.710                  0.620                  extracted  CI, startup
-========================  ==================  =====================  =====================  =====================  =========  ============
+========================  =================  =================  =======  ======  =========  =============
+Row                       Limit              tt                 ss_cold  ff_hot  Kind       Run
+========================  =================  =================  =======  ======  =========  =============
+function_typical          at least -5 dB     -1.61                               extracted  CI, receive
+function                  at least -5 dB     -1.61              -2.90    -1.41   extracted  CI, receive
+conversion_gain           at least -5 dB     -1.64              -2.91    -1.44   extracted  CI, rx
+s11                       at most -9 dB      -16.43             -12.16   -14.26  extracted  CI, rx
+s11_band_edges            at most -9 dB      -16.45 and -16.40                   extracted  CI, rx
+gmrs                      0.75 to 1.25       0.963              1.064    0.863   extracted  CI, rx
+gmrs_untrimmed (stretch)  reported           1.036              1.111    0.956   extracted  CI, rx
+power                     at most 20 mW, tt  15.8               12.5     20.6    extracted  CI, rx
+noise_figure              at most 6 dB       7.38               6.67     8.03    model      CI, model
+model_agreement           at most 1 dB       0.36               0.64     0.29    model      CI, model
+iip3_oob (stretch)        at least +10 dBm   28.6               18.3     32.4    model      CI, model
+loop_gain                 at most 0.8        0.65               0.52     0.59    extracted  CI, stability
+startup                   at most 5 us       2.88               3.28     2.52    extracted  CI, startup
+conversion_gain_mismatch  at least -5 dB     -1.67 to -1.64                      extracted  CI, rx
+s11_mismatch              at most -9 dB      -16.46 to -16.34                    extracted  CI, rx
+gmrs_mismatch             0.75 to 1.25       0.949 to 0.962                      extracted  CI, rx
+gate_grounded_port        0.5 to 0.8 V       0.665              0.710    0.619   extracted  CI, startup
+========================  =================  =================  =======  ======  =========  =============
 
 The rows are measured as follows.
 
@@ -166,6 +166,12 @@ The rows are measured as follows.
   sources. The limit applies at tt only.
 - loop_gain is the first-harmonic gain of the loop at the LO with the input port
   open and the DAC at code 15, from the decay rate of a baseband pattern.
+- The pair runs with trtol 14, which reads within 0.06 dB (gain) and 0.15 dB
+  (S11) of a tighter step control; the default read S11 at tt 1.2 dB high
+  (failures, section 2).
+- noise_figure is the model's NF at a 100 kHz IF with the source at 290 K, an
+  estimate (section 10). iip3_oob is the model's, two tones at 20 and 39 MHz
+  above the LO with the IM3 product read at 1 MHz, from the LNA's cubic term.
 - startup is the time from the supply's 90 % point until the LNA gate, averaged
   over each LO cycle, stays within 2 % of its final value, at code 0 with the LO
   running. gate_grounded_port is that final value with a grounded 50 ohm source.
@@ -174,8 +180,10 @@ The rows are measured as follows.
 
 Each 300-cycle run fails itself unless the LNA current is within 1 % of the DAC
 current and conversion gain moved less than 0.05 dB between the last two
-50-cycle windows. The input impedance after trim is 44.0 - j11.0 ohm at tt,
-69.1 - j23.2 ohm at ss_cold and 37.7 - j11.8 ohm at ff_hot.
+50-cycle windows. The input impedance after trim is 43.8 - j12.9 ohm at tt,
+69.0 - j23.0 ohm at ss_cold and 37.6 - j11.8 ohm at ff_hot. The loop gain is an
+upper bound: its decay fit includes a floor left by the pattern before the kick
+(failures, section 2).
 
 The start-up at tt is shown below, drawn by ``make plots`` (doc/plots.py) from the
 startup bench's ramp record of the same CI run, on the extracted core. The
@@ -209,22 +217,69 @@ drawn LNA sets at 1.8 mA. At ss_cold it is far over the architecture's budget of
 4.3 Model against transistors
 -----------------------------
 
-The model is compared with the transistors at the LO, at each corner and at the
-trimmed code. The table below gives both. model_agreement is the difference of
-the two conversion gains.
+The baseband model (model/anser_bb.va, compiled by OpenVAF with ``make model``)
+is the loop's first-harmonic equivalent in complex form, I and Q around the LO.
+It holds the source behind 50 ohm at 290 K, the pin's capacitance, the series
+capacitor and the core side's capacitance, R_sw, the fundamental a = sinc(pi/8)
+of the passive staircase between the port and the path amplitude, the LNA's gm
+with its cubic term gm3 injected through the active mixer, and the eight loads
+R_L with C_B. Each resistive element and the LNA's drain carry white noise at
+the density that .noise gives for them. The DAC's common-mode noise, 0.001 of
+the noise factor in the noise budget, is left out.
 
-=====================================  =====================  =====================  =====================
-Figure at the LO                       tt                     ss_cold                ff_hot
-=====================================  =====================  =====================  =====================
-conversion gain, transistors (dB)      -1.50                  -2.91                  -1.43
-conversion gain, model (dB)            pending the model run  pending the model run  pending the model run
-S11, transistors (dB)                  -17.58                 -12.13                 -14.32
-S11, model (dB)                        pending the model run  pending the model run  pending the model run
-=====================================  =====================  =====================  =====================
+The model bench (bench/model.py) takes every parameter from block runs at the
+corner and at the trimmed code, on the extracted core through rf_core's own
+ports: the trim search, .op, .ac and .noise of the LNA, the passive switch, the
+load, the DAC and the series capacitor, a DC sweep of the LNA gate for gm3, and a
+six-cycle run of one LO buffer driving the passive switch, which gives R_sw over
+the real window as 1 / (8 <g>). It then runs the model and the transistor pair
+of the receive bench at the same code. The parameters of the CI run are listed
+below.
 
-The transistor figures are the rx rows of section 4.1. The model's S11 and
-conversion gain against the RF offset from the LO (model_s11_tt.png and
-model_gain_tt.png, drawn by ``make plots``) are pending the model run.
+==============================  ========  ========  ========
+Parameter                       tt        ss_cold   ff_hot
+==============================  ========  ========  ========
+code                            5         7         3
+gm at the LO (mS)               19.73     21.74     17.74
+gm3 (A/V³)                      -0.0508   -0.0605   -0.0402
+LNA γ from .noise               1.772     1.670     1.880
+R_sw static (ohm)               5.62      14.61     4.38
+R_sw over the window (ohm)      6.75      17.33     5.13
+R_L (ohm)                       179.2     182.2     177.0
+C_B (pF)                        561       626       499
+series capacitor (pF)           99.9      111.6     88.8
+core side of the port (pF)      1.927     1.989     1.883
+==============================  ========  ========  ========
+
+The core side of the port is rf_core's rf port with every passive switch off,
+plus 0.03 pF of the series capacitor's strap; 0.31 pF sits on the pin. The table
+below compares the model with the transistors at the LO.
+
+=====================================  ==============  ==============  ==============
+Figure at the LO                       tt              ss_cold         ff_hot
+=====================================  ==============  ==============  ==============
+conversion gain, transistors (dB)      -1.64           -2.91           -1.44
+conversion gain, model (dB)            -1.28           -2.27           -1.15
+model_agreement (dB)                   0.36            0.64            0.29
+S11, transistors (dB)                  -16.43          -12.16          -14.26
+S11, model (dB)                        -14.92          -11.04          -14.29
+Z_in, transistors (ohm)                43.8 - j12.9    69.0 - j23.0    37.6 - j11.8
+Z_in, model (ohm)                      44.5 - j16.3    61.5 - j30.3    39.2 - j13.7
+=====================================  ==============  ==============  ==============
+
+The model reads the gain 0.3 to 0.6 dB high, most at ss_cold, where the real
+window cuts the switch's conduction most and the model's Re(Z_in) is lowest
+against the transistors. With the static R_sw the model read 0.88 dB high at
+ss_cold (failures, section 6). The transistor figures here come from the model
+bench's own pair and match the rx rows of section 4.1. The model's S11 and
+conversion gain against the RF offset at tt are shown below (``make plots``,
+model, from the same CI run's records).
+
+.. image:: model_s11_tt.png
+   :width: 640
+
+.. image:: model_gain_tt.png
+   :width: 640
 
 5. Trim
 =======
@@ -242,8 +297,8 @@ Corner   Code  I_dac (mA)  Code 8, block   Code 8,         Trimmed, block     Tr
                            at the corner   in circuit      at 1.8 V and 27 C  in circuit
 =======  ====  ==========  ==============  ==============  =================  =================
 tt       5     1.697       1.036           0.995           1.002              0.963
-ss_cold  7     1.759       1.111           1.076           1.005              1.064
-ff_hot   3     1.634       0.956           0.915           0.997              0.865
+ss_cold  7     1.759       1.111           1.075           1.005              1.064
+ff_hot   3     1.634       0.956           0.914           0.997              0.863
 =======  ====  ==========  ==============  ==============  =================  =================
 
 I_dac is the DAC current in the circuit at the trimmed code. The trim removes the
@@ -252,53 +307,52 @@ corner. In the circuit gm·Rs reads 3 to 4 % below the block run at the same
 code and corner (0.995 against 1.036 at tt at code 8), so the trim, which
 centres the block figure, leaves the in-circuit figure at 0.963 at tt. The
 corner's temperature moves it further, up at -20 C (1.064) and down at 85 C
-(0.865). Measured in the circuit, the error of gm·Rs from 1 is 0.5, 7.6 and
-8.5 % at code 8 and 3.7, 6.4 and 13.5 % after trim, at tt, ss_cold and ff_hot.
+(0.863). Measured in the circuit, the error of gm·Rs from 1 is 0.5, 7.5 and
+8.6 % at code 8 and 3.7, 6.4 and 13.7 % after trim, at tt, ss_cold and ff_hot.
 Every figure stays inside the gmrs row's range of 0.75 to 1.25.
 
 6. Mismatch
 ===========
 
 The trimmed receiver was run at tt over five fixed mismatch seeds in CI and over
-30 seeds outside CI (``make mismatch``), whose first five are the same seeds. The
-30-seed run is recorded in the crossings and mismatch document, section 7, on the
-extracted core. Its spread is given below with the CI run's range.
+30 seeds outside CI (``make mismatch`` at commit ad8237d), whose first five are
+the same seeds. The 30-seed run is recorded in the crossings and mismatch
+document, section 7, on the extracted core. Its spread is given below with the
+CI run's range.
 
 ==========  ================  =======  =======  =======  ==================
 Figure      5 seeds, CI       Min      Max      Mean     Standard deviation
 ==========  ================  =======  =======  =======  ==================
-cg_db       -1.591 to -1.469  -1.687   -1.468   -1.566   0.051
-s11_db      -17.38 to -16.68  -17.63   -16.15   -17.07   0.376
-gmrs        0.949 to 0.962    0.945    0.973    0.959    0.0072
-power_mw    15.72 to 15.78    15.70    15.84    15.77    0.037
+cg_db       -1.666 to -1.638  -1.671   -1.622   -1.649   0.014
+s11_db      -16.46 to -16.34  -16.51   -16.24   -16.40   0.076
+gmrs        0.949 to 0.962    0.946    0.973    0.959    0.0072
+power_mw    15.72 to 15.80    15.71    15.85    15.78    0.037
 ==========  ================  =======  =======  =======  ==================
 
-Each sample runs its own trim search. Over the 30 seeds it chose code 4 in 11
-samples, code 5 in 18 and code 6 in one. Over the five CI seeds it chose code 4
-in three and code 5 in two. Every sample meets conversion_gain, s11 and gmrs with wide
-margin.
+Each sample runs its own trim search, which chose codes 4 to 6 over the 30
+seeds. Every sample meets conversion_gain, s11 and gmrs with wide margin.
 
 7. Crossings
 ============
 
 The specification's ranges also allow corners that the sign-off corners do not
 cover. Five crossings, each an extreme corner with one setting moved, were run
-once outside CI (``make crossings``) and are recorded in the crossings and
+once outside CI (``make crossings`` at commit ad8237d) and are recorded in the crossings and
 mismatch document. The trimmed receiver gave the figures below there, on the
 extracted core.
 
 ==============  ==================================  ====  =====  ======  =====  ========
 Corner          Setting                             Code  cg_db  s11_db  gmrs   power_mw
 ==============  ==================================  ====  =====  ======  =====  ========
-ss_hot          ss, 1.62 V, 85 C, res and cap high  7     -3.00  -10.77  0.862  13.0
-ff_cold         ff, 1.98 V, -20 C, low              3     -1.20  -12.18  1.055  19.1
-ff_hot_low      ff, 1.62 V, 85 C, low               3     -2.40  -16.47  0.858  13.4
-ff_hot_rc_high  ff, 1.98 V, 85 C, high              3     -1.00  -16.43  0.864  20.6
-ss_cold_rc_low  ss, 1.62 V, -20 C, low              7     -3.83  -14.79  1.066  12.5
+ss_hot          ss, 1.62 V, 85 C, res and cap high  7     -2.97  -10.87  0.862  13.0
+ff_cold         ff, 1.98 V, -20 C, low              3     -1.07  -12.60  1.057  19.2
+ff_hot_low      ff, 1.62 V, 85 C, low               3     -2.41  -16.41  0.858  13.4
+ff_hot_rc_high  ff, 1.98 V, 85 C, high              3     -1.00  -16.46  0.862  20.6
+ss_cold_rc_low  ss, 1.62 V, -20 C, low              7     -3.84  -14.83  1.066  12.5
 ==============  ==================================  ====  =====  ======  =====  ========
 
 Conversion gain, S11 and gm·Rs hold at every crossing. The tightest case is
-ss_hot, with S11 at -10.77 dB and the overlap of adjacent active LO windows down
+ss_hot, with S11 at -10.87 dB and the overlap of adjacent active LO windows down
 to 0.4 ps against 12.8 ps or more at the sign-off corners. At every crossing
 the DAC stays monotonic, the passive LO windows never overlap and the baseband
 pole stays between 1.18 and 2.14 MHz. The stability and start-up benches were
@@ -311,14 +365,16 @@ The LO reaches the antenna because both switch arrays kick charge into the port,
 and the LO is in band. The receive bench prints the power delivered into the
 50 ohm source at f_LO and at 8 f_LO, from the mean of its 0 and 180 degree runs
 (which removes the tone), at code 8. The table below gives it from the CI run,
-on the extracted core. The specification sets no limit on it.
+on the extracted core. The specification sets no limit on it. The figure at f_LO
+is a small residue of two large runs and is known to a few dB only: at tt it
+read -66.4 dBm with the pair's default step control and -71.2 dBm with trtol 14.
 
 =======  ==============  ================
 Corner   f_LO (dBm)      8 f_LO (dBm)
 =======  ==============  ================
-tt       -66.4           -31.7
-ss_cold  -80.2           -34.0
-ff_hot   -66.7           -31.9
+tt       -71.2           -32.2
+ss_cold  -80.7           -33.9
+ff_hot   -68.8           -30.6
 =======  ==============  ================
 
 9. Area
@@ -351,33 +407,37 @@ capacitor does, would halve it.
 
 ngspice has no periodic noise analysis and its devices are silent in transient,
 so every noise figure here is an estimate. The row noise_figure is judged on the
-model's figure at a 100 kHz IF with the source at 290 K, and that figure is
-pending the model run. Until then the estimate from .noise of each block at its
-in-circuit operating point, combined in the first-harmonic equivalent of the
-architecture (section 3), stands in. It is recorded in the noise budget, whose
-parts are given below from its run on the schematic with the present sizing
-(section 4 of the noise budget) and whose totals are given from its run on the
-extracted core (section 7, ``make noise-budget``). The table below gives the
-parts and totals of the noise factor at the baseband node, with the model's
-figures beside them.
+model's figure at a 100 kHz IF with the source at 290 K (section 4.3), whose
+noise sources are the LNA's drain, the passive switch and the loads at their
+.noise densities at the corner. The noise budget (``make noise-budget``)
+combines the same block runs in the first-harmonic equivalent of the
+architecture (section 3), with the static switch resistance and the port
+capacitance lumped at the pin, and gives the parts of the noise factor at the
+baseband node. The table below gives the budget's parts from its run on the
+schematic with the present sizing (section 4 of the noise budget), its totals
+from its run on the extracted core (section 7) and the model's figures from the
+CI run.
 
-=======================================  =====================  =====================  =====================
-Part of the noise factor                 tt                     ss_cold                ff_hot
-=======================================  =====================  =====================  =====================
-source, with folding                     1.053                  1.053                  1.053
-load R_L                                 2.440                  1.946                  2.995
-LNA                                      1.912                  1.610                  2.209
-passive switches                         0.004                  0.008                  0.005
-DAC, 1 % R_L mismatch                    0.001                  0.001                  0.001
-noise factor F, schematic                5.411                  4.618                  6.263
-noise factor F, extracted                5.414                  4.627                  6.266
-NF estimate, extracted (dB)              7.34                   6.65                   7.97
-NF, model (dB), row noise_figure         pending the model run  pending the model run  pending the model run
-NF in the load current, extracted (dB)   4.77                   4.31                   5.20
-NF in the load current, model (dB)       pending the model run  pending the model run  pending the model run
-=======================================  =====================  =====================  =====================
+=======================================  =======  =======  =======
+Part of the noise factor                 tt       ss_cold  ff_hot
+=======================================  =======  =======  =======
+source, with folding                     1.053    1.053    1.053
+load R_L                                 2.440    1.946    2.995
+LNA                                      1.912    1.610    2.209
+passive switches                         0.004    0.008    0.005
+DAC, 1 % R_L mismatch                    0.001    0.001    0.001
+noise factor F, schematic                5.411    4.618    6.263
+noise factor F, extracted                5.414    4.627    6.266
+NF estimate, extracted (dB)              7.34     6.65     7.97
+NF, model (dB), row noise_figure         7.38     6.67     8.03
+NF in the load current, extracted (dB)   4.77     4.31     5.20
+NF in the load current, model (dB)       4.85     4.36     5.29
+=======================================  =======  =======  =======
 
-The load's noise is the largest part. The loop cancels it in the current of the
+The model and the budget agree within 0.06 dB. The model takes R_sw over the
+real LO window (about 20 % above the static figure) and splits the port
+capacitance at the series capacitor, and it leaves out the DAC's noise. The
+load's noise is the largest part. The loop cancels it in the current of the
 load branch, not in the voltage of the baseband node, which is the output. The
 figure in the load current is what a next stage holding the far end of each R_L
 at a virtual ground would see. It is a figure of its own and not the row.
@@ -386,31 +446,34 @@ The equations bound the row. At ff_hot, with R_L free, gm·Rs anywhere from 0.75
 to 1.25, γ and the port capacitance as measured on the extracted core and S11 of
 the equivalent held at -9 dB, no sizing gives less than 6.75 dB (at gm·Rs 0.75
 and R_L 308 ohm). Four sizing attempts are recorded in the failures, section 4,
-and the row is expected to stay unmet. The plot of NF against IF
-(model_nf_tt.png, drawn by ``make plots``) is pending the model run.
+and the row stays unmet with its best figure, 8.03 dB at ff_hot. The NF against
+IF at tt is shown below (``make plots``, model, from the CI run's records). The
+load-current figure rises above 1 MHz, where C_B takes the branch current.
+
+.. image:: model_nf_tt.png
+   :width: 640
 
 11. Open items
 ==============
 
-The items below are open. The first five stand in the open items of the
-sign-off (signoff/pending), and the rest are risks that no row gates.
+The first item below stands in the open items of the sign-off
+(signoff/pending). The others are limits of the verification that no row gates.
 
 ==========================  ==================================================================
 Item                        State
 ==========================  ==================================================================
-noise_figure                Open. The estimate is 7.97 dB at ff_hot against 6 dB and the bound
-                            6.75 dB. The model's figure is pending the model run.
-model_agreement             Open, pending the model run.
-model                       The Verilog-A model and its bench are not built.
-fault_rl_half_length        The planted circuit fault that must move a model figure needs the
-                            model.
-datasheet                   The model's figures and plots above are pending the model run.
-iip3_oob (stretch)          Pending the model run. The row gates nothing.
-LO leakage                  -66.4 dBm at f_LO into the source at tt (section 8). The
-                            specification sets no limit.
-active LO overlap, ss_hot   0.4 ps at the ss_hot crossing. A slower LO buffer would open a gap
-                            between active windows there.
+noise_figure                Missed at every corner, 8.03 dB at ff_hot from the model against
+                            6 dB, with a bound of 6.75 dB from the equations (section 10).
+loop gain measurement       The decay fit includes a floor, so loop_gain is an upper bound
+                            that moves with the watch length (failures, section 2).
+model linearity             iip3_oob counts the LNA's cubic term only; the switches' own
+                            nonlinearity is not in the model.
+LO leakage                  -71.2 dBm at f_LO into the source at tt, known to a few dB
+                            (section 8). The specification sets no limit.
+active LO overlap, ss_hot   A fraction of a picosecond at the ss_hot crossing (section 7). A
+                            slower LO buffer would open a gap between active windows there.
 crossings                   The stability and start-up benches were not run at the crossings.
-CI time                     111 CPU minutes on this machine. A host two to three times slower
-                            would exceed the aims of 30 minutes and about 200 CPU minutes.
+CI time                     104 to 141 CPU minutes on this machine (README, section 3). A host
+                            two to three times slower would exceed the aims of 30 minutes and
+                            about 200 CPU minutes.
 ==========================  ==================================================================

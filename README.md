@@ -69,40 +69,54 @@ The ports of anser_rx are listed below in netlist order.
 
 ## 3. Results
 
-The datasheet (doc/datasheet.rst) holds these figures with the trim, the
-mismatch spread, the crossings and the noise figure, and `make plots` draws its
-plots from a sign-off run.
+The datasheet (doc/datasheet.rst) holds these figures with the model's
+parameters, the trim, the mismatch spread, the crossings and the noise figure,
+and `make plots` draws its plots from a sign-off run.
 
-Every figure below comes from one clean-clone run of `.ci/run` (`make test`),
-bench and corner as named. Every bench simulates rf_core from its extraction
-(Magic, capacitance only, fingers folded by `make layout`) and the other blocks
-from their schematics; signoff's own table calls these rows "schematic" because
-of those blocks, and each run's cells.spice holds "rf_core, extracted by the
-project". The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and
-cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low); the LO is at 403.5 MHz
-unless stated.
+Every figure below comes from one clean-clone run of `.ci/run` (`make test`) at
+commit ad8237d, bench and corner as named. Every transistor bench simulates
+rf_core from its extraction (Magic, capacitance only, fingers folded by `make
+layout`) and the other blocks from their schematics; signoff's own table calls
+these rows "schematic" because of those blocks, and each run's cells.spice holds
+"rf_core, extracted by the project". The rows of the model bench come from the
+Verilog-A model, whose parameters come from block runs at the same corner on the
+extracted core. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low); the LO is at
+403.5 MHz unless stated.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function (cg_db at code 8) | at least -5 dB | -1.46 | -2.89 | -1.39 | receive |
-| conversion_gain (after trim) | at least -5 dB | -1.50 | -2.91 | -1.43 | rx |
-| s11 (after trim) | at most -9 dB | -17.58 | -12.13 | -14.32 | rx |
-| s11_band_edges, 402 and 405 MHz | at most -9 dB | -17.19, -17.19 | | | rx |
-| gmrs (after trim) | 0.75 to 1.25 | 0.963 | 1.064 | 0.865 | rx |
+| function (cg_db at code 8) | at least -5 dB | -1.61 | -2.90 | -1.41 | receive |
+| conversion_gain (after trim) | at least -5 dB | -1.64 | -2.91 | -1.44 | rx |
+| s11 (after trim) | at most -9 dB | -16.43 | -12.16 | -14.26 | rx |
+| s11_band_edges, 402 and 405 MHz | at most -9 dB | -16.45, -16.40 | | | rx |
+| gmrs (after trim) | 0.75 to 1.25 | 0.963 | 1.064 | 0.863 | rx |
 | gmrs_untrimmed (code 8, stretch) | reported | 1.036 | 1.111 | 0.956 | rx |
 | power | at most 20 mW at tt | 15.8 | 12.5 | 20.6 | rx |
 | loop_gain (code 15, port open) | at most 0.8 | 0.65 | 0.52 | 0.59 | stability |
 | startup (settle_us, code 0) | at most 5 us | 2.88 | 3.28 | 2.52 | startup |
-| gate_grounded_port (own row) | 0.5 to 0.8 V | 0.665 | 0.710 | 0.620 | startup |
-| noise_figure | at most 6 dB | open | open | open | model, not built |
-| model_agreement | at most 1 dB | open | open | open | model, not built |
+| gate_grounded_port (own row) | 0.5 to 0.8 V | 0.665 | 0.710 | 0.619 | startup |
+| noise_figure (model, estimate) | at most 6 dB | 7.38 | 6.67 | 8.03 | model, open |
+| model_agreement | at most 1 dB | 0.36 | 0.64 | 0.29 | model |
+| iip3_oob (model, stretch) | at least +10 dBm | 28.6 | 18.3 | 32.4 | model |
 
 The trim chose codes 5, 7 and 3 at tt, ss_cold and ff_hot. Over five mismatch
-seeds at tt, conversion gain lies between -1.59 and -1.47 dB, S11 between -17.38
-and -16.68 dB and gm·Rs between 0.949 and 0.962. The input impedance after trim
-is 44.0 - j11.0 ohm at tt, 69.1 - j23.2 ohm at ss_cold and 37.7 - j11.8 ohm at
+seeds at tt, conversion gain lies between -1.67 and -1.64 dB, S11 between -16.46
+and -16.34 dB and gm·Rs between 0.949 and 0.962. The input impedance after trim
+is 43.8 - j12.9 ohm at tt, 69.0 - j23.0 ohm at ss_cold and 37.6 - j11.8 ohm at
 ff_hot. Power at ss_cold and ff_hot is printed by rx; the specification bounds
 it at tt only.
+
+The model reads the conversion gain at the LO as -1.28, -2.27 and -1.15 dB and
+S11 as -14.92, -11.04 and -14.29 dB at tt, ss_cold and ff_hot. Its noise
+figure at a 100 kHz IF is an estimate from .noise of the blocks (ngspice has no
+periodic noise analysis). It misses the 6 dB limit at every corner; the
+first-harmonic equations allow no better than 6.75 dB at ff_hot with S11 at its
+limit, after four recorded sizing attempts (doc/failures.rst, section 4), so
+noise_figure is the one open item. When the next stage senses the load current
+at a virtual ground, the model gives 4.85, 4.36 and 5.29 dB (nf_current_db, a
+figure of its own and not the row). The out-of-band IIP3 counts the LNA's cubic
+term only.
 
 The drawn core has a configuration of its own (signoff/rf_core.toml), which the
 same run signed off (SIGNOFF PASS): DRC (KLayout and Magic), LVS, extraction, the
@@ -118,19 +132,15 @@ ss_cold, first order, from the schematic core; signoff/rf_core.toml gives the
 derivation. The switch resistance is one passive switch with its gate at vdd
 and its channel at the level that the drawn LNA sets at 1.8 mA (0.68, 0.72 and
 0.63 V), far over the architecture's 8 ohm budget at ss_cold, where the match
-still holds.
+still holds. Over its real LO window the same switch acts as 6.75, 17.33 and
+5.13 ohm (the model bench's block run), the figure the model takes.
 
 The receive bench also prints the LO power that reaches the 50 ohm source, from
-the average of its two runs: -66.4, -80.2 and -66.7 dBm at f_LO and -31.7,
--34.0 and -31.9 dBm at 8 f_LO at tt, ss_cold and ff_hot.
+the average of its two runs: -71.2, -80.7 and -68.8 dBm at f_LO and -32.2,
+-33.9 and -30.6 dBm at 8 f_LO at tt, ss_cold and ff_hot.
 
-The noise figure is an estimate from .noise of the extracted core's blocks and
-the first-harmonic equation (`make noise-budget`, doc/noise_budget.rst): 7.34,
-6.65 and 7.97 dB at tt, ss_cold and ff_hot, over the 6 dB limit. The equations
-allow no better than 6.75 dB at ff_hot with S11 at its limit, so the row is
-expected to stay unmet; the Verilog-A model will give the row's figure. The
-crossings of the specification's ranges and a 30-seed mismatch run are recorded
-in doc/crossings.rst, and the design failures in doc/failures.rst.
+The crossings of the specification's ranges and a 30-seed mismatch run are
+recorded in doc/crossings.rst, and the design failures in doc/failures.rst.
 
 Notes on the figures:
 
@@ -138,12 +148,16 @@ Notes on the figures:
   behind the series capacitor. gmrs_untrimmed is the block-run estimate (DAC and
   LNA through rf_core's ports) at code 8 at the corner, the spread before trim.
 - Each 300-cycle figure is half the difference of two runs with the tone at 0
-  and 180 degrees, from an operating point with every clock phase held high. A
-  run fails itself unless the LNA current is within 1 % of the DAC current and
-  cg_db moved less than 0.05 dB between the last two 50-cycle windows. S11
-  settles more slowly than the gain; its drift is printed by every run as
-  s11_drift_db (at most 0.17 dB in this run, with S11 at least 3 dB inside its
-  limit).
+  and 180 degrees, from an operating point with every clock phase held high, at
+  trtol 14 (doc/failures.rst, section 2: the default read S11 at tt 1.2 dB
+  high). A run fails itself unless the LNA current is within 1 % of the DAC
+  current and cg_db moved less than 0.05 dB between the last two 50-cycle
+  windows. S11 settles more slowly than the gain; its drift is printed by every
+  run as s11_drift_db (at most 0.11 dB in this run, with S11 at least 3 dB
+  inside its limit).
+- The loop gain is an upper bound: the decay fit includes a floor left by the
+  pattern before the kick, and shorter watches of the same records give lower
+  figures (doc/failures.rst, section 2).
 - Power counts vdd and vdd_lo. The eight LO buffers take most of it; the drawn
   core's LO wiring and the delay stages took it from 13.9 mW (first circuit) to
   15.8 mW at tt.
@@ -168,19 +182,28 @@ capacitor does, would halve it; the baseband capacitors stay schematic.
 
 ### CI time
 
-The clean-clone run took 21 minutes 16 s on this machine's 8 cores and 111 CPU
-minutes (user and system), with SIGNOFF OPEN on signoff/anser.toml and SIGNOFF
-PASS on signoff/rf_core.toml. The spec check took 1010 s and the fault check
-242 s; the drawn core's configuration took 25 s. The longest single runs are the
-startup bench's, 654 to 717 s of wall time with the other runs sharing the
-cores, against a 60-minute time-out; an rx run took about 5 minutes in the same
-run, against 30. On a host two to three times slower the whole run would take
-about 45 to 65 minutes on 8 cores and 220 to 335 CPU minutes, over the aims of
-30 minutes and about 200 CPU minutes, and a 2-core machine of that speed might
-not finish within CI's 120 minutes. The CPU time has grown from 55 minutes on
-the first circuit because the extracted core and the LO buffers' delay stages
-make every transient run slower; doc/failures.rst (section 3) records what was
-tried.
+The clean-clone run at ad8237d took 27 minutes 2 s on this machine's 8 cores
+and 141 CPU minutes (user and system), with SIGNOFF OPEN on
+signoff/anser.toml and SIGNOFF PASS on signoff/rf_core.toml. The spec check took
+1342 s, the fault check 246 s (three rx runs for the in-phase fault and three
+model runs for the load fault) and the drawn core's configuration 25 s. The host
+was slower in that run than in the clean-clone run just before it (at 723dabb,
+with the pair's trtol set for the first run only): the startup and stability
+benches, whose decks did not change between the two, took 1.55 times as long,
+and that run took 17 minutes 54 s and 104 CPU minutes for the same checks. The
+longest single runs are the startup bench's, 714 to 762 s of wall time with
+the other runs sharing the cores, against a 60-minute time-out; a model or rx
+run took 4.5 to 6.5 minutes, against 30.
+
+The model bench adds six transistor pairs (its own at three corners and its
+fault's), and the KLU solver, trtol 14 on the pair and a shorter settled run
+and a coarser step in the startup bench took back most of that (doc/failures.rst,
+section 3). On a host two to three times slower than this machine at its faster
+speed, the whole run would take about 35 to 55 minutes on 8 cores and 210 to 315
+CPU minutes, so it stays over the aims of 30 minutes and about 200 CPU minutes,
+and a 2-core machine of that speed would need 105 to 160 minutes against CI's
+120. Each 300-cycle pair is fixed by the specification (300 cycles, two tone
+phases), and the 22 pairs of a run make up about two thirds of its CPU time.
 
 ## 4. Use
 
