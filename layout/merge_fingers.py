@@ -5,9 +5,10 @@
 """Usage: merge_fingers.py FINGERS.spice MERGED.spice
 
 Fingers on the same gate, body, length and drain-source pair (in either order)
-become one device with w and nf added. Magic puts the whole diffusion of a node on
-one of its fingers, so each node's summed ad/as and pd/ps are shared among the
-devices on it in proportion to width. Capacitors pass unchanged.
+become one device with w and nf added. Magic may put the whole diffusion of a node
+on one of its fingers, so each node's summed ad/as and pd/ps are shared among the
+devices on it in proportion to width. N and P diffusion are summed apart, because
+an inverter's output node has both. Capacitors pass unchanged.
 """
 
 import re
@@ -16,6 +17,7 @@ import sys
 SIZES = ("ad", "as", "pd", "ps")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+POLARITY = re.compile(r"([np])fet", re.IGNORECASE)
 
 
 class NetlistError(ValueError):
@@ -40,6 +42,13 @@ def join_lines(text):
         else:
             lines.append((number_, line))
     return lines
+
+
+def polarity(model, where):
+    match = POLARITY.search(model)
+    if not match:
+        raise NetlistError(f"{where}: not an nfet or a pfet: {model!r}")
+    return match.group(1).lower()
 
 
 def parse_device(fields, where):
@@ -85,15 +94,16 @@ def merge(text):
             raise NetlistError(f"{where}: outside the subcircuit: {line!r}")
         elif head.startswith("x") or head.startswith("m"):
             (drain, gate, source, body), model, params = parse_device(fields, where)
+            kind = polarity(model, where)
             key = (model, gate, body, params["l"], frozenset((drain, source)))
             if key not in devices:
                 first, second = sorted((drain, source))
-                devices[key] = {"nodes": (first, gate, second, body), "w": 0.0, "nf": 0}
+                devices[key] = {"nodes": (first, gate, second, body), "kind": kind, "w": 0.0, "nf": 0}
                 order.append(key)
             devices[key]["w"] += params["w"]
             devices[key]["nf"] += int(round(params.get("nf", 1.0)))
             for node, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-                total = diffusion.setdefault(node, [0.0, 0.0, 0.0])
+                total = diffusion.setdefault((node, kind), [0.0, 0.0, 0.0])
                 total[0] += params[area]
                 total[1] += params[perimeter]
                 total[2] += params["w"]
@@ -120,7 +130,7 @@ def merge(text):
         drain, gate, source, body = device["nodes"]
         sizes = []
         for node in (drain, source):
-            area, perimeter, width = diffusion[node]
+            area, perimeter, width = diffusion[(node, device["kind"])]
             share = device["w"] / width
             sizes += [area * share, perimeter * share]
         out.append(

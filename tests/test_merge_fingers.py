@@ -67,6 +67,25 @@ def test_capacitors_pass_unchanged(merged):
     assert merged.splitlines()[-1] == ".ends"
 
 
+def test_inverter_output_keeps_each_diffusion_type():
+    found = devices(merge_fingers.merge((CASES / "fingers_inverter.spice").read_text()))
+    nmos = found[("out", "in", "vss", "vss", 0.15)]
+    pmos = found[("out", "in", "vdd", "vdd", 0.15)]
+    assert pmos["w"] == pytest.approx(8.0)
+    assert pmos["nf"] == 2
+    assert nmos["ad"] == pytest.approx(0.6)
+    assert nmos["pd"] == pytest.approx(4.4)
+    assert pmos["ad"] == pytest.approx(1.2)
+    assert pmos["pd"] == pytest.approx(6.6)
+    assert pmos["as"] == pytest.approx(2.4)
+
+
+def test_model_of_unknown_polarity_fails():
+    text = ".subckt cell a b\nX0 a g b b sky130_fd_pr__cap_var w=1 l=1 ad=0 as=0 pd=0 ps=0\n.ends\n"
+    with pytest.raises(merge_fingers.NetlistError, match="not an nfet or a pfet"):
+        merge_fingers.merge(text)
+
+
 def test_garbled_size_fails():
     with pytest.raises(merge_fingers.NetlistError, match="not a number"):
         merge_fingers.merge((CASES / "fingers_garbled.spice").read_text())

@@ -11,3 +11,4 @@ their generators are kept here.
 | garbled_*.txt, empty.txt | written by hand from rc_tran.txt, each with one defect |
 | fingers.spice | written by hand in the form of Magic's ext2spice output: fingers on the same nets, swapped, on another gate and of another length |
 | fingers_garbled.spice | fingers.spice with one size that is not a number |
+| fingers_inverter.spice | written by hand in the same form: an inverter whose output node has both N and P diffusion |
