@@ -59,15 +59,23 @@ signoff: deps layout model
 typical: deps layout model
 	$(SIGNOFF) sim signoff/anser.toml receive rx model --corner tt --samples 0
 
-# Drawn core: GDS, Magic's extraction finger by finger, and the folded netlist that
+# Drawn cells: GDS, Magic's extraction finger by finger, and the folded netlist that
 # sign-off simulates. Old outputs go first, because Magic exits 0 on a script error.
+DRAWN := rf_core lo_buffer
+
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/rf_core.gds build/layout/rf_core_fingers.spice build/layout/rf_core.spice
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/rf_core.gds && test -s build/layout/rf_core_fingers.spice \
-		|| { tail -20 build/layout/magic.log; echo "layout: Magic wrote no GDS or netlist" >&2; exit 1; }
-	$(PYTHON) layout/merge_fingers.py build/layout/rf_core_fingers.spice build/layout/rf_core.spice
+	@for cell in $(DRAWN); do \
+		rm -f build/layout/$$cell.gds build/layout/$${cell}_fingers.spice build/layout/$$cell.spice; \
+	done
+	@for cell in $(DRAWN); do \
+		echo "$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl"; \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.magic.log 2>&1; \
+		test -s build/layout/$$cell.gds && test -s build/layout/$${cell}_fingers.spice \
+			|| { tail -20 build/layout/$$cell.magic.log; echo "layout: Magic wrote no GDS or netlist for $$cell" >&2; exit 1; }; \
+		echo "$(PYTHON) layout/merge_fingers.py build/layout/$${cell}_fingers.spice build/layout/$$cell.spice"; \
+		$(PYTHON) layout/merge_fingers.py build/layout/$${cell}_fingers.spice build/layout/$$cell.spice || exit 1; \
+	done
 
 # Baseband model for ngspice, compiled by OpenVAF. The old file goes first, so that
 # a failed compile leaves nothing for the model bench to load.
@@ -76,9 +84,10 @@ model:
 	@rm -f build/model/anser_bb.osdi
 	$(OPENVAF) model/anser_bb.va -o build/model/anser_bb.osdi
 
-# Picture of the drawn core for the documents
+# Pictures of the drawn cells for the documents
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/rf_core.gds doc/rf_core_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/lo_buffer.gds doc/lo_buffer_layout.png
 
 # Datasheet plots from the records of a sign-off run; PLOTS picks some of s11,
 # gain, nf and startup. matplotlib goes into the environment here only, because

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot.py  picture of the drawn core from its GDS
+# plot.py  picture of a drawn cell from its GDS
 # ---------------------------------------------------------------------------
 """Usage: plot.py LAYOUT.gds PICTURE.png  (Python with the klayout module)"""
 
