@@ -42,12 +42,4 @@ XMN3A n3a  d2a  vss vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16  as=
 XMP3A n3a  d2a  vdd vdd sky130_fd_pr__pfet_01v8 w=9.5  l=0.15 nf=2  ad=2.76  as=2.76  pd=20.2 ps=20.2 $ slow n3a rise, sets the active width
 XMN4A lo_a n3a  vss vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2  ad=2.32  as=2.32  pd=17.2 ps=17.2 $ fall near 35 ps into 0.09 pF
 XMP4A lo_a n3a  vdd vdd sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=4  ad=5.22  as=5.22  pd=37.7 ps=37.7 $ strong pull-up, overlap at 1.0 V
-
-* wire loads
-CW1   n1   vss  1f                                                                        $ local
-CW2   n2   vss  4f                                                                        $ to both branches
-CW3P  n3p  vss  8f                                                                        $ gate strap of the 30-finger stage
-CW3A  n3a  vss  2f                                                                        $ local
-CW5A  d1a  vss  1f                                                                        $ local
-CW6A  d2a  vss  1f                                                                        $ local
 .ends lo_buffer
