@@ -242,7 +242,7 @@ def parameters(found, gate, drain, idac, bias, temp, flo):
 # Passive switch over its LO window
 # ---------------------------------------------------------------------------
 # The static on-resistance misses the edges of the real window. One LO buffer,
-# fed like the benches' clock, drives the passive switch of bb0 and the active
+# fed like the benches' clock, drives through its LO lines the passive switch of bb0 and the active
 # switch 4 of its own phase. The switch carries a small DC step in each sense, in
 # two copies, so that charge fed through from the gate cancels.
 
@@ -254,8 +254,12 @@ Vdd   vdd  0 {{vdd}}
 Vzero zero 0 0
 Vclk  clk  0 pulse({{vdd}} 0 {delay} {edge} {edge} {width} {period})
 Rclk  clk  in 100
-Xbufp in lo_ap lo_pp vdd 0 lo_buffer
-Xbufn in lo_an lo_pn vdd 0 lo_buffer
+Xbufp in drv_ap drv_pp vdd 0 lo_buffer
+Xbufn in drv_an drv_pn vdd 0 lo_buffer
+Xlpp  drv_pp lo_pp 0 lo_line
+Xlap  drv_ap lo_ap 0 lo_line
+Xlpn  drv_pn lo_pn 0 lo_line
+Xlan  drv_an lo_an 0 lo_line
 
 Vrp   rfp  0 {high}
 Vbp   bbp  0 {bias}

@@ -26,11 +26,17 @@ BENCHES = {
     "bb_load_rc":     ["r_load_ohm", "c_path_pf", "rc_ns", "pole_mhz", "c_bypass_pf"],
     "bias_dac_codes": ["idac_code0_ma", "idac_code8_ma", "idac_code15_ma", "step_min_ua", "step_max_ua",
                        "dnl_lsb", "monotonic", "rout_kohm"],
-    "lo_buffer":      ["gap_ps", "width_passive_ps", "width_085_ps", "flat_top_ps", "width_active_ps",
-                       "active_excess_ps", "overlap_active_ps", "rise_ps", "fall_ps", "power_mw"],
+    "lo_buffer_power": ["power_mw", "power_input_mw", "power_3p_mw", "power_4p_mw", "power_active_mw"],
 }
-RX = ["code", "cg_db", "s11_db", "zin_re_ohm", "zin_im_ohm", "gmrs", "gmrs_untrimmed", "power_mw",
-      "current_error_pct", "cg_drift_db", "s11_drift_db"]
+
+# Through the sign-off tool, on the drawn blocks' extractions
+DRAWN = {
+    "lo_buffer": ["gap_ps", "float_ps", "width_passive_ps", "flat_top_ps", "width_active_ps", "lag_ps",
+                  "overlap_active_ps", "rise_ps", "fall_ps", "power_mw"],
+    "lo_timing": ["gap_ps", "overlap_active_ps", "float_ps", "lag_min_ps", "lag_max_ps"],
+    "rx":        ["code", "cg_db", "s11_db", "zin_re_ohm", "zin_im_ohm", "gmrs", "gmrs_untrimmed", "power_mw",
+                  "current_error_pct", "cg_drift_db", "s11_drift_db"],
+}
 
 
 # ---------------------------------------------------------------------------
@@ -70,7 +76,9 @@ def block_deck(name, corner):
     bench = ROOT / "bench"
     text = (bench / f"{name}.sp").read_text()
     text = replace_once(r"^\.lib\s+\S+sky130\.lib\.spice\s+tt\s*$", header(corner), text, name)
-    text = replace_once(r"^\.temp\s+27\s*$", f".temp {corner['temp']}", text, name)
+    text, count = re.subn(r"(?m)^\.temp\s+27\s*$", f".temp {corner['temp']}", text)
+    if count == 0:
+        text = text.replace(header(corner), f"{header(corner)}\n.temp {corner['temp']}", 1)
     text = replace_once(r"^\.param\s+vdd\s*=.*$", f".param vdd = {corner['vdd']}", text, name)
     return re.sub(r"(?m)^\.include\s+(\S+)\s*$", lambda match: f".include {(bench / match[1]).resolve()}", text)
 
@@ -80,26 +88,27 @@ def run_block(name, corner, folder):
     return ngspice.values(output, BENCHES[name])
 
 # ---------------------------------------------------------------------------
-# rx through the sign-off tool
+# Benches through the sign-off tool
 # ---------------------------------------------------------------------------
 # --at flo_mhz=403.5 folds the band-edge rows into the plain run, so each corner
 # costs one trim search and one tone pair.
 
 
-def run_rx(name, folder):
-    command = [os.environ.get("SIGNOFF", "signoff"), "sim", CONFIG, "rx", "--corner", name, "--samples", "0", "--at", "flo_mhz=403.5",
-               "--out", str(folder.relative_to(ROOT)), "-j", "1"]
-    with open(folder.parent / "rx.signoff.log", "w") as stream:
+def run_drawn(bench, name, folder):
+    command = [os.environ.get("SIGNOFF", "signoff"), "sim", CONFIG, bench, "--corner", name, "--samples", "0",
+               "--at", "flo_mhz=403.5", "--out", str(folder.relative_to(ROOT)), "-j", "1"]
+    with open(folder.parent / f"{bench}.signoff.log", "w") as stream:
         subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    runs = sorted((folder / "spec" / "rx").glob(f"{name}*/command.log"))
+    runs = sorted((folder / "spec" / bench).glob(f"{name}*/"))
     if len(runs) != 1:
-        raise MeasurementError(f"rx at {name}: expected one run, found {len(runs)}; see {folder.parent / 'rx.signoff.log'}")
-    output = runs[0].read_text(errors="replace")
+        raise MeasurementError(f"{bench} at {name}: expected one run, found {len(runs)}; see {folder.parent / f'{bench}.signoff.log'}")
+    log = runs[0] / ("command.log" if (runs[0] / "command.log").exists() else "run.log")
+    output = log.read_text(errors="replace")
     try:
-        return ngspice.values(output, RX)
+        return ngspice.values(output, DRAWN[bench])
     except MeasurementError:
-        reason = [line for line in output.splitlines() if line.startswith("rx:")]
-        raise MeasurementError(f"rx at {name}: {reason[-1] if reason else 'no figures'}; see {runs[0]}") from None
+        reason = [line for line in output.splitlines() if line.startswith(f"{bench}:")]
+        raise MeasurementError(f"{bench} at {name}: {reason[-1] if reason else 'no figures'}; see {log}") from None
 
 # ---------------------------------------------------------------------------
 # Main
@@ -125,12 +134,12 @@ def main():
         (folder / ".spiceinit").write_text(kit.SPICEINIT)
         results[name] = {"corner": corner}
 
-        benches = [*BENCHES, *([] if args.blocks_only else ["rx"])]
+        benches = [*BENCHES, *[bench for bench in DRAWN if not (args.blocks_only and bench == "rx")]]
         for bench in benches:
             start = os.times()
             try:
-                if bench == "rx":
-                    figures = run_rx(name, folder / "rx")
+                if bench in DRAWN:
+                    figures = run_drawn(bench, name, folder / bench)
                 else:
                     figures = run_block(bench, corner, folder)
             except (MeasurementError, OSError) as error:
