@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------------
 .param vdd     = 1.8
 .param flo_mhz = 403.5
-.param ibias   = 1.8m
+.param ibias   = 1.2m
 
 * ---------------------------------------------------------------------------
 * Sources

@@ -8,13 +8,13 @@
 * Parameters
 * ---------------------------------------------------------------------------
 .param vdd   = 1.8
-.param ibias = 1.8m
+.param ibias = 1.2m
 
 * ---------------------------------------------------------------------------
 * Sources
 * ---------------------------------------------------------------------------
 * The bias current enters bb0, whose active switch feeds the LNA drain and whose
-* passive switch ties it to rf, so rf settles at the LNA's own V_GS for 1.8 mA.
+* passive switch ties it to rf, so rf settles at the LNA's own V_GS for 1.2 mA.
 * The switch under test (bb1, gated by lo_p5) then sits at that channel level,
 * with bb1 held there by the switch alone.
 Vdd    vdd     0    {vdd}
