@@ -3,7 +3,7 @@ bb_load_rc: load resistance and capacitance of bb_load
 * bb_load_rc.sp  R_L, C_B and R_L*C_B of one path
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bb_load.spice
 
 * ---------------------------------------------------------------------------

@@ -3,7 +3,7 @@ bias_dac_codes: trim code sweep of bias_dac
 * bias_dac_codes.sp  DAC current, step and output resistance
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias_dac.spice
 
 * ---------------------------------------------------------------------------

@@ -6,7 +6,7 @@ lo_buffer bench: two adjacent phases with their switch loads
 * ---------------------------------------------------------------------------
 * include
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/lo_buffer.spice
 
 .param vdd     = 1.8

@@ -240,6 +240,13 @@ below are run by hand and their results are recorded in doc/.
 | crossings | block benches and rx at the five crossing corners | doc/crossings.rst |
 | mismatch | rx at tt over 30 mismatch seeds | doc/crossings.rst |
 
+The block testbenches (bench/lo_buffer.sp, bench/bias_dac_codes.sp and
+bench/bb_load_rc.sp) run at tt by hand from the project's root, for example
+`ngspice -b bench/lo_buffer.sp`. Their .lib line names the kit as
+`$PDK_ROOT/sky130A`, which ngspice 45 expands from the environment, so
+`PDK_ROOT` must be set; without it ngspice stops with "Cannot read
+environmental variable PDK_ROOT".
+
 ## 5. Files
 
 | Folder | Contents |
