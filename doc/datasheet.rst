@@ -123,9 +123,12 @@ the same rows "schematic", because of the blocks that stay schematic. The rows
 marked *model* come from the Verilog-A model (section 4.3), with its parameters
 from block runs of the same corner on the extracted core. The run's verdict on
 signoff/anser.toml was SIGNOFF OPEN, with noise_figure the one open item.
+The rows lo_leakage and lo8_leakage were added after that run. Their figures
+are those that the run's receive bench printed (section 8).
 
-The table below holds every row of the specification and the project's own row
-gate_grounded_port. A blank cell is a corner at which the row is not run.
+The table below holds every row of the specification and the project's own rows
+gate_grounded_port, lo_leakage and lo8_leakage. A blank cell is a corner at
+which the row is not run.
 
 ========================  =================  =================  =======  ======  =========  =============
 Row                       Limit              tt                 ss_cold  ff_hot  Kind       Run
@@ -147,6 +150,8 @@ conversion_gain_mismatch  at least -5 dB     -1.67 to -1.64                     
 s11_mismatch              at most -9 dB      -16.46 to -16.34                    extracted  CI, rx
 gmrs_mismatch             0.75 to 1.25       0.949 to 0.962                      extracted  CI, rx
 gate_grounded_port        0.5 to 0.8 V       0.665              0.710    0.619   extracted  CI, startup
+lo_leakage                at most -57 dBm    -71.2              -80.7    -68.8   extracted  CI, receive
+lo8_leakage               at most -47 dBm    -32.2              -33.9    -30.6   extracted  CI, receive
 ========================  =================  =================  =======  ======  =========  =============
 
 The rows are measured as follows.
@@ -365,9 +370,19 @@ The LO reaches the antenna because both switch arrays kick charge into the port,
 and the LO is in band. The receive bench prints the power delivered into the
 50 ohm source at f_LO and at 8 f_LO, from the mean of its 0 and 180 degree runs
 (which removes the tone), at code 8. The table below gives it from the CI run,
-on the extracted core. The specification sets no limit on it. The figure at f_LO
-is a small residue of two large runs and is known to a few dB only: at tt it
-read -66.4 dBm with the pair's default step control and -71.2 dBm with trtol 14.
+on the extracted core. The specification sets no limit on it. The project's own
+rows lo_leakage and lo8_leakage hold it to -57 dBm at f_LO and -47 dBm at 8 f_LO
+(3.23 GHz), the receiver spurious limits commonly applied to MedRadio devices
+below and above 1 GHz. A receive run at tt on the current tree gave -71.16 and
+-32.16 dBm. The figure at f_LO is a small residue of two large runs and is
+known to a few dB only: at tt it read -66.4 dBm with the pair's default step
+control and -71.2 dBm with trtol 14.
+
+The figure at 8 f_LO misses its limit by 13 to 16 dB at every corner. At each
+window change the port floats for about 33 ps, which is the gap plus the edges
+of lo_p between 0.85 V and the conduction level near 1.4 V. The passive switch
+that turns off leaves about half of its channel charge (about 70 fC, 35 mV on
+the 2 pF port) on rf until the next switch ties rf to its 560 pF path.
 
 =======  ==============  ================
 Corner   f_LO (dBm)      8 f_LO (dBm)
@@ -456,7 +471,7 @@ load-current figure rises above 1 MHz, where C_B takes the branch current.
 11. Open items
 ==============
 
-The first item below stands in the open items of the sign-off
+The first two items below stand in the open items of the sign-off
 (signoff/pending). The others are limits of the verification that no row gates.
 
 ==========================  ==================================================================
@@ -464,12 +479,14 @@ Item                        State
 ==========================  ==================================================================
 noise_figure                Missed at every corner, 8.03 dB at ff_hot from the model against
                             6 dB, with a bound of 6.75 dB from the equations (section 10).
+lo8_leakage                 Missed at every corner, -30.6 to -33.9 dBm at 8 f_LO into the
+                            source against -47 dBm, from the switch charge (section 8).
 loop gain measurement       The decay fit includes a floor, so loop_gain is an upper bound
                             that moves with the watch length (failures, section 2).
 model linearity             iip3_oob counts the LNA's cubic term only; the switches' own
                             nonlinearity is not in the model.
-LO leakage                  -71.2 dBm at f_LO into the source at tt, known to a few dB
-                            (section 8). The specification sets no limit.
+LO leakage at f_LO          -71.2 dBm into the source at tt against the -57 dBm of
+                            lo_leakage, known to a few dB only (section 8).
 active LO overlap, ss_hot   A fraction of a picosecond at the ss_hot crossing (section 7). A
                             slower LO buffer would open a gap between active windows there.
 crossings                   The stability and start-up benches were not run at the crossings.

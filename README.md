@@ -96,6 +96,8 @@ res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low); the LO is at
 | loop_gain (code 15, port open) | at most 0.8 | 0.65 | 0.52 | 0.59 | stability |
 | startup (settle_us, code 0) | at most 5 us | 2.88 | 3.28 | 2.52 | startup |
 | gate_grounded_port (own row) | 0.5 to 0.8 V | 0.665 | 0.710 | 0.619 | startup |
+| lo_leakage (own row, f_LO) | at most -57 dBm | -71.2 | -80.7 | -68.8 | receive |
+| lo8_leakage (own row, 8 f_LO) | at most -47 dBm | -32.2 | -33.9 | -30.6 | receive, open |
 | noise_figure (model, estimate) | at most 6 dB | 7.38 | 6.67 | 8.03 | model, open |
 | model_agreement | at most 1 dB | 0.36 | 0.64 | 0.29 | model |
 | iip3_oob (model, stretch) | at least +10 dBm | 28.6 | 18.3 | 32.4 | model |
@@ -113,7 +115,7 @@ figure at a 100 kHz IF is an estimate from .noise of the blocks (ngspice has no
 periodic noise analysis). It misses the 6 dB limit at every corner; the
 first-harmonic equations allow no better than 6.75 dB at ff_hot with S11 at its
 limit, after four recorded sizing attempts (doc/failures.rst, section 4), so
-noise_figure is the one open item. When the next stage senses the load current
+noise_figure is an open item. When the next stage senses the load current
 at a virtual ground, the model gives 4.85, 4.36 and 5.29 dB (nf_current_db, a
 figure of its own and not the row). The out-of-band IIP3 counts the LNA's cubic
 term only.
@@ -135,9 +137,17 @@ and its channel at the level that the drawn LNA sets at 1.8 mA (0.68, 0.72 and
 still holds. Over its real LO window the same switch acts as 6.75, 17.33 and
 5.13 ohm (the model bench's block run), the figure the model takes.
 
-The receive bench also prints the LO power that reaches the 50 ohm source, from
-the average of its two runs: -71.2, -80.7 and -68.8 dBm at f_LO and -32.2,
--33.9 and -30.6 dBm at 8 f_LO at tt, ss_cold and ff_hot.
+The rows lo_leakage and lo8_leakage bound the LO power that reaches the 50 ohm
+source, from the mean of the receive bench's two runs, by the receiver spurious
+limits commonly applied to MedRadio devices (-57 dBm below 1 GHz and -47 dBm
+above). The rows were added after the run at ad8237d, and their figures are
+those that its receive bench printed. A receive run at tt on the current tree
+gave -71.16 and -32.16 dBm. The figure at 8 f_LO misses at every corner and is the second
+open item. At each window change the port floats for about 33 ps (the gap and
+the edges of lo_p between 0.85 V and the conduction level near 1.4 V), and the
+passive switch that turns off leaves about half of its channel charge (about
+70 fC, 35 mV on the 2 pF port) on rf until the next switch ties rf to its
+560 pF path.
 
 The crossings of the specification's ranges and a 30-seed mismatch run are
 recorded in doc/crossings.rst, and the design failures in doc/failures.rst.
