@@ -55,9 +55,23 @@ signoff: deps layout model
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-# Whole receiver at the typical corner, with its figures
+# Whole receiver at the typical corner, with its figures. signoff sim exits 1 on a
+# missed row, and so does this target; its last lines name the rows that were not
+# met and list the open items, so that a known open row reads as one.
+TYPICAL_JOBS ?=
 typical: deps layout model
-	$(SIGNOFF) sim signoff/anser.toml receive rx model --corner tt --samples 0
+	@mkdir -p build; \
+	$(SIGNOFF) sim signoff/anser.toml receive rx model --corner tt --samples 0 \
+		$(if $(TYPICAL_JOBS),-j $(TYPICAL_JOBS)) 2>&1 | tee build/typical.log; \
+	status=$${PIPESTATUS[0]}; \
+	if [ $$status -ne 0 ]; then \
+		echo; echo "Rows not met at tt:"; \
+		grep -E '^row ' build/typical.log | grep -vE '^row [^,]+, (met|measured) ' \
+			|| echo "  none; signoff sim exited $$status for another reason (build/typical.log)"; \
+		echo; echo "Known open items (signoff/pending):"; \
+		grep -vE '^(#|$$)' signoff/pending; \
+	fi; \
+	exit $$status
 
 # Drawn core: GDS, Magic's extraction finger by finger, and the folded netlist that
 # sign-off simulates. Old outputs go first, because Magic exits 0 on a script error.

@@ -232,7 +232,13 @@ typical corner, printing its figures:
 
     make typical
 
-and this passes the tests (pytest, then `signoff run` on every configuration in
+The target ends in make's `Error 1` while a row is missed at tt, because
+`signoff sim` then exits 1 (noise_figure and lo8_leakage miss now). Its last
+lines name the rows that were not met and print the open items of
+`signoff/pending`, so a missed row found there is a known open item and not a
+fault of the installation. `TYPICAL_JOBS` limits the cores it uses.
+
+This passes the tests (pytest, then `signoff run` on every configuration in
 `signoff/`, then the open items), as CI does:
 
     make test
