@@ -27,10 +27,10 @@ xbuf0  in0  drv_a0  drv_p0  vdd0  0  lo_buffer
 xbuf1  in1  drv_a1  drv_p1  vdd1  0  lo_buffer
 
 * LO lines as in anser_rx
-xlp0   drv_p0  lo_p0  0  lo_line  length=150
-xlp1   drv_p1  lo_p1  0  lo_line  length=150
-xla0   drv_a0  lo_a0  0  lo_line  length=150
-xla1   drv_a1  lo_a1  0  lo_line  length=150
+xlp0   drv_p0  lo_p0  0  lo_line  length=100
+xlp1   drv_p1  lo_p1  0  lo_line  length=100
+xla0   drv_a0  lo_a0  0  lo_line  length=100
+xla1   drv_a1  lo_a1  0  lo_line  length=100
 
 * passive switches, channel at the ss_cold input bias
 xpsw0  ch  lo_p0  ch   0  sky130_fd_pr__nfet_01v8_lvt w=208 l=0.15 nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1

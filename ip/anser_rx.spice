@@ -31,20 +31,20 @@ Xlo7 lo_in7 drv_a7 drv_p7 vdd_lo vss lo_buffer
 * in phase order. The farthest output is about 90 um from its strap. Every line is
 * routed to 150 um, so that no pair of phases is skewed by its wiring, and phases 7
 * and 0, which are neighbours in time but the column's two ends, match the rest.
-Xlp0 drv_p0 lo_p0 vss lo_line length=150
-Xlp1 drv_p1 lo_p1 vss lo_line length=150
-Xlp2 drv_p2 lo_p2 vss lo_line length=150
-Xlp3 drv_p3 lo_p3 vss lo_line length=150
-Xlp4 drv_p4 lo_p4 vss lo_line length=150
-Xlp5 drv_p5 lo_p5 vss lo_line length=150
-Xlp6 drv_p6 lo_p6 vss lo_line length=150
-Xlp7 drv_p7 lo_p7 vss lo_line length=150
-Xla0 drv_a0 lo_a0 vss lo_line length=150
-Xla1 drv_a1 lo_a1 vss lo_line length=150
-Xla2 drv_a2 lo_a2 vss lo_line length=150
-Xla3 drv_a3 lo_a3 vss lo_line length=150
-Xla4 drv_a4 lo_a4 vss lo_line length=150
-Xla5 drv_a5 lo_a5 vss lo_line length=150
-Xla6 drv_a6 lo_a6 vss lo_line length=150
-Xla7 drv_a7 lo_a7 vss lo_line length=150
+Xlp0 drv_p0 lo_p0 vss lo_line length=100
+Xlp1 drv_p1 lo_p1 vss lo_line length=100
+Xlp2 drv_p2 lo_p2 vss lo_line length=100
+Xlp3 drv_p3 lo_p3 vss lo_line length=100
+Xlp4 drv_p4 lo_p4 vss lo_line length=100
+Xlp5 drv_p5 lo_p5 vss lo_line length=100
+Xlp6 drv_p6 lo_p6 vss lo_line length=100
+Xlp7 drv_p7 lo_p7 vss lo_line length=100
+Xla0 drv_a0 lo_a0 vss lo_line length=100
+Xla1 drv_a1 lo_a1 vss lo_line length=100
+Xla2 drv_a2 lo_a2 vss lo_line length=100
+Xla3 drv_a3 lo_a3 vss lo_line length=100
+Xla4 drv_a4 lo_a4 vss lo_line length=100
+Xla5 drv_a5 lo_a5 vss lo_line length=100
+Xla6 drv_a6 lo_a6 vss lo_line length=100
+Xla7 drv_a7 lo_a7 vss lo_line length=100
 .ends anser_rx
