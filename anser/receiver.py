@@ -106,14 +106,17 @@ def analyse(path0, path180, freq, vdd, cycles, iref):
     if not drift < DRIFT_DB:
         raise MeasurementError(f"cg_db moved {drift:.3f} dB between the last two {WINDOW}-cycle windows: not settled")
 
-    supply = _mean(run0, "i(vdd)", last, freq) + _mean(run0, "i(vlo)", last, freq)
+    core = -_mean(run0, "i(vdd)", last, freq) * vdd * 1e3
+    lo = -_mean(run0, "i(vlo)", last, freq) * vdd * 1e3
     figures |= {
         "ilna_ma": i_lna * 1e3,
         "idac_ma": i_dac * 1e3,
         "current_error_pct": error * 100,
         "cg_drift_db": drift,
         "s11_drift_db": abs(figures["s11_db"] - earlier["s11_db"]),
-        "power_mw": -supply * vdd * 1e3,
+        "power_mw": core + lo,
+        "power_core_mw": core,
+        "power_lo_mw": lo,
         "lo_leak_dbm": leak_dbm(run0, run180, freq, last),
         "lo8_leak_dbm": leak_dbm(run0, run180, freq, last, 8),
     }

@@ -47,7 +47,8 @@ def main():
     for name in ("cg_db", "s11_db", "zin_phase_deg", "gmrs"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"gmrs_untrimmed = {untrimmed[MID_CODE]:.6g}")
-    print(f"power_mw = {figures['power_mw']:.6g}")
+    for name in ("power_mw", "power_core_mw", "power_lo_mw"):
+        print(f"{name} = {figures[name]:.6g}")
     print(f"gmrs_block = {table[code]:.6g}")
     print(f"idac_trim_ma = {currents[f'idac{code}'] * 1e3:.6g}")
     for name in ("zin_re_ohm", "zin_im_ohm", "ilna_ma", "idac_ma", "current_error_pct", "cg_drift_db", "s11_drift_db"):

@@ -102,6 +102,8 @@ def test_analyse_files(tmp_path):
     write(tmp_path / "b.txt", record(180))
     figures = analyse(tmp_path / "a.txt", tmp_path / "b.txt", FREQUENCY, VDD, CYCLES, IREF)
     assert figures["power_mw"] == pytest.approx(VDD * (1.8e-3 + IREF + 4e-3) * 1e3, rel=1e-6)
+    assert figures["power_core_mw"] == pytest.approx(VDD * (1.8e-3 + IREF) * 1e3, rel=1e-6)
+    assert figures["power_lo_mw"] == pytest.approx(VDD * 4e-3 * 1e3, rel=1e-6)
     assert figures["idac_ma"] == pytest.approx(1.8, rel=1e-6)
     assert figures["current_error_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["lo_leak_dbm"] == pytest.approx(-56.02, abs=0.05)
