@@ -9,7 +9,8 @@ The plan was reviewed before any circuit existed, from the specification and the
 plan alone, by hand calculation. A second reading of the plan later added two
 cases. The first whole circuit was then read as netlists and waveforms at tt, and
 the plan for the drawn core and the model was read with short runs; those two
-readings added the last nine cases. Each case below names the run or test that
+readings added nine cases. The plan for the LO path's power, timing margins and
+emission was read with short block runs, which added the last five. Each case below names the run or test that
 shows it on the circuit. A case is marked *covered* once that run exists in CI or
 as a recorded make target, and *open* where the run is not built yet.
 
@@ -177,6 +178,51 @@ The table lists every case, its severity, what was done and where it is shown.
        -8.90 dB and was not kept.
      - attempts in doc/failures.rst, each with rx at ss_cold
      - covered
+   * - A lower vdd_lo turns the passive mixer off. The switch channel sits at
+       the LNA's V_GS, so at 1.4 V on its gate one switch measured 58 ohm at tt
+       and 698 ohm at ss_cold.
+     - kills a planned mode
+     - No vdd_lo economy mode is built. The power was taken from the LO
+       buffer's sizing and the LNA's current density instead. Any future
+       low-power state must check R_sw at its own gate level first.
+     - none; the mode is not built
+     - covered
+   * - Twice the switch gates' power is out of reach with the present switches:
+       scaling the passive driver alone costs the flat top that S11 needs at
+       ss_cold and ss_hot.
+     - blocks the power budget
+     - The passive switch's overdrive came first: an LNA of 300/0.3 um at
+       1.2 mA (V_GS 60 mV lower), passive switches of 208 um, then the buffer
+       re-sized on its extraction. The whole IP takes 12.39 mW at tt; the
+       11 mW aim is not met. Three attempts are recorded in the failures.
+     - rx at ss_cold and ss_hot for each attempt, rx at tt, make crossings
+     - covered, aim open
+   * - The 8 f_LO emission is charge that the off-going passive switch leaves
+       on a floating port, not edge mismatch, so matched edges do not cancel it.
+     - risks emission in the MedRadio band
+     - Two rows of the project's own hold the LO power in the source at f_LO
+       and at 8 f_LO. The buffer bench and lo_timing print the floating time at
+       1.4 V on lo_p. The 8 f_LO row misses and stands in the open items.
+     - receive at every corner; lo_timing float_ps
+     - f_LO covered, 8 f_LO open
+   * - Timing margins of a few ps were signed on LO lines with no resistance,
+       and phases 7 and 0 are neighbours in time but can be the farthest apart.
+     - risks s11, conversion_gain
+     - anser_rx carries every LO line as one pi section of metal 2 (the kit's
+       sheet resistance), all of 100 um. lo_timing measures every adjacent
+       pair of the whole receiver at the switch gates; at tt the worst pair is
+       7 and 0, whose core straps differ most. Rows of the project's own bound the
+       passive gap and the active overlap at every corner and over ten
+       mismatch seeds.
+     - lo_timing at every corner in CI and at the crossings; ten seeds at
+       ff_cold
+     - covered
+   * - Wake-up from a short standby reads only the mirror's recovery, while
+       C_B leaks through the active switches in about 20 ms at ff_hot.
+     - risks a start-up claim
+     - None yet; the standby state is not built.
+     - none
+     - open
 
 3. Found sound
 ==============

@@ -37,9 +37,57 @@ Input match lost at ss_cold
 
 LO buffers over their power budget
   Cause  the fuller passive pulses need a 170 um pull-up in the last stage
-  Fix    none; eight buffers take 11.3 mW at tt against 7 to 9 mW planned, and the
-         whole IP stays inside the 20 mW limit
+  Fix    none at first; eight buffers took 11.3 mW at tt against 7 to 9 mW
+         planned, and the whole IP stayed inside the 20 mW limit. The power
+         sizing below later took the whole IP to 12.4 mW at tt
   Run    bench/lo_buffer.sp at tt; rx at tt
+
+Whole IP over 12.5 mW at tt
+  Cause  15.8 mW at tt, 11.9 mW of it in the eight LO buffers, whose passive
+         driver was sized for full pulses when S11 at ss_cold had no margin.
+         With the LO lines in place (100 to 150 um of metal 2, section 5) one
+         phase takes 1.59 mW on the buffer bench at tt (input stages 0.18,
+         stage 3P 0.43, stage 4P 0.65, active branch 0.33 mW) and rx gives S11
+         -11.22 dB and 12.69 mW at ss_cold. Each attempt below was judged by rx
+         at ss_cold and at the ss_hot crossing, extracted core, 403.5 MHz. The
+         power split is bench/lo_buffer_power.sp at tt, schematic buffer with
+         150 um lines
+  Tried  attempt 1, the buffer alone: stages 3P and 4P at half width (4P 85/35
+         um, 3P 22.5/6.25 um), XMP3A 7.5 um for the active overlap. 1.27 mW a
+         phase (0.14, 0.24, 0.55, 0.34 mW). S11 -8.93 dB at ss_cold (Z_in =
+         80.8 - j37.8 ohm) and -8.21 dB at ss_hot: the slower passive edges and
+         the shorter flat top lift the real part of Z_in. Dropped.
+         Attempt 2, the overdrive first: LNA 300/0.3 um at 1.2 mA (V_GS 60 mV
+         lower than 180/0.35 um at the same gm), the DAC's range moved to 1.01
+         to 1.37 mA, passive switches 208 um (static R_sw at ss_cold 12.1 ohm
+         against 14.8, port capacitance 2.05 pF against 2.10), stages 4P 70/28
+         um and 3P 18/4.75 um. 1.09 mW a phase (0.13, 0.19, 0.44, 0.33 mW), rx
+         power 8.79 mW at ss_cold. S11 -10.08 dB at ss_cold and -8.69 dB at
+         ss_hot: the slower passive branch moved the centre of lo_p later, and
+         the lag of the active window fell from 191 to 163 ps at ss_cold.
+         Dropped. Attempt 3, attempt 2 with the delay stages at 0.36 um (lag
+         213 ps at ss_cold, 211 ps at ss_hot): 1.10 mW a phase (0.13, 0.19,
+         0.44, 0.34 mW), S11 -11.01 dB at ss_cold and -9.28 dB at ss_hot, rx
+         power 8.84 mW at ss_cold. Kept
+  Fix    attempt 3, carried onto the drawn buffer (section 5): S11 -16.14 dB
+         at tt, -11.46 dB at ss_cold and -9.47 dB at ss_hot, 12.39 mW at tt,
+         of which 10.19 mW is the LO supply. The final buffer takes 1.09 mW a
+         phase on its schematic (0.13, 0.22, 0.46, 0.28 mW) and 1.24 mW on its
+         extraction. The aim of 11 mW is not met: the switch gates, the LO
+         lines and the core's straps alone take about 4 mW, and every cut of
+         the passive driver's strength that was tried cost S11 at ss_hot
+  Run    rx at ss_cold and ss_hot for each attempt, rx at tt for the final
+         sizing; bench/lo_buffer.sp and bench/lo_buffer_power.sp at the corners
+         and crossings; rf_core_rsw and rf_core_port at ss_cold
+
+Active windows apart at ss_hot behind the LO lines
+  Cause  a 150 um line of 19 ohm and 14 fF before each switch gate slowed the
+         edges, and the adjacent active windows of the buffer bench no longer
+         overlapped above 1.0 V at ss_hot (-4.5 ps), 4.1 ps at ff_hot_low
+  Fix    XMP3A from 9.5 to 7.5 um (later 6 um with a lighter output stage),
+         which widens lo_a by about 8 ps per um; the active overlap in the
+         receiver is at least 12.6 ps at every corner and crossing
+  Run    bench/lo_buffer.sp at the corners and crossings; lo_timing
 
 Input match missed at ss, 1.62 V and 85 C
   Cause  a crossing of the corners, ss devices at 85 C and 1.62 V with res and
@@ -403,6 +451,30 @@ Input match at ss_cold lost on the extracted core
          folded extraction; the LO buffer bench (schematic) at tt, ss_cold
          and ff_hot; rx and receive at every corner and stability at ss_cold
          and ff_hot on the folded extraction
+
+LO buffer slower and hungrier once drawn
+  Cause  the drawn buffer's extraction carries 188 fF of wiring (50 fF on lo_p,
+         37 fF on n3p, 8 to 9 fF on each node of the delay stages) against
+         1 to 8 fF estimated per node. With attempt 3's sizes the lag of lo_a
+         grew from 213 to 290 ps at ss_cold and the flat top at ss_hot fell to
+         127 ps
+  Fix    delay stages at 0.25 um, stages 4P 85/38 um and 3P 22/6.5 um, active
+         output stage 14/5 um with XMP3A 6 um, and the LO lines at 100 um, the
+         length that the drawn buffer's height allows (ip/anser_rx.spice).
+         On the extraction, in the receiver, the lag is 131 to 142 ps at tt,
+         185 to 199 ps at ss_cold and 108 to 118 ps at ff_hot
+  Run    bench/lo_buffer.sp through signoff on the extraction at the corners
+         and crossings; lo_timing; rx at tt, ss_cold and ss_hot
+
+Passive gap under 3 ps at ff_cold over mismatch
+  Cause  with stage 4P's NMOS at 34 um and XMN3P at 6.25 um the receiver's
+         worst passive gap at ff_cold was 3.85 ps, and over ten mismatch seeds
+         it fell to 1.99 ps (sigma 0.52 ps), the mean about 1 ps under the
+         nominal
+  Fix    XMN4P 38 um and XMN3P 6.5 um, which lift the gap at ff_cold by 1.4 ps
+         and leave it at ss_hot almost unchanged; 5.29 ps nominal and 3.41 to
+         5.04 ps over the ten seeds, for 0.1 mW more at tt
+  Run    lo_timing at ff_cold with ten seeds, before and after
 
 6. Baseband model
 =================
