@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The benches' post scripts call python3, so the environment's comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test deps pytest signoff typical layout model plot plots noise-budget crossings mismatch clean
+.PHONY: test deps pytest signoff typical layout model plot plots noise-budget crossings mismatch two-tone clean
 
 # Everything CI runs
 test: pytest signoff
@@ -111,6 +111,15 @@ mismatch: deps layout
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/anser.toml rx --corner tt --samples 30 -j $(MISMATCH_JOBS) --out build/mismatch 2>&1 | tee build/mismatch.log
 	python3 sweeps/mismatch.py build/mismatch
+
+# Out-of-band two-tone IIP3 of the trimmed receiver at tt and ss_cold, three levels
+# and a pilot run per corner, TWO_TONE_JOBS ngspice runs at once (at most 3); results
+# in build/two_tone/. About 70 CPU minutes a corner here.
+TWO_TONE_CORNERS ?= tt,ss_cold
+TWO_TONE_LEVELS  ?= -16,-10,-4
+TWO_TONE_JOBS    ?= 3
+two-tone: deps layout
+	SIGNOFF=$(SIGNOFF) python3 sweeps/two_tone.py --corners $(TWO_TONE_CORNERS) --levels=$(TWO_TONE_LEVELS) --jobs $(TWO_TONE_JOBS)
 
 clean:
 	rm -rf build .pytest_cache
