@@ -27,10 +27,12 @@ Xlo6 lo_in6 drv_a6 drv_p6 vdd_lo vss lo_buffer
 Xlo7 lo_in7 drv_a7 drv_p7 vdd_lo vss lo_buffer
 
 * LO lines
-* The buffers stand in a column at rf_core's left edge, where its gate straps end,
-* in phase order. The farthest output is about 90 um from its strap. Every line is
-* routed to 150 um, so that no pair of phases is skewed by its wiring, and phases 7
-* and 0, which are neighbours in time but the column's two ends, match the rest.
+* The buffers (52 x 12.5 um each) stand in a column of 100 um at rf_core's left
+* edge, where its gate straps end (lo_a at the bottom, lo_p at the top), in phase
+* order and centred on the core's 48 um. The farthest output is about 80 um from
+* its strap. Every line is routed to 100 um, so that no pair of phases is skewed
+* by its wiring, and phases 7 and 0, which are neighbours in time but the
+* column's two ends, match the rest.
 Xlp0 drv_p0 lo_p0 vss lo_line length=100
 Xlp1 drv_p1 lo_p1 vss lo_line length=100
 Xlp2 drv_p2 lo_p2 vss lo_line length=100

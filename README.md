@@ -12,11 +12,16 @@ takes a grounded source or antenna with no external part.
 
 The LNA and both switch arrays form the drawn core, rf_core, laid out in Magic
 from the kit's device generators with the eight paths of each array in a
-common-centroid order. Every bench simulates the core's extraction; the loads,
-the DAC, the LO buffers and the series capacitor stay schematic. Each LO buffer
-holds its active window back against its passive window (by 110 to 180 ps), which
-turns the loop gain forward against the lag of the port capacitance and keeps the
-match at ss_cold on the drawn core.
+common-centroid order. The LO buffer is drawn too, one phase a cell. Every bench
+simulates the extractions of both; the loads, the DAC and the series capacitor
+stay schematic. The top level carries each LO line from a buffer to the core's
+gate strap as one pi section of metal 2 (100 um, from the buffers' floorplan in
+ip/anser_rx.spice). Each LO buffer holds its active window back against its
+passive window (by 108 to 199 ps at the switch gates), which turns the loop gain
+forward against the lag of the port capacitance and keeps the match at ss_cold
+and ss_hot. The LNA runs at 1.2 mA from a 300/0.3 um device, which sets the
+passive switches' channel 60 mV lower than a 180/0.35 um LNA at the same gm and
+so lets narrower switches and a lighter LO driver hold the match.
 
 ## 1. Block diagram
 
@@ -43,15 +48,16 @@ The blocks are one file each in `ip/`.
 
 | Cell | File | Contents |
 |---|---|---|
-| anser_rx | ip/anser_rx.spice | top level, wiring only |
+| anser_rx | ip/anser_rx.spice | top level, wiring and the 16 LO lines |
 | rf_core | ip/rf_core.spice, layout/rf_core.tcl | lna, mixer_active, mixer_passive; drawn |
-| lna | ip/lna.spice | nfet_01v8_lvt, 180/0.35 um in 36 fingers, source on its own pin |
+| lna | ip/lna.spice | nfet_01v8_lvt, 300/0.3 um in 60 fingers, source on its own pin |
 | mixer_active | ip/mixer_active.spice | 8 lvt switches, 64/0.15 um |
-| mixer_passive | ip/mixer_passive.spice | 8 lvt switches, 256/0.15 um, bb<k> gated by lo_p<k+4> |
+| mixer_passive | ip/mixer_passive.spice | 8 lvt switches, 208/0.15 um, bb<k> gated by lo_p<k+4> |
 | dc_block | ip/dc_block.spice | 100 pF of stacked MIM in series with the input |
 | bb_load | ip/bb_load.spice | 8 n-diffusion R_L of 179 ohm, 8 MIM C_B of 560 pF, 50 pF on bbcm |
-| bias_dac | ip/bias_dac.spice | PMOS mirror of iref, 1.53 to 2.04 mA in 16 codes |
-| lo_buffer | ip/lo_buffer.spice | one phase, inverter chain with a passive output and a delayed active output |
+| bias_dac | ip/bias_dac.spice | PMOS mirror of iref, 1.01 to 1.37 mA in 16 codes |
+| lo_buffer | ip/lo_buffer.spice, layout/lo_buffer.tcl | one phase, inverter chain with a passive output and a delayed active output; drawn |
+| lo_line | ip/lo_line.spice | one LO line, a pi section of metal 2 |
 
 ## 2. Ports
 
