@@ -45,7 +45,7 @@ LO buffers over their power budget
 Whole IP over 12.5 mW at tt
   Cause  15.8 mW at tt, 11.9 mW of it in the eight LO buffers, whose passive
          driver was sized for full pulses when S11 at ss_cold had no margin.
-         With the LO lines in place (100 to 150 um of metal 2, section 5) one
+         With the LO lines in place (150 um of metal 2 at first, section 5) one
          phase takes 1.59 mW on the buffer bench at tt (input stages 0.18,
          stage 3P 0.43, stage 4P 0.65, active branch 0.33 mW) and rx gives S11
          -11.22 dB and 12.69 mW at ss_cold. Each attempt below was judged by rx

@@ -7,7 +7,7 @@
 * (it follows the res corner) and Magic's nominal 17.5 aF/um2 of area and
 * 37.76 aF/um of edge to substrate, 0.093 fF/um in all.
 .subckt lo_line near far vss length=100
-Rline  near far  sky130_fd_pr__res_generic_m2 w=1 l={length}    $ 19 ohm at 150 um
+Rline  near far  sky130_fd_pr__res_generic_m2 w=1 l={length}    $ 13 ohm at 100 um
 Cnear  near vss  {length*46.5e-18}
 Cfar   far  vss  {length*46.5e-18}
 .ends lo_line
