@@ -12,7 +12,7 @@ from anser import startup
 from anser.environment import corner
 from anser.waveform import MeasurementError, read_table
 
-CYCLES = 250
+CYCLES = 300
 IREF = 20e-6
 RAMP = 0.6e-6
 

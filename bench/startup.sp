@@ -8,14 +8,14 @@
 * ---------------------------------------------------------------------------
 * Parameters
 * ---------------------------------------------------------------------------
-* A settled run of 250 cycles in place of 300 is a sixth shorter (about 19 s of
-* 113 s at ff_hot). It moved gate_final_v by at most 0.22 mV and settle_us by at most
-* 4 ns, and left the LNA current within 0.76 % of the DAC's at ss_cold.
+* The settled run lasts 300 cycles. At 250 cycles, a sixth shorter, the LNA current
+* was 1.01 % from the DAC's at ss_cold and code 0 (1.0 mA), and the run failed
+* itself; at 300 cycles it is 0.65 % from it.
 .param vdd     = 1.8
 .param flo_mhz = 403.5
 .param code    = 0
 .param iref    = 20u
-.param cycles  = 250
+.param cycles  = 300
 .param tramp   = 0.6u
 .param tlimit  = 5u
 .param ramp    = 0

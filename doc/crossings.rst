@@ -40,30 +40,88 @@ passives repeat ff_hot and ss_cold for them.
 2. LO buffer
 ============
 
-The table gives the passive pulses of two adjacent phases (gap at 0.85 V, width
-at vdd/2, flat top above 0.96 vdd), the active pulse width at vdd/2, the overlap
-of adjacent active pulses above 1.0 V, the rise from 20 to 80 %, and the power of
-one phase with its switch loads. The figures come from bench/lo_buffer.sp in
-``make crossings``.
+The LO buffer is drawn, and its figures below come from its extraction. The
+buffer bench (bench/lo_buffer.sp) drives two adjacent phases through 100 um LO
+lines into a passive switch of 208/0.15 um, an active switch of 64/0.15 um and
+the largest gate straps of rf_core's extraction. It was run through signoff on
+sweeps/crossings.toml (``signoff sim sweeps/crossings.toml lo_buffer --samples 0``)
+at commit c94619a. The table gives the passive gap at 0.85 V, the floating
+time at 1.4 V (from the fall of one lo_p to the rise of the next), the passive
+width at vdd/2 and its flat top above 0.96 vdd, the active width at vdd/2, the
+lag of the active window's centre behind the passive one's, the overlap of
+adjacent active windows above 1.0 V, the rise of lo_p from 20 to 80 %, and the
+power of one phase with its loads.
 
-==============  ========  ============  =============  ===========  ============  =========  ==========
-Corner          Gap (ps)  Passive (ps)  Flat top (ps)  Active (ps)  Overlap (ps)  Rise (ps)  Power (mW)
-==============  ========  ============  =============  ===========  ============  =========  ==========
-tt              8.3       299           236            333          16.9          30         1.49
-ss_cold         8.3       304           233            338          12.8          34         1.13
-ff_hot          7.3       297           234            329          18.8          29         2.03
-ss_hot          23.4      289           210            327          0.4           37         1.18
-ff_cold         5.9       300           249            323          13.2          24         1.85
-ff_hot_low      15.5      296           225            332          7.6           35         1.25
-ff_hot_rc_high  7.3       297           234            329          18.8          29         2.03
-ss_cold_rc_low  8.3       304           233            338          12.8          34         1.13
-==============  ========  ============  =============  ===========  ============  =========  ==========
+==============  ====  =====  =======  ====  ======  ===  =======  ====  ==========
+Corner          Gap   Float  Passive  Flat  Active  Lag  Overlap  Rise  Power (mW)
+==============  ====  =====  =======  ====  ======  ===  =======  ====  ==========
+tt              10.7  51.7   296      197   360     141  38.1     45.6  1.24
+ss_cold         7.9   69.0   305      193   376     198  32.9     53.2  0.95
+ff_hot          9.9   44.1   292      196   356     116  44.9     44.8  1.64
+ss_hot          33.1  101.1  280      157   361     194  17.2     57.6  0.98
+ff_cold         5.8   32.6   298      219   342     106  31.2     36.3  1.54
+ff_hot_low      21.3  82.1   292      184   365     161  25.1     52.1  1.03
+ff_hot_rc_high  9.7   44.6   292      193   356     115  44.9     45.9  1.65
+ss_cold_rc_low  7.8   68.3   305      195   376     198  33.0     52.7  0.95
+==============  ====  =====  =======  ====  ======  ===  =======  ====  ==========
 
-The passive pulses never overlap; the smallest gap is 5.9 ps at ff_cold. The
-active overlap, which keeps the LNA drain from floating between windows, falls to
-0.4 ps at ss_hot and 7.6 ps at ff_hot_low, against 12.8 to 18.8 ps at the
-sign-off corners. It stays positive, so the active mixer still makes before it
-breaks, but with almost no margin at ss devices, 1.62 V and 85 C.
+Times are in ps. The power of one phase is split by stage below on the buffer's
+schematic (bench/lo_buffer_power.sp, by ``make crossings`` and the same script at
+the sign-off corners), because the extraction renumbers the devices whose
+currents the split reads. Each stage's share is its PMOS channel charge, scaled
+to the measured supply.
+
+==============  =========  =============  ========  ========  =============
+Corner          Total      Stages 1 and 2  Stage 3P  Stage 4P  Active branch
+==============  =========  =============  ========  ========  =============
+tt              1.09       0.13           0.22      0.46      0.28
+ss_cold         0.83       0.10           0.17      0.34      0.21
+ff_hot          1.44       0.17           0.29      0.63      0.36
+ss_hot          0.86       0.10           0.18      0.36      0.22
+ff_cold         1.35       0.16           0.27      0.57      0.34
+ff_hot_low      0.90       0.11           0.19      0.38      0.23
+ff_hot_rc_high  1.44       0.17           0.29      0.63      0.35
+ss_cold_rc_low  0.83       0.10           0.17      0.34      0.21
+==============  =========  =============  ========  ========  =============
+
+The figures are in mW. The extraction adds 0.16 mW a phase at tt, mostly the
+wiring of lo_p and of stage 4P's gate.
+
+2.1 LO windows at the switch gates
+----------------------------------
+
+The margins that matter are those between the eight phases of the whole
+receiver, at the gates of rf_core's switches, with the LO lines in place. The
+lo_timing bench (bench/lo_timing.sp) runs the whole receiver, extracted core and
+extracted buffers, for eight LO cycles and measures every adjacent pair,
+phase 7 to phase 0 included. The table gives the worst pair's passive gap at
+0.85 V, the worst active overlap above 1.0 V, the longest floating time at
+1.4 V and the range of the lag over the eight phases. The figures come from
+``signoff sim sweeps/crossings.toml lo_timing --samples 0 --at flo_mhz=403.5`` at
+commit c94619a; CI repeats the sign-off corners and ten mismatch seeds at tt.
+
+==============  ========  ============  ==========  ==========
+Corner          Gap (ps)  Overlap (ps)  Float (ps)  Lag (ps)
+==============  ========  ============  ==========  ==========
+tt              9.95      34.4          55.1        131 to 142
+ss_cold         6.91      29.9          72.7        185 to 199
+ff_hot          9.52      40.3          47.5        108 to 118
+ss_hot          31.99     12.6          105.3       182 to 196
+ff_cold         5.29      28.4          35.3        99 to 107
+ff_hot_low      20.54     21.7          86.7        151 to 163
+ff_hot_rc_high  9.35      40.3          48.0        107 to 117
+ss_cold_rc_low  6.89      30.0          71.9        185 to 199
+==============  ========  ============  ==========  ==========
+
+The passive windows never overlap; the smallest gap is 5.29 ps at ff_cold, and
+the active windows overlap by at least 12.6 ps (ss_hot). With one buffer's
+mismatch against its neighbours, over ten fixed seeds at ff_cold
+(``signoff sim sweeps/crossings.toml lo_timing --corner ff_cold --samples 10``),
+the gap lies between 3.41 and 5.04 ps (sigma 0.52 ps) and the overlap between
+24.5 and 31.4 ps. The mean gap under mismatch sits about 1 ps below the nominal
+figure. The ten seeds at tt are in CI's report (rows lo_passive_gap_mismatch and
+lo_active_overlap_mismatch). The lag stays within 99 to 199 ps, against 110 to
+182 ps at the sign-off corners before the LO lines and the power sizing.
 
 3. Bias DAC
 ===========
