@@ -177,6 +177,15 @@ Receive pair read optimistic at tt under the default step control
   Run    receive at tt, ss_cold and ff_hot and rx at tt, with trtol 3.5, 7 and
          14 and with 10, 20 and 40 ps maximum steps
 
+Settled start-up run failed itself at ss_cold after the power sizing
+  Cause  at code 0 the DAC now gives 1.0 mA, and after 250 cycles of the
+         settled run the LNA current was 1.017 % from the DAC's at ss_cold,
+         just over the bench's 1 % gate
+  Fix    the settled run is back at 300 cycles, where the current is 0.65 %
+         from the DAC's (gate 0.655 V); about a sixth more CPU time for the
+         startup bench
+  Run    startup at ss_cold, 250 and 300 cycles, one record read both ways
+
 Loop gain depends on the length of its watch (open)
   Cause  the stability bench subtracts the pattern of the 50 cycles before the
          kick, taken after 100 settling cycles, but the loop settles to a
