@@ -9,7 +9,7 @@
 * Parameters
 * ---------------------------------------------------------------------------
 * The settled run lasts 300 cycles. At 250 cycles, a sixth shorter, the LNA current
-* was 1.01 % from the DAC's at ss_cold and code 0 (1.0 mA), and the run failed
+* was 1.02 % from the DAC's at ss_cold and code 0 (1.0 mA), and the run failed
 * itself; at 300 cycles it is 0.65 % from it.
 .param vdd     = 1.8
 .param flo_mhz = 403.5

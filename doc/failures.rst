@@ -179,7 +179,7 @@ Receive pair read optimistic at tt under the default step control
 
 Settled start-up run failed itself at ss_cold after the power sizing
   Cause  at code 0 the DAC now gives 1.0 mA, and after 250 cycles of the
-         settled run the LNA current was 1.017 % from the DAC's at ss_cold,
+         settled run the LNA current was 1.02 % from the DAC's at ss_cold,
          just over the bench's 1 % gate
   Fix    the settled run is back at 300 cycles, where the current is 0.65 %
          from the DAC's (gate 0.655 V); about a sixth more CPU time for the
