@@ -117,7 +117,7 @@ $(VENV)/.matplotlib: $(VENV)/.ready
 
 # NF estimate from .noise at the three corners on the extracted core, outside CI
 noise-budget: deps layout
-	python3 bench/noise_budget.py --core build/layout/rf_core.spice
+	python3 bench/noise_budget.py --core build/layout/rf_core.spice --buffer build/layout/lo_buffer.spice
 
 # ---------------------------------------------------------------------------
 # Sweeps outside CI

@@ -18,7 +18,7 @@ from anser.noise import dac_density, load_impedance, noise_factor
 from anser.waveform import MeasurementError
 
 BLOCKS = ["ip/rf_core.spice", "ip/lna.spice", "ip/mixer_active.spice", "ip/mixer_passive.spice",
-          "ip/dc_block.spice", "ip/bb_load.spice", "ip/bias_dac.spice"]
+          "ip/dc_block.spice", "ip/bb_load.spice", "ip/bias_dac.spice", "ip/lo_buffer.spice", "ip/lo_line.spice"]
 
 CORNERS = {
     "tt":      dict(process="tt", vdd=1.8,  temp=27,  res="nom",  cap="nom"),
@@ -48,11 +48,13 @@ def header(corner, vdd, temp):
     return "\n".join(lines) + "\n"
 
 
-def netlist(core):
+def netlist(core, buffer=None):
     files = [ROOT / name for name in BLOCKS]
     if core:
         files = [Path(core).resolve()] + [path for path in files if path.name not in
                                           ("rf_core.spice", "lna.spice", "mixer_active.spice", "mixer_passive.spice")]
+    if buffer:
+        files = [Path(buffer).resolve() if path.name == "lo_buffer.spice" else path for path in files]
     for path in files:
         if not path.is_file():
             raise MeasurementError(f"{path}: no such netlist")
@@ -171,6 +173,7 @@ def main():
     parser = argparse.ArgumentParser(description="NF estimate of the receiver from .noise at each corner")
     parser.add_argument("--corner", default="tt,ss_cold,ff_hot", help="corners, with commas between them")
     parser.add_argument("--core", help="netlist of rf_core in place of its schematic (for example the extracted one)")
+    parser.add_argument("--buffer", help="netlist of lo_buffer in place of its schematic")
     parser.add_argument("--out", default=str(ROOT / "build" / "noise_budget"), help="run folder")
     parser.add_argument("-j", type=int, default=2, help="runs at once, at most 2")
     arguments = parser.parse_args()
@@ -180,7 +183,7 @@ def main():
         unknown = [name for name in corners if name not in CORNERS]
         if unknown:
             raise MeasurementError(f"unknown corner {', '.join(unknown)}")
-        cells = netlist(arguments.core)
+        cells = netlist(arguments.core, arguments.buffer)
 
         def run(name):
             figures = measure(name, cells, Path(arguments.out) / name)

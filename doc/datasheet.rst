@@ -38,27 +38,36 @@ takes a grounded source or antenna with no external part.
 
 The blocks are listed below. The LNA and both switch arrays form rf_core, which
 is drawn in Magic from the kit's device generators with the eight paths of each
-array in a common-centroid order. Every other block is simulated from its
-schematic.
+array in a common-centroid order. The LO buffer is drawn from the same
+generators, one phase a cell, and the top level carries each LO line from a
+buffer to rf_core's gate strap as one pi section of metal 2. The loads, the DAC
+and the series capacitor are simulated from their schematics.
 
 =============  ==========================================================  ==========
 Cell           Contents                                                    Drawn
 =============  ==========================================================  ==========
-anser_rx       top level, wiring only                                      no
+anser_rx       top level, wiring and the 16 LO lines                       no
 rf_core        lna, mixer_active and mixer_passive                         yes
-lna            nfet_01v8_lvt, 180/0.35 um in 36 fingers                    in rf_core
+lna            nfet_01v8_lvt, 300/0.3 um in 60 fingers                     in rf_core
 mixer_active   8 lvt switches of 64/0.15 um                                in rf_core
-mixer_passive  8 lvt switches of 256/0.15 um, bb<k> gated by lo_p<k+4>     in rf_core
+mixer_passive  8 lvt switches of 208/0.15 um, bb<k> gated by lo_p<k+4>     in rf_core
 dc_block       100 pF of stacked MIM in series with the input              no
 bb_load        8 n-diffusion R_L of 179 ohm, 8 MIM C_B of 560 pF           no
-bias_dac       PMOS mirror of iref, 1.53 to 2.04 mA in 16 codes            no
-lo_buffer      one phase, passive output and delayed active output         no
+bias_dac       PMOS mirror of iref, 1.01 to 1.37 mA in 16 codes            no
+lo_buffer      one phase, passive output and delayed active output         yes
+lo_line        one LO line, 100 um of metal 2 as a pi section              no
 =============  ==========================================================  ==========
 
-Each LO buffer holds its active window back against its passive window, by
-110 ps at ff_hot to 182 ps at ss_cold. The delay turns the loop gain forward
-against the lag of the port capacitance and keeps the match at ss_cold on the
-drawn core.
+The LNA carries 1.2 mA. A 300/0.3 um device reaches gm·Rs = 1 there with its
+V_GS 60 mV below that of a 180/0.35 um device at 1.7 mA, and the passive
+switches' channel sits at that V_GS. The overdrive gained lets switches of
+208 um and a lighter LO driver hold the match, which takes the IP from 15.8 to
+12.4 mW at tt (section 8).
+
+Each LO buffer holds its active window back against its passive window, by 108
+to 118 ps at ff_hot and 185 to 199 ps at ss_cold, measured at the switch gates.
+The delay turns the loop gain forward against the lag of the port capacitance
+and keeps the match at ss_cold and at the slow, hot crossing.
 
 2. Ports
 ========

@@ -186,6 +186,16 @@ Settled start-up run failed itself at ss_cold after the power sizing
          startup bench
   Run    startup at ss_cold, 250 and 300 cycles, one record read both ways
 
+Noise budget stopped at the LO window run
+  Cause  the block runs that the noise budget shares with the model bench
+         gained a run of one LO buffer driving the passive switch (R_sw over
+         the window), but the noise budget's own netlist listed no LO buffer,
+         so ngspice stopped on an unknown subcircuit. CI does not run the
+         noise budget, and ``make noise-budget`` had not been run since
+  Fix    the budget includes the LO buffer and the LO line, and
+         ``make noise-budget`` passes the drawn buffer's extraction
+  Run    make noise-budget
+
 Loop gain depends on the length of its watch (open)
   Cause  the stability bench subtracts the pattern of the 50 cycles before the
          kick, taken after 100 settling cycles, but the loop settles to a
