@@ -50,7 +50,7 @@ signoff: deps layout model
 	done; \
 	echo; echo "Failed items and verdicts:"; \
 	for config in $(CONFIGS); do \
-		grep -E '^ +fail |^SIGNOFF ' build/$$(basename $$config .toml).signoff.log || echo "$$config: no verdict"; \
+		grep -E '^ +(fail|error) |^SIGNOFF ' build/$$(basename $$config .toml).signoff.log || echo "$$config: no verdict"; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
