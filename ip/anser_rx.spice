@@ -27,7 +27,7 @@ Xlo6 lo_in6 drv_a6 drv_p6 vdd_lo vss lo_buffer
 Xlo7 lo_in7 drv_a7 drv_p7 vdd_lo vss lo_buffer
 
 * LO lines
-* The buffers (52 x 12.5 um each) stand in a column of 100 um at rf_core's left
+* The buffers (41.5 x 12.4 um each) stand in a column of 99 um at rf_core's left
 * edge, where its gate straps end (lo_a at the bottom, lo_p at the top), in phase
 * order and centred on the core's 48 um. The farthest output is about 80 um from
 * its strap. Every line is routed to 100 um, so that no pair of phases is skewed

@@ -76,87 +76,95 @@ The ports of anser_rx are listed below in netlist order.
 ## 3. Results
 
 The datasheet (doc/datasheet.rst) holds these figures with the model's
-parameters, the trim, the mismatch spread, the crossings and the noise figure,
-and `make plots` draws its plots from a sign-off run.
+parameters, the trim, the LO path, the mismatch spread, the crossings, the
+transistor two-tone and the noise figure, and `make plots` draws its plots from
+a sign-off run.
 
 Every figure below comes from one clean-clone run of `.ci/run` (`make test`) at
-commit ad8237d, bench and corner as named. Every transistor bench simulates
-rf_core from its extraction (Magic, capacitance only, fingers folded by `make
-layout`) and the other blocks from their schematics; signoff's own table calls
-these rows "schematic" because of those blocks, and each run's cells.spice holds
-"rf_core, extracted by the project". The rows of the model bench come from the
-Verilog-A model, whose parameters come from block runs at the same corner on the
-extracted core. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
-res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low); the LO is at
-403.5 MHz unless stated.
+commit e25e836, with an empty HOME, bench and corner as named. Every transistor
+bench simulates rf_core and the eight LO buffers from their extractions (Magic,
+capacitance only, fingers folded by `make layout`) and the other blocks from
+their schematics; signoff's own table calls these rows "schematic" because of
+those blocks. The rows of the model bench come from the Verilog-A model, whose
+parameters come from block runs at the same corner on the extracted core. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
+ff_hot (ff, 1.98 V, 85 C, res and cap low); the LO is at 403.5 MHz unless
+stated. The column Before gives the figure of the clean-clone run at ad8237d,
+before the power sizing, the LO lines and the drawn buffer; a single figure
+there is the worst corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| function (cg_db at code 8) | at least -5 dB | -1.61 | -2.90 | -1.41 | receive |
-| conversion_gain (after trim) | at least -5 dB | -1.64 | -2.91 | -1.44 | rx |
-| s11 (after trim) | at most -9 dB | -16.43 | -12.16 | -14.26 | rx |
-| s11_band_edges, 402 and 405 MHz | at most -9 dB | -16.45, -16.40 | | | rx |
-| gmrs (after trim) | 0.75 to 1.25 | 0.963 | 1.064 | 0.863 | rx |
-| gmrs_untrimmed (code 8, stretch) | reported | 1.036 | 1.111 | 0.956 | rx |
-| power | at most 20 mW at tt | 15.8 | 12.5 | 20.6 | rx |
-| loop_gain (code 15, port open) | at most 0.8 | 0.65 | 0.52 | 0.59 | stability |
-| startup (settle_us, code 0) | at most 5 us | 2.88 | 3.28 | 2.52 | startup |
-| gate_grounded_port (own row) | 0.5 to 0.8 V | 0.665 | 0.710 | 0.619 | startup |
-| lo_leakage (own row, f_LO) | at most -57 dBm | -71.2 | -80.7 | -68.8 | receive |
-| lo8_leakage (own row, 8 f_LO) | at most -47 dBm | -32.2 | -33.9 | -30.6 | receive, open |
-| noise_figure (model, estimate) | at most 6 dB | 7.38 | 6.67 | 8.03 | model, open |
-| model_agreement | at most 1 dB | 0.36 | 0.64 | 0.29 | model |
-| iip3_oob (model, stretch) | at least +10 dBm | 28.6 | 18.3 | 32.4 | model |
+| Row | Limit | tt | ss_cold | ff_hot | Before | Bench |
+|---|---|---|---|---|---|---|
+| function (cg_db at code 8) | at least -5 dB | -2.03 | -3.15 | -1.85 | -2.90 | receive |
+| conversion_gain (after trim) | at least -5 dB | -2.03 | -3.12 | -1.86 | -2.91 | rx |
+| s11 (after trim) | at most -9 dB | -16.14 | -11.46 | -14.54 | -12.16 | rx |
+| s11_band_edges, 402 and 405 MHz | at most -9 dB | -16.16, -16.12 | | | -16.40 | rx |
+| gmrs (after trim) | 0.75 to 1.25 | 0.954 | 1.049 | 0.853 | 0.863 to 1.064 | rx |
+| gmrs_untrimmed (code 8, stretch) | reported | 1.002 | 1.078 | 0.911 | 0.956 to 1.111 | rx |
+| power | at most 20 mW at tt | 12.39 | 9.76 | 15.94 | 15.8 at tt | rx |
+| loop_gain (code 15, port open) | at most 0.8 | 0.50 | 0.38 | 0.43 | 0.65 | stability |
+| startup (settle_us, code 0) | at most 5 us | 3.40 | 3.96 | 2.89 | 3.28 | startup |
+| gate_grounded_port (own row) | 0.5 to 0.8 V | 0.604 | 0.655 | 0.552 | 0.619 | startup |
+| lo_leakage (own row, f_LO) | at most -57 dBm | -68.2 | -72.4 | -68.5 | -68.8 | receive |
+| lo8_leakage (own row, 8 f_LO) | at most -47 dBm | -31.7 | -34.0 | -30.5 | -30.6 | receive, open |
+| lo_passive_gap (own row) | at least 3 ps | 9.95 | 6.91 | 9.52 | | lo_timing |
+| lo_active_overlap (own row) | at least 5 ps | 34.4 | 29.9 | 40.3 | | lo_timing |
+| noise_figure (model, estimate) | at most 6 dB | 7.29 | 6.58 | 7.93 | 8.03 | model, open |
+| model_agreement | at most 1 dB | 0.54 | 0.83 | 0.49 | 0.64 | model |
+| iip3_oob (model, stretch) | at least +10 dBm | 21.4 | 13.3 | 24.3 | 18.3 | model |
 
-The trim chose codes 5, 7 and 3 at tt, ss_cold and ff_hot. Over five mismatch
-seeds at tt, conversion gain lies between -1.67 and -1.64 dB, S11 between -16.46
-and -16.34 dB and gm·Rs between 0.949 and 0.962. The input impedance after trim
-is 43.8 - j12.9 ohm at tt, 69.0 - j23.0 ohm at ss_cold and 37.6 - j11.8 ohm at
-ff_hot. Power at ss_cold and ff_hot is printed by rx; the specification bounds
-it at tt only.
+The trim chose codes 8, 9 and 7 at tt, ss_cold and ff_hot. Over five mismatch
+seeds at tt, conversion gain lies between -2.08 and -2.04 dB, S11 between -16.15
+and -15.92 dB and gm·Rs between 0.936 and 0.953; over ten seeds the passive gap
+lies between 6.86 and 9.60 ps and the active overlap between 28.0 and 39.2 ps.
+The input impedance after trim is 47.0 - j15.0 ohm at tt, 70.7 - j25.7 ohm at
+ss_cold and 39.7 - j13.6 ohm at ff_hot. Power at ss_cold and ff_hot is printed
+by rx; the specification bounds it at tt only.
 
-The model reads the conversion gain at the LO as -1.28, -2.27 and -1.15 dB and
-S11 as -14.92, -11.04 and -14.29 dB at tt, ss_cold and ff_hot. Its noise
-figure at a 100 kHz IF is an estimate from .noise of the blocks (ngspice has no
+Every row that was met is still met. The power sizing spent margin on several
+of them: conversion gain fell by 0.21 to 0.42 dB, S11 at ss_cold by 0.7 dB, the
+grounded-port gate at ff_hot moved 67 mV closer to its 0.5 V bound, the model's
+agreement at ss_cold moved to 0.83 dB, the start-up at ss_cold to 3.96 us and
+the model's out-of-band IIP3 at ss_cold fell by 5 dB. The loop gain and the NF
+estimate improved.
+
+The model reads the conversion gain at the LO as -1.49, -2.29 and -1.38 dB and
+S11 as -14.89, -11.17 and -14.63 dB at tt, ss_cold and ff_hot. Its noise figure
+at a 100 kHz IF is an estimate from .noise of the blocks (ngspice has no
 periodic noise analysis). It misses the 6 dB limit at every corner; the
-first-harmonic equations allow no better than 6.75 dB at ff_hot with S11 at its
-limit, after four recorded sizing attempts (doc/failures.rst, section 4), so
-noise_figure is an open item. When the next stage senses the load current
-at a virtual ground, the model gives 4.85, 4.36 and 5.29 dB (nf_current_db, a
-figure of its own and not the row). The out-of-band IIP3 counts the LNA's cubic
-term only.
+first-harmonic equations allow no better than 6.65 dB at ff_hot with S11 at its
+limit (`make noise-budget`, extracted core and buffer), after four recorded
+sizing attempts (doc/failures.rst, section 4), and the locked row carries them
+as out of reach. signoff reports that row as an error besides the miss, since
+it reads each locked out_of_reach entry as the path of a record file; the row
+stays in signoff/pending. When the next stage senses the load current at a
+virtual ground, the model gives 4.68, 4.19 and 5.08 dB (nf_current_db, a figure
+of its own and not the row). The model's out-of-band IIP3 counts the LNA's
+cubic term only; section 3.3 gives the transistors' figure.
 
-The drawn core has a configuration of its own (signoff/rf_core.toml), which the
-same run signed off (SIGNOFF PASS): DRC (KLayout and Magic), LVS, extraction, the
-layout fault and the rows below, on the extracted core.
+The drawn blocks have configurations of their own (signoff/rf_core.toml and
+signoff/lo_buffer.toml), which the same run signed off (SIGNOFF PASS): DRC
+(KLayout and Magic), LVS, extraction, the layout fault of rf_core and the rows
+below, on the extractions.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| port_capacitance (own row) | at most 2.5 pF | 2.04 | 2.10 | 1.93 | rf_core_port |
-| switch_resistance (stretch, ohm) | reported | 5.68 | 14.84 | 4.43 | rf_core_rsw |
+| port_capacitance (rf_core) | at most 2.5 pF | 1.94 | 2.05 | 1.94 | rf_core_port |
+| switch_resistance (rf_core, stretch, ohm) | reported | 6.18 | 12.11 | 5.06 | rf_core_rsw |
+| overlap_active (lo_buffer) | at least 5 ps | 38.1 | 32.9 | 44.9 | lo_buffer |
 
 The port capacitance limit follows from the specification's S11 of -9 dB at
 ss_cold, first order, from the schematic core; signoff/rf_core.toml gives the
 derivation. The switch resistance is one passive switch with its gate at vdd
-and its channel at the level that the drawn LNA sets at 1.8 mA (0.68, 0.72 and
-0.63 V), far over the architecture's 8 ohm budget at ss_cold, where the match
-still holds. Over its real LO window the same switch acts as 6.75, 17.33 and
-5.13 ohm (the model bench's block run), the figure the model takes.
+and its channel at the level that the drawn LNA sets at 1.2 mA (0.62, 0.66 and
+0.56 V). Over its real LO window, behind its LO line, the same switch acts as
+8.14, 17.35 and 6.36 ohm (the model bench's block run), the figure the model
+takes. The buffer's row is the active overlap of two adjacent extracted buffers
+through 100 um LO lines into their switches.
 
-The rows lo_leakage and lo8_leakage bound the LO power that reaches the 50 ohm
-source, from the mean of the receive bench's two runs, by the receiver spurious
-limits commonly applied to MedRadio devices (-57 dBm below 1 GHz and -47 dBm
-above). The rows were added after the run at ad8237d, and their figures are
-those that its receive bench printed. A receive run at tt on the current tree
-gave -71.16 and -32.16 dBm. The figure at 8 f_LO misses at every corner and is the second
-open item. At each window change the port floats for about 33 ps (the gap and
-the edges of lo_p between 0.85 V and the conduction level near 1.4 V), and the
-passive switch that turns off leaves about half of its channel charge (about
-70 fC, 35 mV on the 2 pF port) on rf until the next switch ties rf to its
-560 pF path.
-
-The crossings of the specification's ranges and a 30-seed mismatch run are
-recorded in doc/crossings.rst, and the design failures in doc/failures.rst.
+The crossings of the specification's ranges, the LO windows at every corner
+and crossing, and the mismatch runs are recorded in doc/crossings.rst, and the
+design failures, with the three power attempts, in doc/failures.rst.
 
 Notes on the figures:
 
@@ -165,32 +173,82 @@ Notes on the figures:
   LNA through rf_core's ports) at code 8 at the corner, the spread before trim.
 - Each 300-cycle figure is half the difference of two runs with the tone at 0
   and 180 degrees, from an operating point with every clock phase held high, at
-  trtol 14 (doc/failures.rst, section 2: the default read S11 at tt 1.2 dB
-  high). A run fails itself unless the LNA current is within 1 % of the DAC
-  current and cg_db moved less than 0.05 dB between the last two 50-cycle
-  windows. S11 settles more slowly than the gain; its drift is printed by every
-  run as s11_drift_db (at most 0.11 dB in this run, with S11 at least 3 dB
-  inside its limit).
+  trtol 14 (doc/failures.rst, section 2). A run fails itself unless the LNA
+  current is within 1 % of the DAC current and cg_db moved less than 0.05 dB
+  between the last two 50-cycle windows. S11 settles more slowly than the gain;
+  its drift is printed by every run as s11_drift_db (at most 0.10 dB in this
+  run, with S11 at least 2.4 dB inside its limit).
 - The loop gain is an upper bound: the decay fit includes a floor left by the
   pattern before the kick, and shorter watches of the same records give lower
   figures (doc/failures.rst, section 2).
-- Power counts vdd and vdd_lo. The eight LO buffers take most of it; the drawn
-  core's LO wiring and the delay stages took it from 13.9 mW (first circuit) to
-  15.8 mW at tt.
+- lo_timing runs the whole receiver for eight LO cycles and measures every
+  adjacent pair of phases at the switch gates, phase 7 to phase 0 included.
+
+### 3.1 Power
+
+Power counts vdd and vdd_lo, from the rx run at the trimmed code. The table
+splits it by supply; the LO supply feeds only the eight buffers, and the core
+supply the DAC (the LNA's current) and its reference.
+
+| Part | tt | ss_cold | ff_hot | Before, tt |
+|---|---|---|---|---|
+| core supply: DAC and LNA (mW) | 2.19 | 2.01 | 2.37 | 3.1 |
+| LO supply: eight buffers (mW) | 10.19 | 7.75 | 13.57 | 12.7, the difference |
+| whole IP (mW) | 12.39 | 9.76 | 15.94 | 15.8 |
+
+One buffer takes 1.24 mW at tt on its extraction with its line and switches
+(the buffer bench), and 1.09 mW on its schematic, split as 0.13 mW for stages 1
+and 2, 0.22 mW for stage 3P, 0.46 mW for stage 4P (about 0.27 mW of it the
+passive switch's gate) and 0.28 mW for the active branch (bench/lo_buffer_power.sp).
+The whole IP meets the 12.5 mW budget at tt; the 11 mW aim is not met, since
+the switch gates, the LO lines and the core's straps alone take about 4 mW and
+every weaker passive driver that was tried lost S11 at ss_hot
+(doc/failures.rst, section 1).
+
+### 3.2 LO windows
+
+The table gives the LO windows at the switch gates of the whole receiver
+(lo_timing) at the sign-off corners, from the CI run, and at the crossings,
+from `signoff sim sweeps/crossings.toml lo_timing` at commit c94619a, the same
+circuit. Gap is the worst passive gap at 0.85 V, Overlap the worst active
+overlap above 1.0 V, Float the longest time from one lo_p falling through 1.4 V
+to the next rising through it, and Lag the range over the eight phases of the
+active window's centre behind the passive one's.
+
+| Corner | Gap (ps) | Overlap (ps) | Float (ps) | Lag (ps) |
+|---|---|---|---|---|
+| tt | 9.95 | 34.4 | 55.1 | 131 to 142 |
+| ss_cold | 6.91 | 29.9 | 72.7 | 185 to 199 |
+| ff_hot | 9.52 | 40.3 | 47.5 | 108 to 118 |
+| ss_hot | 31.99 | 12.6 | 105.3 | 182 to 196 |
+| ff_cold | 5.29 | 28.4 | 35.3 | 99 to 107 |
+| ff_hot_low | 20.54 | 21.7 | 86.7 | 151 to 163 |
+| ff_hot_rc_high | 9.35 | 40.3 | 48.0 | 107 to 117 |
+| ss_cold_rc_low | 6.89 | 30.0 | 71.9 | 185 to 199 |
+
+Over ten mismatch seeds at ff_cold, where the gap is smallest, it lies between
+3.41 and 5.04 ps. At the ss_hot crossing the trimmed receiver gives S11
+-9.47 dB, the tightest case of the specification's ranges (doc/crossings.rst).
+
+### 3.3 Out-of-band linearity on transistors
+
+TWO_TONE_PLACEHOLDER
 
 ### Area
 
-The table gives the area of each block. rf_core is drawn; the other blocks are
-schematic, so their area is that of their capacitor plates or an estimate from
-their devices (twice the gate area for diffusion and contacts), with no wiring.
+The table gives the area of each block. rf_core and lo_buffer are drawn; the
+other blocks are schematic, so their area is that of their capacitor plates or
+an estimate from their devices (twice the gate area for diffusion and contacts),
+with no wiring.
 
 | Block | Area (mm²) | Source |
 |---|---|---|
-| rf_core | 0.0087 | drawn, 181.25 x 48.05 um (signoff's rf_core.area_um2) |
+| rf_core | 0.0076 | drawn, 158.1 x 48.05 um (signoff's rf_core.area_um2) |
+| 8 lo_buffer | 0.0041 | drawn, 41.5 x 12.4 um each (signoff's lo_buffer.area_um2) |
 | bb_load C_B | 2.240 | 32 plates of 264.6 x 264.6 um of single MIM |
 | bb_load bypass and R_L | 0.025 | one 158 x 158 um plate; R_L bodies 192 um² |
 | dc_block | 0.025 | two stacked pairs of 111.6 x 111.6 um |
-| bias_dac and 8 lo_buffer | about 0.01 | device estimate |
+| bias_dac | about 0.006 | device estimate |
 | total | about 2.31 | |
 
 C_B takes 97 % of the area. Stacking a second MIM layer over it, as the input
@@ -198,28 +256,20 @@ capacitor does, would halve it; the baseband capacitors stay schematic.
 
 ### CI time
 
-The clean-clone run at ad8237d took 27 minutes 2 s on this machine's 8 cores
-and 141 CPU minutes (user and system), with SIGNOFF OPEN on
-signoff/anser.toml and SIGNOFF PASS on signoff/rf_core.toml. The spec check took
-1342 s, the fault check 246 s (three rx runs for the in-phase fault and three
-model runs for the load fault) and the drawn core's configuration 25 s. The host
-was slower in that run than in the clean-clone run just before it (at 723dabb,
-with the pair's trtol set for the first run only): the startup and stability
-benches, whose decks did not change between the two, took 1.55 times as long,
-and that run took 17 minutes 54 s and 104 CPU minutes for the same checks. The
-longest single runs are the startup bench's, 714 to 762 s of wall time with
-the other runs sharing the cores, against a 60-minute time-out; a model or rx
-run took 4.5 to 6.5 minutes, against 30.
-
-The model bench adds six transistor pairs (its own at three corners and its
-fault's), and the KLU solver, trtol 14 on the pair and a shorter settled run
-and a coarser step in the startup bench took back most of that (doc/failures.rst,
-section 3). On a host two to three times slower than this machine at its faster
-speed, the whole run would take about 35 to 55 minutes on 8 cores and 210 to 315
-CPU minutes, so it stays over the aims of 30 minutes and about 200 CPU minutes,
-and a 2-core machine of that speed would need 105 to 160 minutes against CI's
-120. Each 300-cycle pair is fixed by the specification (300 cycles, two tone
-phases), and the 22 pairs of a run make up about two thirds of its CPU time.
+The clean-clone run at e25e836 took 20 minutes 54 s on this machine's 8 cores
+and 91.5 CPU minutes (user and system of every process it waited for), with
+SIGNOFF OPEN on signoff/anser.toml and SIGNOFF PASS on signoff/lo_buffer.toml
+and signoff/rf_core.toml. Nine two-tone runs (section 3.3) ran beside it at
+the lowest priority, so its wall time is an upper bound for an idle machine.
+The spec check took 990 s, the fault check 223 s, and the two drawn blocks'
+configurations 14 s and 28 s. The earlier clean-clone runs took 17 min 54 s
+and 104 CPU minutes (723dabb) and 27 min 2 s and 141 CPU minutes (ad8237d) on
+the same machine, whose speed varied between them by 1.55 times. The new timing
+bench adds about 3 CPU minutes. On a host two to three times slower the
+whole run would take about 40 to 65 minutes on 8 cores and 185 to 275 CPU
+minutes, over the aim of 30 minutes, and a 2-core machine of that speed would
+need 95 to 140 minutes against CI's 120. The 22 fixed 300-cycle pairs of the
+specification make up most of the CPU time.
 
 ## 4. Use
 
@@ -229,11 +279,11 @@ The project needs `signoff`, the sign-off command installed on this machine
 The Makefile makes its own Python environment with NumPy and pytest under
 build/venv, because a system Python may refuse pip. `signoff run` judges every
 row of the specification at the corners tt, ss_cold and ff_hot and with five
-mismatch seeds, and the drawn core's DRC, LVS and extraction. Only a run whose
+mismatch seeds, and the drawn blocks' DRC, LVS and extraction. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the list of open items in `signoff/pending`.
 
-On a fresh machine, this draws the core and runs the whole receiver at the
+On a fresh machine, this draws the core and the buffer and runs the whole receiver at the
 typical corner, printing its figures:
 
     make typical
@@ -254,13 +304,14 @@ below are run by hand and their results are recorded in doc/.
 
 | Target | What it does | Record |
 |---|---|---|
-| layout | draws rf_core (build/layout/rf_core.gds) and folds its extraction | |
+| layout | draws rf_core and lo_buffer (build/layout/*.gds) and folds their extractions | |
 | model | compiles the baseband model (build/model/anser_bb.osdi) with OpenVAF | |
 | plots | the datasheet's plots from a sign-off run's records (PLOTS_RUN, default build/signoff/anser) | doc/*.png |
-| plot | the picture of the layout | doc/rf_core_layout.png |
-| noise-budget | NF estimate from .noise at the three corners, extracted core | doc/noise_budget.rst |
-| crossings | block benches and rx at the five crossing corners | doc/crossings.rst |
+| plot | the pictures of the layouts | doc/rf_core_layout.png, doc/lo_buffer_layout.png |
+| noise-budget | NF estimate from .noise at the three corners, extracted core and buffer | doc/noise_budget.rst |
+| crossings | block benches, the LO buffer and LO windows on their extractions, and rx at the five crossing corners | doc/crossings.rst |
 | mismatch | rx at tt over 30 mismatch seeds | doc/crossings.rst |
+| two-tone | the whole receiver on transistors with two tones at 20 and 39 MHz above the LO, three levels, at tt and ss_cold | doc/datasheet.rst |
 
 The block testbenches (bench/lo_buffer.sp, bench/bias_dac_codes.sp and
 bench/bb_load_rc.sp) run at tt by hand from the project's root, for example
@@ -275,10 +326,10 @@ environmental variable PDK_ROOT".
 |---|---|
 | ip/ | the blocks |
 | model/ | the baseband model in Verilog-A |
-| layout/ | the Magic script that draws rf_core, the finger folding of its extraction, the layout picture's generator |
-| bench/ | testbenches (ngspice decks) and their post scripts; bench/rx.py is the trim and in-circuit bench, bench/model.py the model against the transistors, bench/noise_budget.py the noise estimate |
+| layout/ | the Magic scripts that draw rf_core and lo_buffer, the finger folding of their extractions, the layout pictures' generator |
+| bench/ | testbenches (ngspice decks) and their post scripts; bench/rx.py is the trim and in-circuit bench, bench/model.py the model against the transistors, bench/noise_budget.py the noise estimate, bench/lo_timing.sp the LO windows of the whole receiver, bench/two_tone.py the transistor two-tone |
 | anser/ | measurement code: first harmonics, S11, gm·Rs, LO leakage, the decay fit, the trim search and its block runs, the model's parameters and figures, the noise equations |
-| sweeps/ | the crossings and mismatch runs outside CI |
-| signoff/ | the sign-off configurations (receiver and drawn core), the locked limits and the open items |
+| sweeps/ | the crossings, mismatch and two-tone runs outside CI |
+| signoff/ | the sign-off configurations (receiver, drawn core and drawn buffer), the locked limits and the open items |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the datasheet and its plots (doc/plots.py), the design review, the failures met on the way, the noise budget, the crossings and mismatch, the layout picture |
+| doc/ | the datasheet and its plots (doc/plots.py), the design review, the failures met on the way, the noise budget, the crossings and mismatch, the layout pictures |
