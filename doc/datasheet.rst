@@ -124,44 +124,47 @@ ff_hot   ff       1.98     85        low
 ------------
 
 Every transistor figure in this section comes from one clean-clone run of
-``.ci/run`` (``make test``) at commit ad8237d, by the bench named. In that run
-every bench simulated rf_core from its extraction (Magic, capacitance only,
-fingers folded by ``make layout``) and the other blocks from their schematics.
-The column Kind calls this *extracted*. The sign-off tool's own table labels
-the same rows "schematic", because of the blocks that stay schematic. The rows
-marked *model* come from the Verilog-A model (section 4.3), with its parameters
-from block runs of the same corner on the extracted core. The run's verdict on
-signoff/anser.toml was SIGNOFF OPEN, with noise_figure the one open item.
-The rows lo_leakage and lo8_leakage were added after that run. Their figures
-are those that the run's receive bench printed (section 8).
+``.ci/run`` (``make test``) at commit e25e836, by the bench named. In that run
+every bench simulated rf_core and the eight LO buffers from their extractions
+(Magic, capacitance only, fingers folded by ``make layout``) and the other
+blocks from their schematics. The column Kind calls this *extracted*. The
+sign-off tool's own table labels the same rows "schematic", because of the
+blocks that stay schematic. The rows marked *model* come from the Verilog-A
+model (section 4.3), with its parameters from block runs of the same corner on
+the extracted core. The run's verdict on signoff/anser.toml was SIGNOFF OPEN,
+with noise_figure and lo8_leakage open.
 
 The table below holds every row of the specification and the project's own rows
-gate_grounded_port, lo_leakage and lo8_leakage. A blank cell is a corner at
-which the row is not run.
+gate_grounded_port, lo_leakage, lo8_leakage, lo_passive_gap and
+lo_active_overlap. A blank cell is a corner at which the row is not run.
 
-========================  =================  =================  =======  ======  =========  =============
-Row                       Limit              tt                 ss_cold  ff_hot  Kind       Run
-========================  =================  =================  =======  ======  =========  =============
-function_typical          at least -5 dB     -1.61                               extracted  CI, receive
-function                  at least -5 dB     -1.61              -2.90    -1.41   extracted  CI, receive
-conversion_gain           at least -5 dB     -1.64              -2.91    -1.44   extracted  CI, rx
-s11                       at most -9 dB      -16.43             -12.16   -14.26  extracted  CI, rx
-s11_band_edges            at most -9 dB      -16.45 and -16.40                   extracted  CI, rx
-gmrs                      0.75 to 1.25       0.963              1.064    0.863   extracted  CI, rx
-gmrs_untrimmed (stretch)  reported           1.036              1.111    0.956   extracted  CI, rx
-power                     at most 20 mW, tt  15.8               12.5     20.6    extracted  CI, rx
-noise_figure              at most 6 dB       7.38               6.67     8.03    model      CI, model
-model_agreement           at most 1 dB       0.36               0.64     0.29    model      CI, model
-iip3_oob (stretch)        at least +10 dBm   28.6               18.3     32.4    model      CI, model
-loop_gain                 at most 0.8        0.65               0.52     0.59    extracted  CI, stability
-startup                   at most 5 us       2.88               3.28     2.52    extracted  CI, startup
-conversion_gain_mismatch  at least -5 dB     -1.67 to -1.64                      extracted  CI, rx
-s11_mismatch              at most -9 dB      -16.46 to -16.34                    extracted  CI, rx
-gmrs_mismatch             0.75 to 1.25       0.949 to 0.962                      extracted  CI, rx
-gate_grounded_port        0.5 to 0.8 V       0.665              0.710    0.619   extracted  CI, startup
-lo_leakage                at most -57 dBm    -71.2              -80.7    -68.8   extracted  CI, receive
-lo8_leakage               at most -47 dBm    -32.2              -33.9    -30.6   extracted  CI, receive
-========================  =================  =================  =======  ======  =========  =============
+============================  =================  =================  =======  ======  =========  ==============
+Row                           Limit              tt                 ss_cold  ff_hot  Kind       Run
+============================  =================  =================  =======  ======  =========  ==============
+function_typical              at least -5 dB     -2.03                               extracted  CI, receive
+function                      at least -5 dB     -2.03              -3.15    -1.85   extracted  CI, receive
+conversion_gain               at least -5 dB     -2.03              -3.12    -1.86   extracted  CI, rx
+s11                           at most -9 dB      -16.14             -11.46   -14.54  extracted  CI, rx
+s11_band_edges                at most -9 dB      -16.16 and -16.12                   extracted  CI, rx
+gmrs                          0.75 to 1.25       0.954              1.049    0.853   extracted  CI, rx
+gmrs_untrimmed (stretch)      reported           1.002              1.078    0.911   extracted  CI, rx
+power                         at most 20 mW, tt  12.39              9.76     15.94   extracted  CI, rx
+noise_figure                  at most 6 dB       7.29               6.58     7.93    model      CI, model
+model_agreement               at most 1 dB       0.54               0.83     0.49    model      CI, model
+iip3_oob (stretch)            at least +10 dBm   21.4               13.3     24.3    model      CI, model
+loop_gain                     at most 0.8        0.50               0.38     0.43    extracted  CI, stability
+startup                       at most 5 us       3.40               3.96     2.89    extracted  CI, startup
+conversion_gain_mismatch      at least -5 dB     -2.08 to -2.04                      extracted  CI, rx
+s11_mismatch                  at most -9 dB      -16.15 to -15.92                    extracted  CI, rx
+gmrs_mismatch                 0.75 to 1.25       0.936 to 0.953                      extracted  CI, rx
+gate_grounded_port            0.5 to 0.8 V       0.604              0.655    0.552   extracted  CI, startup
+lo_leakage                    at most -57 dBm    -68.2              -72.4    -68.5   extracted  CI, receive
+lo8_leakage                   at most -47 dBm    -31.7              -34.0    -30.5   extracted  CI, receive
+lo_passive_gap                at least 3 ps      9.95               6.91     9.52    extracted  CI, lo_timing
+lo_active_overlap             at least 5 ps      34.4               29.9     40.3    extracted  CI, lo_timing
+lo_passive_gap_mismatch       at least 3 ps      6.86 to 9.60                        extracted  CI, lo_timing
+lo_active_overlap_mismatch    at least 5 ps      28.0 to 39.2                        extracted  CI, lo_timing
+============================  =================  =================  =======  ======  =========  ==============
 
 The rows are measured as follows.
 
@@ -184,18 +187,23 @@ The rows are measured as follows.
   (S11) of a tighter step control; the default read S11 at tt 1.2 dB high
   (failures, section 2).
 - noise_figure is the model's NF at a 100 kHz IF with the source at 290 K, an
-  estimate (section 10). iip3_oob is the model's, two tones at 20 and 39 MHz
+  estimate (section 10). The locked row carries four sizing attempts as out of
+  reach; signoff reports it as an error besides the miss, because it reads each
+  of those entries as the path of a record file. iip3_oob is the model's, two tones at 20 and 39 MHz
   above the LO with the IM3 product read at 1 MHz, from the LNA's cubic term.
 - startup is the time from the supply's 90 % point until the LNA gate, averaged
   over each LO cycle, stays within 2 % of its final value, at code 0 with the LO
   running. gate_grounded_port is that final value with a grounded 50 ohm source.
 - The mismatch rows give the least and greatest figure over five fixed seeds at
-  tt. Section 6 gives the spread.
+  tt (ten for the LO windows). Section 6 gives the spread.
+- lo_passive_gap and lo_active_overlap are the worst of the eight adjacent pairs
+  of LO windows at the switch gates of the whole receiver, over eight LO cycles
+  with the LO lines in place (section 8.2).
 
 Each 300-cycle run fails itself unless the LNA current is within 1 % of the DAC
 current and conversion gain moved less than 0.05 dB between the last two
-50-cycle windows. The input impedance after trim is 43.8 - j12.9 ohm at tt,
-69.0 - j23.0 ohm at ss_cold and 37.6 - j11.8 ohm at ff_hot. The loop gain is an
+50-cycle windows. The input impedance after trim is 47.0 - j15.0 ohm at tt,
+70.7 - j25.7 ohm at ss_cold and 39.7 - j13.6 ohm at ff_hot. The loop gain is an
 upper bound: its decay fit includes a floor left by the pattern before the kick
 (failures, section 2).
 
@@ -207,26 +215,31 @@ measures, and the dotted line the limit.
 .. image:: startup_tt.png
    :width: 640
 
-4.2 Drawn core
---------------
+4.2 Drawn blocks
+----------------
 
-The drawn core has a sign-off configuration of its own (signoff/rf_core.toml),
-which the same CI run judged SIGNOFF PASS: KLayout and Magic DRC, LVS, the
-extraction, the planted layout fault and the rows below, all on the extracted
-core.
+Each drawn block has a sign-off configuration of its own (signoff/rf_core.toml
+and signoff/lo_buffer.toml), which the same CI run judged SIGNOFF PASS: KLayout
+and Magic DRC, LVS, the extraction, rf_core's planted layout fault and the rows
+below, all on the extractions.
 
 =================  ==============  ======  =======  ======  =========  =================
 Row                Limit           tt      ss_cold  ff_hot  Kind       Run
 =================  ==============  ======  =======  ======  =========  =================
-port_capacitance   at most 2.5 pF  2.04    2.10     1.93    extracted  CI, rf_core_port
-switch_resistance  reported, ohm   5.68    14.84    4.43    extracted  CI, rf_core_rsw
+port_capacitance   at most 2.5 pF  1.94    2.05     1.94    extracted  CI, rf_core_port
+switch_resistance  reported, ohm   6.18    12.11    5.06    extracted  CI, rf_core_rsw
+overlap_active     at least 5 ps   38.1    32.9     44.9    extracted  CI, lo_buffer
 =================  ==============  ======  =======  ======  =========  =================
 
 The port capacitance limit is the most that keeps the specification's S11 of
 -9 dB at ss_cold, to first order, from the schematic core. The switch resistance
 is one passive switch with its gate at vdd and its channel at the level that the
-drawn LNA sets at 1.8 mA. At ss_cold it is far over the architecture's budget of
-8 ohm, and the match still holds there.
+drawn LNA sets at 1.2 mA. The 300/0.3 um LNA sets that level 55 to 67 mV lower
+than the 180/0.35 um LNA at 1.8 mA did, so a switch of 208 um measures 12.1 ohm
+at ss_cold against 14.8 ohm for the earlier 256 um. The buffer's row is the
+active overlap of two adjacent extracted buffers behind 100 um LO lines, at
+their switch gates (bench/lo_buffer.sp). The buffer's extraction carries 136 fF
+of wiring.
 
 4.3 Model against transistors
 -----------------------------
@@ -245,46 +258,48 @@ The model bench (bench/model.py) takes every parameter from block runs at the
 corner and at the trimmed code, on the extracted core through rf_core's own
 ports: the trim search, .op, .ac and .noise of the LNA, the passive switch, the
 load, the DAC and the series capacitor, a DC sweep of the LNA gate for gm3, and a
-six-cycle run of one LO buffer driving the passive switch, which gives R_sw over
-the real window as 1 / (8 <g>). It then runs the model and the transistor pair
-of the receive bench at the same code. The parameters of the CI run are listed
-below.
+six-cycle run of one LO buffer driving the passive switch through its LO line,
+which gives R_sw over the real window as 1 / (8 <g>). It then runs the model and
+the transistor pair of the receive bench at the same code. The parameters of
+the CI run are listed below.
 
 ==============================  ========  ========  ========
 Parameter                       tt        ss_cold   ff_hot
 ==============================  ========  ========  ========
-code                            5         7         3
-gm at the LO (mS)               19.73     21.74     17.74
-gm3 (A/V³)                      -0.0508   -0.0605   -0.0402
-LNA γ from .noise               1.772     1.670     1.880
-R_sw static (ohm)               5.62      14.61     4.38
-R_sw over the window (ohm)      6.75      17.33     5.13
+code                            8         9         7
+gm at the LO (mS)               19.70     21.58     17.61
+gm3 (A/V³)                      0.167     0.188     0.153
+LNA γ from .noise               1.668     1.567     1.749
+R_sw static (ohm)               6.18      12.17     5.06
+R_sw over the window (ohm)      8.14      17.35     6.36
 R_L (ohm)                       179.2     182.2     177.0
 C_B (pF)                        561       626       499
 series capacitor (pF)           99.9      111.6     88.8
-core side of the port (pF)      1.927     1.989     1.883
+core side of the port (pF)      1.893     1.957     1.858
 ==============================  ========  ========  ========
 
 The core side of the port is rf_core's rf port with every passive switch off,
-plus 0.03 pF of the series capacitor's strap; 0.31 pF sits on the pin. The table
+plus 0.03 pF of the series capacitor's strap; 0.31 pF sits on the pin. The
+LNA at 1.2 mA sits nearer weak inversion than the 180/0.35 um device did at
+its 1.7 mA, and its gm3 changed sign (-0.051 A/V³ before at tt). The table
 below compares the model with the transistors at the LO.
 
 =====================================  ==============  ==============  ==============
 Figure at the LO                       tt              ss_cold         ff_hot
 =====================================  ==============  ==============  ==============
-conversion gain, transistors (dB)      -1.64           -2.91           -1.44
-conversion gain, model (dB)            -1.28           -2.27           -1.15
-model_agreement (dB)                   0.36            0.64            0.29
-S11, transistors (dB)                  -16.43          -12.16          -14.26
-S11, model (dB)                        -14.92          -11.04          -14.29
-Z_in, transistors (ohm)                43.8 - j12.9    69.0 - j23.0    37.6 - j11.8
-Z_in, model (ohm)                      44.5 - j16.3    61.5 - j30.3    39.2 - j13.7
+conversion gain, transistors (dB)      -2.03           -3.12           -1.86
+conversion gain, model (dB)            -1.49           -2.29           -1.38
+model_agreement (dB)                   0.54            0.83            0.49
+S11, transistors (dB)                  -16.14          -11.46          -14.54
+S11, model (dB)                        -14.89          -11.17          -14.63
+Z_in, transistors (ohm)                47.0 - j15.0    70.7 - j25.7    39.7 - j13.6
+Z_in, model (ohm)                      46.5 - j17.3    61.5 - j29.8    40.7 - j14.3
 =====================================  ==============  ==============  ==============
 
-The model reads the gain 0.3 to 0.6 dB high, most at ss_cold, where the real
-window cuts the switch's conduction most and the model's Re(Z_in) is lowest
-against the transistors. With the static R_sw the model read 0.88 dB high at
-ss_cold (failures, section 6). The transistor figures here come from the model
+The model reads the gain 0.5 to 0.8 dB high, most at ss_cold, where its
+Re(Z_in) is 9 ohm low against the transistors. The error grew by about 0.2 dB
+at every corner with the power sizing, a cause not isolated here; the row still
+holds, with 0.17 dB to spare at ss_cold. The transistor figures here come from the model
 bench's own pair and match the rx rows of section 4.1. The model's S11 and
 conversion gain against the RF offset at tt are shown below (``make plots``,
 model, from the same CI run's records).
@@ -310,116 +325,200 @@ the CI run, on the extracted core.
 Corner   Code  I_dac (mA)  Code 8, block   Code 8,         Trimmed, block     Trimmed,
                            at the corner   in circuit      at 1.8 V and 27 C  in circuit
 =======  ====  ==========  ==============  ==============  =================  =================
-tt       5     1.697       1.036           0.995           1.002              0.963
-ss_cold  7     1.759       1.111           1.075           1.005              1.064
-ff_hot   3     1.634       0.956           0.914           0.997              0.863
+tt       8     1.198       1.002           0.954           1.002              0.954
+ss_cold  9     1.218       1.078           1.034           1.002              1.049
+ff_hot   7     1.178       0.911           0.866           0.999              0.853
 =======  ====  ==========  ==============  ==============  =================  =================
 
 I_dac is the DAC current in the circuit at the trimmed code. The trim removes the
-process spread at 27 C, where the block figure lands within 0.5 % of 1 at every
-corner. In the circuit gm·Rs reads 3 to 4 % below the block run at the same
-code and corner (0.995 against 1.036 at tt at code 8), so the trim, which
-centres the block figure, leaves the in-circuit figure at 0.963 at tt. The
-corner's temperature moves it further, up at -20 C (1.064) and down at 85 C
-(0.863). Measured in the circuit, the error of gm·Rs from 1 is 0.5, 7.5 and
-8.6 % at code 8 and 3.7, 6.4 and 13.7 % after trim, at tt, ss_cold and ff_hot.
+process spread at 27 C, where the block figure lands within 0.3 % of 1 at every
+corner. In the circuit gm·Rs reads 4 to 5 % below the block run at the same
+code and corner (0.954 against 1.002 at tt at code 8), so the trim, which
+centres the block figure, leaves the in-circuit figure at 0.954 at tt. The
+corner's temperature moves it further, up at -20 C (1.049) and down at 85 C
+(0.853). Measured in the circuit, the error of gm·Rs from 1 is 4.6, 3.4 and
+13.4 % at code 8 and 4.6, 4.9 and 14.7 % after trim, at tt, ss_cold and ff_hot.
 Every figure stays inside the gmrs row's range of 0.75 to 1.25.
 
 6. Mismatch
 ===========
 
-The trimmed receiver was run at tt over five fixed mismatch seeds in CI and over
-30 seeds outside CI (``make mismatch`` at commit ad8237d), whose first five are
-the same seeds. The 30-seed run is recorded in the crossings and mismatch
-document, section 7, on the extracted core. Its spread is given below with the
-CI run's range.
+The trimmed receiver was run at tt over five fixed mismatch seeds in CI, and the
+LO windows over ten. The ranges are given below, from the CI run at e25e836.
 
-==========  ================  =======  =======  =======  ==================
-Figure      5 seeds, CI       Min      Max      Mean     Standard deviation
-==========  ================  =======  =======  =======  ==================
-cg_db       -1.666 to -1.638  -1.671   -1.622   -1.649   0.014
-s11_db      -16.46 to -16.34  -16.51   -16.24   -16.40   0.076
-gmrs        0.949 to 0.962    0.946    0.973    0.959    0.0072
-power_mw    15.72 to 15.80    15.71    15.85    15.78    0.037
-==========  ================  =======  =======  =======  ==================
+==================  =================
+Figure              Seeds, CI
+==================  =================
+cg_db               -2.077 to -2.044
+s11_db              -16.15 to -15.92
+gmrs                0.936 to 0.953
+passive gap (ps)    6.86 to 9.60
+active overlap (ps) 27.97 to 39.18
+==================  =================
 
-Each sample runs its own trim search, which chose codes 4 to 6 over the 30
-seeds. Every sample meets conversion_gain, s11 and gmrs with wide margin.
+A 30-seed run of the trimmed receiver outside CI (``make mismatch``) is recorded
+in the crossings and mismatch document, section 7, for the design before the
+power sizing (commit ad8237d, spread of cg_db 0.014 dB and of S11 0.076 dB in
+standard deviation); it was not repeated for the present design.
 
 7. Crossings
 ============
 
 The specification's ranges also allow corners that the sign-off corners do not
 cover. Five crossings, each an extreme corner with one setting moved, were run
-once outside CI (``make crossings`` at commit ad8237d) and are recorded in the crossings and
-mismatch document. The trimmed receiver gave the figures below there, on the
-extracted core.
+once outside CI (``python3 sweeps/crossings.py CORNER``, which ``make crossings``
+runs for all five, and ``signoff sim sweeps/crossings.toml rx --corner ss_hot``,
+at commit c94619a) and are recorded in the crossings and mismatch document. The
+trimmed receiver gave the figures below there, on the extracted core and
+buffers.
 
 ==============  ==================================  ====  =====  ======  =====  ========
 Corner          Setting                             Code  cg_db  s11_db  gmrs   power_mw
 ==============  ==================================  ====  =====  ======  =====  ========
-ss_hot          ss, 1.62 V, 85 C, res and cap high  7     -2.97  -10.87  0.862  13.0
-ff_cold         ff, 1.98 V, -20 C, low              3     -1.07  -12.60  1.057  19.2
-ff_hot_low      ff, 1.62 V, 85 C, low               3     -2.41  -16.41  0.858  13.4
-ff_hot_rc_high  ff, 1.98 V, 85 C, high              3     -1.00  -16.46  0.862  20.6
-ss_cold_rc_low  ss, 1.62 V, -20 C, low              7     -3.84  -14.83  1.066  12.5
+ss_hot          ss, 1.62 V, 85 C, res and cap high  9     -3.40  -9.47   0.849  10.1
+ff_cold         ff, 1.98 V, -20 C, low              7     -1.53  -12.98  1.048  15.1
+ff_hot_low      ff, 1.62 V, 85 C, low               7     -2.88  -15.70  0.848  10.5
+ff_hot_rc_high  ff, 1.98 V, 85 C, high              7     -1.36  -15.31  0.851  16.0
+ss_cold_rc_low  ss, 1.62 V, -20 C, low              9     -4.06  -14.05  1.052  9.8
 ==============  ==================================  ====  =====  ======  =====  ========
 
 Conversion gain, S11 and gm·Rs hold at every crossing. The tightest case is
-ss_hot, with S11 at -10.87 dB and the overlap of adjacent active LO windows down
-to 0.4 ps against 12.8 ps or more at the sign-off corners. At every crossing
-the DAC stays monotonic, the passive LO windows never overlap and the baseband
-pole stays between 1.18 and 2.14 MHz. The stability and start-up benches were
-not run at the crossings.
+ss_hot, with S11 at -9.47 dB against the -9 dB limit (-10.87 dB before the power
+sizing) and the overlap of adjacent active LO windows at 12.6 ps; conversion
+gain is lowest at ss_cold_rc_low, -4.06 dB. At every crossing the DAC stays
+monotonic, the passive LO windows never overlap (5.29 ps at ff_cold is the
+smallest gap) and the baseband pole stays between 1.18 and 2.14 MHz. The
+stability and start-up benches were not run at the crossings.
 
-8. LO leakage at the port
-=========================
+8. LO path
+==========
+
+8.1 Power
+---------
+
+Power counts vdd and vdd_lo, from the rx run of the CI run at the trimmed code.
+The LO supply feeds only the eight buffers; the core supply feeds the DAC, whose
+current is the LNA's, and its reference. The table splits the power by supply.
+
+=============================  ======  =======  ======  ===========
+Part (mW)                      tt      ss_cold  ff_hot  Before, tt
+=============================  ======  =======  ======  ===========
+core supply, DAC and LNA       2.19    2.01     2.37    3.1
+LO supply, eight buffers       10.19   7.75     13.57   12.7
+whole IP                       12.39   9.76     15.94   15.8
+=============================  ======  =======  ======  ===========
+
+The column Before is the clean-clone run at ad8237d, whose LO share is the
+difference of the whole and the core's 1.70 mA. One buffer phase takes
+1.24 mW at tt on its extraction, with its LO line and its two switches and the
+core's straps as loads (bench/lo_buffer.sp), and 1.09 mW on its schematic,
+split by stage below (bench/lo_buffer_power.sp, each stage's PMOS channel
+charge scaled to the measured supply).
+
+==============  ======  ==============  ========  ========  =============
+Corner          Total   Stages 1 and 2  Stage 3P  Stage 4P  Active branch
+==============  ======  ==============  ========  ========  =============
+tt              1.09    0.13            0.22      0.46      0.28
+ss_cold         0.83    0.10            0.17      0.34      0.21
+ff_hot          1.44    0.17            0.29      0.63      0.36
+==============  ======  ==============  ========  ========  =============
+
+The passive switch's gate takes about 0.27 mW of stage 4P's share at tt, and
+the switch gates, LO lines and gate straps together take about 4 mW of the
+eight phases. The whole IP meets the budget of 12.5 mW at tt; the aim of
+11 mW is not met. Three sizing attempts and the analysis are in the failures,
+section 1: a weaker passive driver alone lost S11 at ss_cold and ss_hot, and
+the sizing kept first lowered the LNA's V_GS (300/0.3 um at 1.2 mA), which
+gave the passive switches the overdrive to shrink to 208 um with their driver.
+A lower vdd_lo is no economy mode, because the passive switch's channel sits at
+the LNA's V_GS and the switch would lose its overdrive.
+
+8.2 LO windows at the switch gates
+----------------------------------
+
+The LO lines run from a column of buffers at rf_core's left edge to the core's
+gate straps, all routed to 100 um of metal 2 and carried in anser_rx as pi
+sections with the kit's sheet resistance. The lo_timing bench runs the whole
+receiver, extracted core and buffers, and measures every adjacent pair of
+phases at the switch gates, phase 7 to phase 0 included. The table gives the
+worst passive gap at 0.85 V, the worst active overlap above 1.0 V, the longest
+floating time of the port (from one lo_p falling through 1.4 V to the next
+rising through it) and the range over the phases of the active window's lag.
+The sign-off corners come from the CI run, the crossings from
+``signoff sim sweeps/crossings.toml lo_timing`` at commit c94619a.
+
+==============  ========  ============  ==========  ==========
+Corner          Gap (ps)  Overlap (ps)  Float (ps)  Lag (ps)
+==============  ========  ============  ==========  ==========
+tt              9.95      34.4          55.1        131 to 142
+ss_cold         6.91      29.9          72.7        185 to 199
+ff_hot          9.52      40.3          47.5        108 to 118
+ss_hot          31.99     12.6          105.3       182 to 196
+ff_cold         5.29      28.4          35.3        99 to 107
+ff_hot_low      20.54     21.7          86.7        151 to 163
+ff_hot_rc_high  9.35      40.3          48.0        107 to 117
+ss_cold_rc_low  6.89      30.0          71.9        185 to 199
+==============  ========  ============  ==========  ==========
+
+Every corner and crossing holds a gap of at least 3 ps and an overlap of at
+least 5 ps. Over ten mismatch seeds the gap lies between 6.86 and 9.60 ps at tt
+(CI) and between 3.41 and 5.04 ps at ff_cold, where it is smallest. The lag,
+110 to 182 ps at the sign-off corners before the LO lines and the power
+sizing, now spans 99 to 199 ps over the corners and crossings.
+
+8.3 LO leakage at the port
+--------------------------
 
 The LO reaches the antenna because both switch arrays kick charge into the port,
 and the LO is in band. The receive bench prints the power delivered into the
 50 ohm source at f_LO and at 8 f_LO, from the mean of its 0 and 180 degree runs
-(which removes the tone), at code 8. The table below gives it from the CI run,
-on the extracted core. The specification sets no limit on it. The project's own
-rows lo_leakage and lo8_leakage hold it to -57 dBm at f_LO and -47 dBm at 8 f_LO
-(3.23 GHz), the receiver spurious limits commonly applied to MedRadio devices
-below and above 1 GHz. A receive run at tt on the current tree gave -71.16 and
--32.16 dBm. The figure at f_LO is a small residue of two large runs and is
-known to a few dB only: at tt it read -66.4 dBm with the pair's default step
-control and -71.2 dBm with trtol 14.
+(which removes the tone), at code 8. The specification sets no limit on it. The
+project's own rows lo_leakage and lo8_leakage hold it to -57 dBm at f_LO and
+-47 dBm at 8 f_LO (3.23 GHz), the receiver spurious limits commonly applied to
+MedRadio devices below and above 1 GHz. The table gives it from the CI run, on
+the extracted core and buffers. The figure at f_LO is a small residue of two
+large runs and is known to a few dB only: at tt it read -66.4 dBm with the
+pair's default step control and -71.2 dBm with trtol 14 in an earlier run.
 
-The figure at 8 f_LO misses its limit by 13 to 16 dB at every corner. At each
-window change the port floats for about 33 ps, which is the gap plus the edges
-of lo_p between 0.85 V and the conduction level near 1.4 V. The passive switch
-that turns off leaves about half of its channel charge (about 70 fC, 35 mV on
-the 2 pF port) on rf until the next switch ties rf to its 560 pF path.
+=======  ==============  ================  ===========================
+Corner   f_LO (dBm)      8 f_LO (dBm)      8 f_LO before sizing (dBm)
+=======  ==============  ================  ===========================
+tt       -68.2           -31.7             -32.2
+ss_cold  -72.4           -34.0             -33.9
+ff_hot   -68.5           -30.5             -30.6
+=======  ==============  ================  ===========================
 
-=======  ==============  ================
-Corner   f_LO (dBm)      8 f_LO (dBm)
-=======  ==============  ================
-tt       -71.2           -32.2
-ss_cold  -80.7           -33.9
-ff_hot   -68.8           -30.6
-=======  ==============  ================
+The figure at 8 f_LO misses its limit by 13 to 17 dB at every corner. At each
+window change the port floats for 47 to 73 ps at the sign-off corners, the time
+in the table of section 8.2, and the passive switch that turns off leaves about
+half of its channel charge on rf until the next switch ties rf to its 560 pF
+path. The power sizing lengthened the floating time (the slower passive edges)
+but took a fifth of the channel charge off with the narrower switch, and the
+emission moved by at most 0.5 dB.
 
 9. Area
 =======
 
-The drawn core is shown below (``make plot``). The table gives the area of each
-block. rf_core is drawn. The other blocks are schematic, so their area is that of
-their capacitor plates or an estimate from their devices (twice the gate area for
-diffusion and contacts), with no wiring.
+The drawn blocks are shown below (``make plot``). The table gives the area of
+each block. rf_core and lo_buffer are drawn. The other blocks are schematic, so
+their area is that of their capacitor plates or an estimate from their devices
+(twice the gate area for diffusion and contacts), with no wiring.
 
 .. image:: rf_core_layout.png
+   :width: 640
+
+.. image:: lo_buffer_layout.png
    :width: 640
 
 ===============================  ==========  ===============================================
 Block                            Area (mm²)  Source
 ===============================  ==========  ===============================================
-rf_core                          0.0087      drawn, 181.25 x 48.05 um
+rf_core                          0.0076      drawn, 158.1 x 48.05 um
+8 lo_buffer                      0.0041      drawn, 41.5 x 12.4 um each
 bb_load C_B                      2.240       32 plates of 264.6 x 264.6 um of single MIM
 bb_load bypass and R_L           0.025       one 158 x 158 um plate, R_L bodies 192 um²
 dc_block                         0.025       two stacked pairs of 111.6 x 111.6 um
-bias_dac and 8 lo_buffer         about 0.01  device estimate
+bias_dac                         about 0.006 device estimate
 total                            about 2.31
 ===============================  ==========  ===============================================
 
@@ -438,24 +537,22 @@ combines the same block runs in the first-harmonic equivalent of the
 architecture (section 3), with the static switch resistance and the port
 capacitance lumped at the pin, and gives the parts of the noise factor at the
 baseband node. The table below gives the budget's parts from its run on the
-schematic with the present sizing (section 4 of the noise budget), its totals
-from its run on the extracted core (section 7) and the model's figures from the
-CI run.
+extracted core and buffer with the present sizing (``make noise-budget``, run at
+commit e25e836 outside CI) and the model's figures from the CI run.
 
 =======================================  =======  =======  =======
 Part of the noise factor                 tt       ss_cold  ff_hot
 =======================================  =======  =======  =======
 source, with folding                     1.053    1.053    1.053
-load R_L                                 2.440    1.946    2.995
-LNA                                      1.912    1.610    2.209
-passive switches                         0.004    0.008    0.005
+load R_L                                 2.443    1.963    3.007
+LNA                                      1.798    1.512    2.049
+passive switches                         0.007    0.010    0.007
 DAC, 1 % R_L mismatch                    0.001    0.001    0.001
-noise factor F, schematic                5.411    4.618    6.263
-noise factor F, extracted                5.414    4.627    6.266
-NF estimate, extracted (dB)              7.34     6.65     7.97
-NF, model (dB), row noise_figure         7.38     6.67     8.03
-NF in the load current, extracted (dB)   4.77     4.31     5.20
-NF in the load current, model (dB)       4.85     4.36     5.29
+noise factor F, extracted                5.301    4.538    6.117
+NF estimate, extracted (dB)              7.24     6.57     7.87
+NF, model (dB), row noise_figure         7.29     6.58     7.93
+NF in the load current, extracted (dB)   4.60     4.14     4.98
+NF in the load current, model (dB)       4.68     4.19     5.08
 =======================================  =======  =======  =======
 
 The model and the budget agree within 0.06 dB. The model takes R_sw over the
@@ -468,16 +565,23 @@ at a virtual ground would see. It is a figure of its own and not the row.
 
 The equations bound the row. At ff_hot, with R_L free, gm·Rs anywhere from 0.75
 to 1.25, γ and the port capacitance as measured on the extracted core and S11 of
-the equivalent held at -9 dB, no sizing gives less than 6.75 dB (at gm·Rs 0.75
-and R_L 308 ohm). Four sizing attempts are recorded in the failures, section 4,
-and the row stays unmet with its best figure, 8.03 dB at ff_hot. The NF against
+the equivalent held at -9 dB, no sizing gives less than 6.65 dB (at gm·Rs 0.75
+and R_L 307 ohm). Four sizing attempts are recorded in the failures, section 4,
+and the row stays unmet with its best figure, 7.93 dB at ff_hot. The power
+sizing lowered the estimate by about 0.1 dB at every corner, through the LNA's
+lower γ at its lower current density. The NF against
 IF at tt is shown below (``make plots``, model, from the CI run's records). The
 load-current figure rises above 1 MHz, where C_B takes the branch current.
 
 .. image:: model_nf_tt.png
    :width: 640
 
-11. Open items
+11. Out-of-band linearity on transistors
+========================================
+
+TWO_TONE_DATASHEET
+
+12. Open items
 ==============
 
 The first two items below stand in the open items of the sign-off
@@ -486,20 +590,28 @@ The first two items below stand in the open items of the sign-off
 ==========================  ==================================================================
 Item                        State
 ==========================  ==================================================================
-noise_figure                Missed at every corner, 8.03 dB at ff_hot from the model against
-                            6 dB, with a bound of 6.75 dB from the equations (section 10).
-lo8_leakage                 Missed at every corner, -30.6 to -33.9 dBm at 8 f_LO into the
-                            source against -47 dBm, from the switch charge (section 8).
+noise_figure                Missed at every corner, 7.93 dB at ff_hot from the model against
+                            6 dB, with a bound of 6.65 dB from the equations (section 10).
+                            signoff also reports the row as an error, because it reads the
+                            locked out_of_reach entries as paths of record files.
+lo8_leakage                 Missed at every corner, -30.5 to -34.0 dBm at 8 f_LO into the
+                            source against -47 dBm, from the switch charge (section 8.3).
+power aim                   12.39 mW at tt meets the 12.5 mW budget but not the 11 mW aim
+                            (section 8.1).
 loop gain measurement       The decay fit includes a floor, so loop_gain is an upper bound
                             that moves with the watch length (failures, section 2).
 model linearity             iip3_oob counts the LNA's cubic term only; the switches' own
-                            nonlinearity is not in the model.
-LO leakage at f_LO          -71.2 dBm into the source at tt against the -57 dBm of
-                            lo_leakage, known to a few dB only (section 8).
-active LO overlap, ss_hot   A fraction of a picosecond at the ss_hot crossing (section 7). A
-                            slower LO buffer would open a gap between active windows there.
+                            nonlinearity is not in the model (section 11).
+model agreement margin      0.83 dB at ss_cold against the 1 dB limit, 0.2 dB more than
+                            before the power sizing, with the cause not isolated.
+LO leakage at f_LO          -68.2 dBm into the source at tt against the -57 dBm of
+                            lo_leakage, known to a few dB only (section 8.3).
 crossings                   The stability and start-up benches were not run at the crossings.
-CI time                     104 to 141 CPU minutes on this machine (README, section 3). A host
-                            two to three times slower would exceed the aims of 30 minutes and
-                            about 200 CPU minutes.
+mismatch                    The 30-seed run of the receiver was not repeated after the power
+                            sizing (section 6).
+standby                     No standby state is built, so the wake-up from a held or a leaked
+                            state is not shown.
+CI time                     91.5 CPU minutes and 21 minutes on this machine (README, section
+                            3). A host two to three times slower would exceed the aim of 30
+                            minutes.
 ==========================  ==================================================================
