@@ -248,41 +248,55 @@ The noise_figure row therefore stays open with its best figure.
 7. Extracted core
 =================
 
-`make noise-budget` runs the same bench on rf_core's extraction
-(``python3 bench/noise_budget.py --core build/layout/rf_core.spice``). The
-drawn core adds about 0.4 pF at the port, and the table below gives its
-estimate at each corner.
+`make noise-budget` runs the same bench on the extractions of rf_core and of
+the LO buffer (``python3 bench/noise_budget.py --core build/layout/rf_core.spice
+--buffer build/layout/lo_buffer.spice``). The table below gives its estimate at
+each corner for the present sizing (LNA 300/0.3 um at 1.2 mA, passive switches
+of 208 um), run at commit e25e836, and the figures of the first extracted core
+(LNA 180/0.35 um at 1.7 mA, passive switches of 256 um) beside them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16 16
+   :widths: 40 12 12 12 24
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - first extracted core
    * - capacitance of rf_core's rf port (pF)
-     - 1.927
-     - 1.989
-     - 1.884
+     - 1.893
+     - 1.957
+     - 1.858
+     - 1.927, 1.989, 1.884
    * - port capacitance at the pin (pF)
-     - 2.227
-     - 2.293
-     - 2.161
+     - 2.192
+     - 2.258
+     - 2.078
+     - 2.227, 2.293, 2.161
+   * - LNA γ
+     - 1.668
+     - 1.567
+     - 1.749
+     -
    * - noise factor F
-     - 5.414
-     - 4.627
-     - 6.266
+     - 5.301
+     - 4.538
+     - 6.117
+     - 5.414, 4.627, 6.266
    * - NF estimate (dB)
-     - 7.34
-     - 6.65
-     - 7.97
+     - 7.24
+     - 6.57
+     - 7.87
+     - 7.34, 6.65, 7.97
    * - NF estimate in the load current (dB)
-     - 4.77
-     - 4.31
-     - 5.20
+     - 4.60
+     - 4.14
+     - 4.98
+     - 4.77, 4.31, 5.20
 
 The bound at ff_hot, with γ and port capacitance as measured on the extracted
-core, is 6.75 dB (gm·Rs 0.75, R_L 308 ohm). The estimate leaves out the LO
-timing: the active windows of the receiver lag their passive windows by 110 to
-180 ps, which the first-harmonic equivalent does not hold.
+core, is 6.65 dB (gm·Rs 0.75, R_L 307 ohm), against 6.75 dB for the first
+extracted core. The estimate leaves out the LO timing: the active windows of
+the receiver lag their passive windows by 108 to 199 ps, which the
+first-harmonic equivalent does not hold.
