@@ -27,15 +27,17 @@ ss_cold_rc_low  ss       1.62     -20       low           ss_cold, res and cap r
 
 The corners are defined in sweeps/crossings.toml, which includes the sign-off
 configuration and adds them, and ``make crossings`` runs them (sweeps/crossings.py).
-At each corner it runs the three block testbenches bench/lo_buffer.sp,
-bench/bias_dac_codes.sp and bench/bb_load_rc.sp from copies in which the
-corner's model sections, supply and temperature replace the deck's own, and then
-the trimmed receiver with
+At each corner it runs the block testbenches bench/lo_buffer_power.sp,
+bench/bias_dac_codes.sp and bench/bb_load_rc.sp on the schematics, from copies in
+which the corner's model sections, supply and temperature replace the deck's
+own. It then runs, through signoff on the extractions, the LO buffer bench, the
+LO windows of the whole receiver and the trimmed receiver, for example
 ``signoff sim sweeps/crossings.toml rx --corner CORNER --samples 0 --at flo_mhz=403.5``.
 Each table also holds the three sign-off corners, from the same script
-(``python3 sweeps/crossings.py tt ss_cold ff_hot``), for comparison. The LO buffer
-and the DAC contain no kit resistor or capacitor, so the two crossings of the
-passives repeat ff_hot and ss_cold for them.
+(``python3 sweeps/crossings.py tt ss_cold ff_hot``) or from the CI run, for
+comparison. The LO buffer and the DAC contain no kit resistor or capacitor, so
+the two crossings of the passives repeat ff_hot and ss_cold for them; the LO
+lines do contain the kit's metal resistance.
 
 2. LO buffer
 ============
@@ -128,22 +130,23 @@ lo_active_overlap_mismatch). The lag stays within 99 to 199 ps, against 110 to
 
 The table gives the DAC current into 0.6 V at codes 0, 8 and 15, the smallest
 and largest step, and the output resistance at code 8 between 0.4 and 0.8 V. The
-figures come from bench/bias_dac_codes.sp in ``make crossings``.
+figures come from bench/bias_dac_codes.sp in ``make crossings`` at commit
+c94619a, with the DAC's range moved to 1.0 to 1.4 mA for the 1.2 mA LNA.
 
 ==============  ===========  ===========  ============  ==============  =========  ============
 Corner          Code 0 (mA)  Code 8 (mA)  Code 15 (mA)  Step (uA)       Monotonic  R_out (kohm)
 ==============  ===========  ===========  ============  ==============  =========  ============
-tt              1.530        1.800        2.037         33.81 to 33.81  yes        63
-ss_cold         1.527        1.796        2.031         33.57 to 33.62  yes        53
-ff_hot          1.533        1.804        2.042         33.89 to 33.92  yes        68
-ss_hot          1.529        1.799        2.035         33.74 to 33.77  yes        52
-ff_cold         1.530        1.801        2.038         33.82 to 33.86  yes        72
-ff_hot_low      1.527        1.797        2.034         33.75 to 33.79  yes        49
-ff_hot_rc_high  1.533        1.804        2.042         33.89 to 33.92  yes        68
-ss_cold_rc_low  1.527        1.796        2.031         33.57 to 33.62  yes        53
+tt              1.008        1.199        1.366         23.87 to 23.87  yes        96
+ss_cold         1.006        1.196        1.362         23.72 to 23.76  yes        80
+ff_hot          1.010        1.202        1.369         23.91 to 23.94  yes        101
+ss_hot          1.007        1.198        1.365         23.83 to 23.86  yes        79
+ff_cold         1.008        1.199        1.367         23.88 to 23.92  yes        109
+ff_hot_low      1.006        1.197        1.364         23.83 to 23.86  yes        74
+ff_hot_rc_high  1.010        1.202        1.369         23.91 to 23.94  yes        101
+ss_cold_rc_low  1.006        1.196        1.362         23.72 to 23.76  yes        80
 ==============  ===========  ===========  ============  ==============  =========  ============
 
-The range stays within 1.527 to 2.042 mA and every code is monotonic.
+The range stays within 1.006 to 1.369 mA and every code is monotonic.
 
 4. Baseband load
 ================
@@ -174,51 +177,61 @@ R_L is n-diffusion with a positive temperature coefficient, so it spans 149 ohm
 The table gives the trimmed receiver as rx reports it: the code chosen at the
 corner's process, 1.8 V and 27 C, conversion gain, S11 and Z_in at the pin, gm·Rs
 after trim and at code 8, power, and the S11 drift between the last two 50-cycle
-windows. The crossing rows come from the rx runs in ``make crossings`` at commit
-ad8237d (the pair at trtol 14), whose command is given in section 1, on the
-extracted core; the sign-off rows are the clean-clone CI run at the same commit.
+windows. The crossing rows come from rx through sweeps/crossings.py (ss_hot from
+``signoff sim sweeps/crossings.toml rx --corner ss_hot --samples 0 --at flo_mhz=403.5``)
+at commit c94619a, the sign-off rows from the clean-clone CI run at e25e836, the
+same circuit, all on the extracted core and buffers.
 
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 Corner          Code  cg_db  s11_db  Z_in (ohm)    gmrs   gmrs_untrimmed  power_mw  S11 drift (dB)
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
-tt              5     -1.64  -16.43  43.8 - j12.9  0.963  1.036           15.8      0.02
-ss_cold         7     -2.91  -12.16  69.0 - j23.0  1.064  1.111           12.5      0.11
-ff_hot          3     -1.44  -14.26  37.6 - j11.8  0.863  0.956           20.6      0.03
-ss_hot          7     -2.97  -10.87  71.2 - j28.7  0.862  0.908           13.0      0.14
-ff_cold         3     -1.07  -12.60  32.6 - j8.7   1.057  1.167           19.2      0.02
-ff_hot_low      3     -2.41  -16.41  45.6 - j13.9  0.858  0.948           13.4      0.01
-ff_hot_rc_high  3     -1.00  -16.46  47.7 - j14.7  0.862  0.956           20.6      0.07
-ss_cold_rc_low  7     -3.84  -14.83  56.8 - j18.4  1.066  1.111           12.5      0.02
+tt              8     -2.03  -16.14  47.0 - j15.0  0.954  1.002           12.4      0.01
+ss_cold         9     -3.12  -11.46  70.7 - j25.7  1.049  1.078           9.8       0.10
+ff_hot          7     -1.86  -14.54  39.7 - j13.6  0.853  0.911           15.9      0.02
+ss_hot          9     -3.40  -9.47   75.7 - j35.6  0.849  0.880           10.1      0.12
+ff_cold         7     -1.53  -12.98  34.4 - j11.0  1.048  1.118           15.1      0.02
+ff_hot_low      7     -2.88  -15.70  49.6 - j16.6  0.848  0.905           10.5      0.01
+ff_hot_rc_high  7     -1.36  -15.31  49.6 - j17.3  0.851  0.911           16.0      0.12
+ss_cold_rc_low  9     -4.06  -14.05  58.4 - j20.2  1.052  1.078           9.8       0.02
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 
-Conversion gain stays at -3.84 dB or better, S11 at -10.87 dB or better and
-gm·Rs within 0.858 to 1.066, so those rows hold at every crossing. Power is
-highest at 1.98 V (19.2 mW at ff_cold, 20.6 mW at 85 C); the specification bounds
-it at tt only.
+Conversion gain stays at -4.06 dB or better, S11 at -9.47 dB or better and
+gm·Rs within 0.848 to 1.052, so those rows hold at every crossing. Power is
+highest at 1.98 V (15.1 mW at ff_cold, 16.0 mW at 85 C); the specification
+bounds it at tt only.
 
 6. Findings
 ===========
 
 The first circuit, on the schematic and with the active and passive LO windows
 centred on each other, missed S11 at ss_hot with -8.98 dB (Z_in = 52.5 -
-j38.9 ohm), and a 700-cycle tone pair
-(``signoff sim sweeps/crossings.toml receive --corner ss_hot --samples 0 --at code=7 --at cycles=700``)
-settled at -8.90 dB, so the miss was real. The corner combines the slowest LO
-buffer (flat top 210 ps, passive pulse 289 ps) with the highest R_L at ss
-(211 ohm). The LO buffer now holds every active window back against its passive
-window, which turns the loop gain forward against the lag of the port
-capacitance, and the same crossing gives S11 -10.87 dB on the extracted core.
+j38.9 ohm). The LO buffer has since held every active window back against its
+passive window, which turns the loop gain forward against the lag of the port
+capacitance; before the power sizing the same crossing gave -10.87 dB on the
+extracted core.
 
-The active overlap at ss_hot is 0.4 ps. The receiver works there (gm·Rs 0.862,
-the LNA current within 0.72 % of the DAC's), but a slower LO buffer would open a
-gap between the active windows at that crossing.
+The power sizing took that margin back. At ss_hot the trimmed receiver now gives
+S11 -9.47 dB, 0.47 dB inside the limit, with the slowest passive LO edges of
+every corner (flat top 157 ps, floating time 105 ps) and the highest R_L at ss
+(211 ohm). Of the three sizing attempts (failures, section 1), two missed here,
+at -8.21 and -8.69 dB. The conversion gain's self-check at ss_hot moved 0.046 dB
+between the last two windows against its 0.05 dB gate, the closest of any
+corner; a slower LO buffer or a higher R_L would make the 300-cycle run fail
+itself there.
+
+The active overlap at ss_hot, 0.4 ps before, is now 12.6 ps at the switch gates
+with the LO lines in place, and the smallest passive gap, 5.29 ps at ff_cold,
+stays above 3 ps over ten mismatch seeds.
 
 The stability and start-up testbenches were not run at the crossings.
 
 7. Mismatch at tt
 =================
 
-The trimmed receiver was run at tt over 30 fixed mismatch seeds, outside CI, with
+This section describes the design before the power sizing; the run was not
+repeated afterwards. CI's five seeds of the present design are in the datasheet,
+section 6. The trimmed receiver was run at tt over 30 fixed mismatch seeds,
+outside CI, with
 ``make mismatch MISMATCH_JOBS=6`` (``signoff sim signoff/anser.toml rx --corner tt --samples 30``,
 then ``sweeps/mismatch.py build/mismatch``) at commit ad8237d, on the extracted
 core. CI runs the first five of the same seeds. Each sample runs its own trim
