@@ -78,7 +78,7 @@ The ports of anser_rx are listed below in netlist order.
 Port              Direction  Level                                           Function
 ================  =========  ==============================================  ===========================================
 rf_in             in         any DC, 50 ohm source                           antenna input
-bb0 to bb7        out        DC at the LNA gate bias, about 0.6 to 0.7 V     baseband phases, path k on bb<k>
+bb0 to bb7        out        DC at the LNA gate bias, 0.56 to 0.67 V        baseband phases, path k on bb<k>
 lo_in0 to lo_in7  in         0 or vdd, 12.5 % duty                           8-phase LO, lo_in k high in window k
 trim0 to trim3    in         0 or vdd, static                                DAC code, trim0 is the LSB
 iref              in         20 uA sunk                                      reference of bias_dac
