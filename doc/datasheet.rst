@@ -579,7 +579,37 @@ load-current figure rises above 1 MHz, where C_B takes the branch current.
 11. Out-of-band linearity on transistors
 ========================================
 
-TWO_TONE_DATASHEET
+``make two-tone`` (sweeps/two_tone.py with sweeps/two_tone.toml, outside CI)
+runs the whole receiver on transistors, extracted core and buffers at the
+trimmed code, with two tones of equal available power at 20 and 39 MHz above
+the LO, over about 1600 LO cycles from the operating point at reltol 1e-4. IM3
+at the 1 MHz IF is read from the first harmonic of the eight outputs, and a
+pilot tone at the IM3 frequency gives the gain that refers it to the input. The
+image at -1 MHz, 35 to 50 dB under the product, measures the run's own error.
+IIP3 is judged only from a pair of levels whose IM3 slope is within 0.3 of
+3 dB/dB. The design before the power sizing was run at commit b87aa4c and the
+present design at 94ae91c.
+
+=======  =======  =======================  ======================  ===========
+Corner   Design   IIP3 per level (dBm)     Slope, -16 to -10 dBm   IIP3 judged
+                  at -16, -10, -4 dBm
+=======  =======  =======================  ======================  ===========
+tt       before   22.1, 22.0, 21.9         3.04                    +21.9 dBm
+tt       present  12.1, 12.8, 14.8         2.75                    +12.5 dBm
+ss_cold  before   9.0, 9.7, 12.3           2.76                    +9.3 dBm
+ss_cold  present  4.3, 5.9, 10.2           2.46                    none
+=======  =======  =======================  ======================  ===========
+
+The model's iip3_oob, which counts the LNA's cubic term only, gives 21.4 and
+13.3 dBm at tt and ss_cold (28.6 and 18.3 dBm before). On transistors the
+stretch limit of +10 dBm is missed at ss_cold by both designs, and the power
+sizing lowered the IIP3 by about 9 dB at tt and by 4.6 dB at ss_cold at
+-16 dBm per tone, where no pair of levels now has a slope near 3. The cause is
+the LNA's current density: at 1.2 mA its gm3 / gm at ss_cold is 8.7 V^-2 against
+2.8 V^-2 for the 180/0.35 um LNA, and restoring it costs the power budget
+(failures, section 1). The loss stands in the open items. Bringing the model's
+figure to the transistors' needs the mechanisms that steepen the product below
+a slope of 3, which the model does not hold.
 
 12. Open items
 ==============
@@ -600,8 +630,11 @@ power aim                   12.39 mW at tt meets the 12.5 mW budget but not the 
                             (section 8.1).
 loop gain measurement       The decay fit includes a floor, so loop_gain is an upper bound
                             that moves with the watch length (failures, section 2).
-model linearity             iip3_oob counts the LNA's cubic term only; the switches' own
-                            nonlinearity is not in the model (section 11).
+transistor IIP3             Lower after the power sizing: +12.5 dBm at tt (+21.9 before) and
+                            no judged figure at ss_cold, 4.3 dBm at -16 dBm per tone (9.0
+                            before), under the +10 dBm stretch limit (section 11).
+model linearity             iip3_oob counts the LNA's cubic term only and reads 4 to 9 dB
+                            above the transistors (section 11).
 model agreement margin      0.83 dB at ss_cold against the 1 dB limit, 0.2 dB more than
                             before the power sizing, with the cause not isolated.
 LO leakage at f_LO          -68.2 dBm into the source at tt against the -57 dBm of

@@ -80,6 +80,25 @@ Whole IP over 12.5 mW at tt
          sizing; bench/lo_buffer.sp and bench/lo_buffer_power.sp at the corners
          and crossings; rf_core_rsw and rf_core_port at ss_cold
 
+Transistor IIP3 at ss_cold lower after the power sizing (open)
+  Cause  the 300/0.3 um LNA at 1.2 mA sits nearer weak inversion, where its
+         cubic term is larger against its gm: gm3 / gm at ss_cold is 8.7 V^-2
+         against 2.8 V^-2 for the 180/0.35 um LNA at 1.76 mA, which alone takes
+         about 5 dB off the input IP3 (the model's iip3_oob fell from 18.3 to
+         13.3 dBm). The transistor two-tone at ss_cold (make two-tone, tones at
+         20 and 39 MHz above the LO) gives an IM3 product 9.2, 7.4 and 4.2 dB
+         higher than the present design's at -16, -10 and -4 dBm per tone, and
+         its slope is 2.46 dB/dB between -16 and -10 dBm (2.76 before), so no
+         pair of levels is judged there
+  Fix    none yet. The LNA's current density sets both the power and the
+         out-of-band linearity at ss_cold: keeping the IIP3 needs the
+         180/0.35 um LNA's V_GS, whose current alone takes the whole IP back
+         over 12.5 mW at tt. The sizing kept meets the power budget and loses
+         IIP3 at ss_cold; the choice between them is left open in the open
+         items (signoff/pending)
+  Run    make two-tone at commit b87aa4c (present design) and at c94619a
+         (chosen sizing), tt and ss_cold; model at ss_cold in both CI runs
+
 Active windows apart at ss_hot behind the LO lines
   Cause  a 150 um line of 19 ohm and 14 fF before each switch gate slowed the
          edges, and the adjacent active windows of the buffer bench no longer

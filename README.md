@@ -232,7 +232,31 @@ Over ten mismatch seeds at ff_cold, where the gap is smallest, it lies between
 
 ### 3.3 Out-of-band linearity on transistors
 
-TWO_TONE_PLACEHOLDER
+`make two-tone` runs the whole receiver on transistors (extracted core and
+buffers, trimmed code) with two tones of equal available power at 20 and 39 MHz
+above the LO and reads IM3 at the 1 MHz IF from the first harmonic of the eight
+outputs, at reltol 1e-4 over about 1600 LO cycles; a pilot tone at the IM3
+frequency gives the gain that refers the product to the input. It was run on
+the design before the power sizing (commit b87aa4c) and on the present one
+(94ae91c), outside CI. IIP3 is judged only from a pair of levels whose IM3
+slope is within 0.3 of 3 dB/dB.
+
+| Corner | Design | IIP3 per level, -16 / -10 / -4 dBm | Slope, -16 to -10 dBm | IIP3 judged |
+|---|---|---|---|---|
+| tt | before | 22.1 / 22.0 / 21.9 dBm | 3.04 | +21.9 dBm |
+| tt | present | 12.1 / 12.8 / 14.8 dBm | 2.75 | +12.5 dBm |
+| ss_cold | before | 9.0 / 9.7 / 12.3 dBm | 2.76 | +9.3 dBm |
+| ss_cold | present | 4.3 / 5.9 / 10.2 dBm | 2.46 | none |
+
+The power sizing lowered the transistor IIP3 by about 9 dB at tt and, at
+-16 dBm, by 4.6 dB at ss_cold, where no pair of levels now has a slope near 3.
+The specification's stretch limit of +10 dBm is missed on transistors at
+ss_cold by both designs, while the model's iip3_oob (13.3 dBm at ss_cold,
+LNA's cubic term only) meets it; the model's figure is not the transistors'.
+The cause is the LNA's current density: at 1.2 mA its gm3 / gm is three times
+that of the 180/0.35 um LNA at 1.8 mA, and restoring it costs the power budget
+(doc/failures.rst, section 1). The loss is an open item in signoff/pending.
+Each run took 20 to 25 CPU minutes.
 
 ### Area
 
