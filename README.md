@@ -285,7 +285,10 @@ and 91.5 CPU minutes (user and system of every process it waited for), with
 SIGNOFF OPEN on signoff/anser.toml and SIGNOFF PASS on signoff/lo_buffer.toml
 and signoff/rf_core.toml. Nine two-tone runs (section 3.3) ran beside it at
 the lowest priority, so its wall time is an upper bound for an idle machine.
-The spec check took 990 s, the fault check 223 s, and the two drawn blocks'
+A second clean-clone run at fd287b8, after the layout scripts came to share
+their helpers, gave the same figures to the printed digit and the same
+verdicts, in 27 minutes 42 s and 107 CPU minutes with five two-tone runs
+beside it. In the first run the spec check took 990 s, the fault check 223 s, and the two drawn blocks'
 configurations 14 s and 28 s. The earlier clean-clone runs took 17 min 54 s
 and 104 CPU minutes (723dabb) and 27 min 2 s and 141 CPU minutes (ad8237d) on
 the same machine, whose speed varied between them by 1.55 times. The new timing
