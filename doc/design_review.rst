@@ -195,8 +195,11 @@ The table lists every case, its severity, what was done and where it is shown.
        1.2 mA (V_GS 60 mV lower), passive switches of 208 um, then the buffer
        re-sized on its extraction. The whole IP takes 12.39 mW at tt; the
        11 mW aim is not met. Three attempts are recorded in the failures.
-     - rx at ss_cold and ss_hot for each attempt, rx at tt, make crossings
-     - covered, aim open
+       The lower current density cost transistor IIP3 at ss_cold (make
+       two-tone), which stands in the open items.
+     - rx at ss_cold and ss_hot for each attempt, rx at tt, make crossings,
+       make two-tone at tt and ss_cold before and after
+     - covered; aim and IIP3 open
    * - The 8 f_LO emission is charge that the off-going passive switch leaves
        on a floating port, not edge mismatch, so matched edges do not cancel it.
      - risks emission in the MedRadio band
