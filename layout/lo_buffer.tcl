@@ -382,19 +382,5 @@ label_net vss metal1 $left [expr {$vss_y - $rail_height}] [expr {$left + 1.0}] $
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-select top cell
-puts "lo_buffer bbox [select bbox]"
-gds write $build/lo_buffer.gds
-
-# Extraction with coupling capacitance, every finger a device
-cd $build
-extract do local
-extract no resistance
-extract do aliases
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice -o lo_buffer_fingers.spice
+write_cell lo_buffer $build
 quit -noprompt

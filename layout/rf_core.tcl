@@ -323,19 +323,5 @@ label_port vss_lna metal2 $pin_left [expr {$lna_y + $ls0}] [expr {$pin_left + 1.
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
-select top cell
-puts "rf_core bbox [select bbox]"
-gds write $build/rf_core.gds
-
-# Extraction with coupling capacitance, every finger a device
-cd $build
-extract do local
-extract no resistance
-extract do aliases
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice -o rf_core_fingers.spice
+write_cell rf_core $build
 quit -noprompt

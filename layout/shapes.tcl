@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# shapes.tcl  drawing helpers shared by the layout scripts
+# shapes.tcl  drawing and output helpers of the layout scripts
 # ---------------------------------------------------------------------------
 
 proc snap5 {value} {
@@ -24,4 +24,22 @@ proc via {level x y {w 0.32} {h 0.32}} {
 proc via_area {level x0 y0 x1 y1} {
     at $x0 $y0 $x1 $y1
     sky130::via${level}_draw
+}
+
+# GDS of the top cell, then Magic's extraction with coupling capacitance, every
+# finger a device, for layout/merge_fingers.py
+proc write_cell {name build} {
+    select top cell
+    puts "$name bbox [select bbox]"
+    gds write $build/$name.gds
+    cd $build
+    extract do local
+    extract no resistance
+    extract do aliases
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice -o ${name}_fingers.spice
 }
