@@ -611,6 +611,15 @@ the LNA's current density: at 1.2 mA its gm3 / gm at ss_cold is 8.7 V^-2 against
 figure to the transistors' needs the mechanisms that steepen the product below
 a slope of 3, which the model does not hold.
 
+At ss_cold the product compresses above -16 dBm per tone. A further run of the
+design before the power sizing at -28, -22 and -16 dBm (``make two-tone
+TWO_TONE_CORNERS=ss_cold TWO_TONE_LEVELS=-28,-22,-16,-10,-4``, commit b87aa4c)
+gave slopes of 2.90 to 3.00 dB/dB there and an IIP3 of +8.8 dBm, which is the
+better figure for that design than the +9.3 dBm of the -16 and -10 dBm pair.
+The present design was not run at those lower levels, so its ss_cold IIP3 is
+known only from the -16 dBm level, 4.3 dBm, against 9.0 dBm before at the same
+level.
+
 12. Open items
 ==============
 

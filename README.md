@@ -256,7 +256,9 @@ LNA's cubic term only) meets it; the model's figure is not the transistors'.
 The cause is the LNA's current density: at 1.2 mA its gm3 / gm is three times
 that of the 180/0.35 um LNA at 1.8 mA, and restoring it costs the power budget
 (doc/failures.rst, section 1). The loss is an open item in signoff/pending.
-Each run took 20 to 25 CPU minutes.
+Each run took 20 to 25 CPU minutes. At ss_cold the product compresses above
+-16 dBm: the earlier design, run again at -28 and -22 dBm, gives +8.8 dBm with
+slopes of 2.90 to 3.00, and the present design was not run at those levels.
 
 ### Area
 
