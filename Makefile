@@ -135,11 +135,12 @@ mismatch: deps layout
 	$(SIGNOFF) sim signoff/anser.toml rx --corner tt --samples 30 -j $(MISMATCH_JOBS) --out build/mismatch 2>&1 | tee build/mismatch.log
 	python3 sweeps/mismatch.py build/mismatch
 
-# Out-of-band two-tone IIP3 of the trimmed receiver at tt and ss_cold, three levels
+# Out-of-band two-tone IIP3 of the trimmed receiver at tt and ss_cold, five levels
 # and a pilot run per corner, TWO_TONE_JOBS ngspice runs at once (at most 3); results
-# in build/two_tone/. About 70 CPU minutes a corner here.
+# in build/two_tone/. At ss_cold IM3 compresses above -16 dBm, so the two lowest
+# levels give its cubic range. About 150 CPU minutes a corner here.
 TWO_TONE_CORNERS ?= tt,ss_cold
-TWO_TONE_LEVELS  ?= -16,-10,-4
+TWO_TONE_LEVELS  ?= -28,-22,-16,-10,-4
 TWO_TONE_JOBS    ?= 3
 two-tone: deps layout
 	SIGNOFF=$(SIGNOFF) python3 sweeps/two_tone.py --corners $(TWO_TONE_CORNERS) --levels=$(TWO_TONE_LEVELS) --jobs $(TWO_TONE_JOBS)

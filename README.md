@@ -340,7 +340,7 @@ below are run by hand and their results are recorded in doc/.
 | noise-budget | NF estimate from .noise at the three corners, extracted core and buffer | doc/noise_budget.rst |
 | crossings | block benches, the LO buffer and LO windows on their extractions, and rx at the five crossing corners | doc/crossings.rst |
 | mismatch | rx at tt over 30 mismatch seeds | doc/crossings.rst |
-| two-tone | the whole receiver on transistors with two tones at 20 and 39 MHz above the LO, three levels, at tt and ss_cold | doc/datasheet.rst |
+| two-tone | the whole receiver on transistors with two tones at 20 and 39 MHz above the LO, five levels, at tt and ss_cold | doc/datasheet.rst |
 
 The block testbenches (bench/lo_buffer.sp, bench/bias_dac_codes.sp and
 bench/bb_load_rc.sp) run at tt by hand from the project's root, for example
