@@ -10,7 +10,8 @@ plan alone, by hand calculation. A second reading of the plan later added two
 cases. The first whole circuit was then read as netlists and waveforms at tt, and
 the plan for the drawn core and the model was read with short runs; those two
 readings added nine cases. The plan for the LO path's power, timing margins and
-emission was read with short block runs, which added the last five. Each case below names the run or test that
+emission was read with short block runs, which added five, and the plan for the
+channel-referred passive drive added the last four. Each case below names the run or test that
 shows it on the circuit. A case is marked *covered* once that run exists in CI or
 as a recorded make target, and *open* where the run is not built yet.
 
@@ -226,6 +227,51 @@ The table lists every case, its severity, what was done and where it is shown.
      - None yet; the standby state is not built.
      - none
      - open
+   * - A channel-referred gate does not shorten the port's floating time: the
+       float is the gap at 0.85 V plus each edge's travel up to the conduction
+       level, both set by the channel, and at equal width more channel charge
+       is left on the port.
+     - sets the emission aside
+     - The float and the 8 f_LO emission stay printed rows of their own; the
+       drive's gain was to be counted in R_sw over the window and the LNA's
+       freed bias. On the drive as built the narrower passive windows that
+       the 0.85 V gap needs lengthened the float to 65 to 77 ps, and the charge
+       left on the port is what keeps the receiver runs from settling
+       (failures, section 7).
+     - lo_timing float and gate levels at tt, ss_cold and ff_hot; rx at the
+       ss_hot crossing
+     - open; drive not in the receiver
+   * - The stress bound as first written forbids the boost, since the bodies
+       are at vss and the gate reaches about 2 V.
+     - blocks the drive
+     - The bound of bootstrapped switches: V_GS, V_GD and V_DS within the
+       corner's vdd_lo, gate to body only while the device has no channel,
+       junctions reverse-biased. A stress bench of the whole receiver applies
+       it; the boosted devices pass with 100 mV to spare, stage 4P's output
+       overshoots its rail by up to 87 mV.
+     - stress at tt, ss_cold and ff_hot (commit 7b4a6ba)
+     - open; drive not in the receiver
+   * - The operating point cannot set a gate behind a coupling capacitor, so
+       the runs start with every passive switch off.
+     - blocks every receiver run
+     - A keeper holds each gate at bbcm at the operating point and a 100 kohm
+       resistor ties rf to bb0, so rf and bb are equal there. Every block run
+       that drives a passive gate includes the opposite phase that refreshes
+       it and fails itself if the gate's low level still moves. The
+       operating point still cannot hold the 5 to 6 mV that the gates' charge
+       puts between rf and bb, and the 300-cycle runs fail their own 1 %
+       current check at the ss_hot crossing.
+     - rx at every corner and the ss_hot crossing; lo_buffer, lo_timing and the
+       model's window run with their settling checks (commit 7b4a6ba)
+     - open
+   * - 1.6 pF of single MIM does not fit the buffer's cell.
+     - cost
+     - Both MIM layers are stacked over the buffer's devices with the middle
+       plate on the gate, 2 x 0.63 pF for 160 um switches; the cell grows from
+       41.5 x 12.4 to 46.3 x 14.1 um and the column of eight from 99 to 113 um.
+     - DRC (KLayout and Magic), LVS and extraction of the redrawn buffer
+       (commit 7b4a6ba)
+     - covered on the drawn buffer; drive not in the receiver
 
 3. Found sound
 ==============

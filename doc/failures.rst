@@ -540,3 +540,94 @@ Planted fault that crashed its bench
          runs (path 0) do not see: at tt the transistors give -3.16 dB, the
          model -1.28 dB, cg_error_db 1.88 dB, with every self-check passing
   Run    model at tt with each patch
+
+7. Channel-referred passive drive
+=================================
+
+Each passive gate was driven through a coupling capacitor (two stacked MIM
+layers, middle plate on the gate) from the buffer's last passive stage and
+refreshed to bbcm while the opposite phase was high, with a long keeper device
+that holds the gate at bbcm at the operating point. The gate then swings from
+bbcm to bbcm + k vdd_lo, with k of 0.79 to 0.84 over the corners, up to 2.2 V.
+The buffer was drawn again with its capacitor, refresh device and keeper (DRC
+clean in KLayout and Magic, LVS match, 46.3 x 14.1 um), and the block benches,
+the LO-window bench and a device-stress bench were rewritten for it. The work is
+kept in commit 7b4a6ba and is not in the present receiver, because no sizing
+settled at every corner within the 300-cycle runs. The table gives the attempts.
+Receiver figures come from `signoff sim ... rx --samples 0` with the buffer from
+its schematic and rf_core drawn again at the attempt's sizes and extracted; the
+ss_hot column is the crossing of sweeps/crossings.toml. Power is the whole IP
+with the buffer's schematic, which carries about 1.2 mW less than its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot crossing
+   * - 0. Drive alone: LNA 300/0.3 um at 1.2 mA, switches 208 um, XMN3P 6.5 um
+     - gap -30.3 ps at 0.85 V
+     - not settled (5.21 %, 1.26 % with the gate bias resistor)
+     - gap -20.1 ps
+     - not run
+   * - 1. LNA 180/0.35 um, DAC from 1.53 mA, switches 160 um, stage 4P 29/66 um,
+       C_c 2 x 0.63 pF, XMN3P 3.8 um
+     - code 5, CG -1.90 dB, S11 -16.30 dB, 10.77 mW
+     - code 7, CG -1.95 dB, S11 -15.75 dB
+     - code 3, CG -1.91 dB, S11 -15.75 dB
+     - not settled (1.20 %)
+   * - 2. As 1 with switches 128 um, stage 4P 23/53 um, C_c 2 x 0.51 pF,
+       XMN3P 2.8 um, DAC from 1.422 mA
+     - code 8, CG -2.44 dB, S11 -15.49 dB, 9.92 mW
+     - code 10, CG -2.61 dB, S11 -12.72 dB
+     - code 6, CG -2.61 dB, S11 -16.04 dB
+     - not settled (1.30 %); 0.96 % with XMN3P 3.8 um and the DAC from 1.53 mA
+   * - 3. As 1 with XMN3P 3.0 um, DAC from 1.422 mA
+     - not settled (cg drift 0.116 dB); gap 13.6 ps, float 69 ps
+     - CG -2.45 dB, S11 -12.77 dB; gap 8.9 ps, float 77 ps
+     - CG -2.30 dB, S11 -15.33 dB; gap 16.7 ps, float 65 ps
+     - not settled (1.56 %)
+
+Port left under the baseband by the boosted gates
+  Cause  with the gate at up to 2.2 V a 160 um passive switch carries about 1.7 times
+         the channel charge of the 208 um switch at ss_cold, and the charge left on rf at every window
+         change holds the port's mean 5.0 mV (ss_cold) to 6.4 mV (ss_hot) under
+         the mean of bb, against 4.2 mV before. The operating point cannot hold
+         that offset, since rf and bb are equal at DC, so each run starts with
+         the LNA current 7 to 9 % from the DAC's, and the self-bias loop, whose
+         slow mode is the baseband capacitors charged by gm (100 to 160 LO
+         cycles), leaves more than 1 % of it after 300 cycles at ss_hot. The
+         operating point itself needed a DC path from rf to the baseband, since
+         the refreshed gates sit at bbcm there and no passive switch conducts:
+         without one the port settled 78 mV from bb at ss_cold (5.21 %)
+  Fix    none kept. A 100 kohm poly resistor from rf to bb0 in dc_block fixed
+         the operating point (attempts 1 to 3). The gate's low level taken
+         0.1 V under bbcm, tried once with an ideal source on attempt 3,
+         changed the ss_hot figure only from 1.56 to 1.51 %, since the windows
+         stayed as narrow. A gate reference 0.79 of bbcm from a poly divider
+         (15 and 56 kohm, about 10 uA) with 1.8 pF on it, which would let the
+         windows widen at the same gap, sagged under the refresh charge after
+         the operating point (gate low levels near -0.38 V after 21 cycles at
+         tt), and a stiff reference costs tens of microamperes of the DAC's
+         current or tens of picofarads. The narrower
+         passive windows that the 0.85 V gap needs (the gate's low level now
+         sits only 0.1 to 0.2 V under 0.85 V) lengthened the port's floating
+         time to 65 to 77 ps and cost 0.4 to 0.7 dB of conversion gain at tt
+         and ff_hot. The receiver stays at the power sizing, and the drive is
+         an open item in signoff/pending
+  Run    rx at tt, ss_cold, ff_hot and the ss_hot crossing and lo_timing at
+         tt, ss_cold and ff_hot for each attempt; the rf and bb means per LO
+         cycle from the rx records
+
+Stage 4P's output above its rail
+  Cause  the device-stress bench (whole receiver, schematic buffer, sizing of
+         attempt 1 with XMN3P 3.8 um, last two of 24 LO cycles) found every
+         device on a boosted node inside vdd_lo with 100 mV or more to spare at
+         every corner, but the capacitor's driver over it by 77, 87 and 62 mV
+         at tt, ss_cold and ff_hot: the rise of n3p kicks drv up through the
+         gate-drain capacitance of stage 4P before its NMOS conducts
+  Fix    none yet; the row is not built in the present receiver
+  Run    stress at tt, ss_cold and ff_hot on commit 7b4a6ba's bench
