@@ -188,8 +188,7 @@ The rows are measured as follows.
   (failures, section 2).
 - noise_figure is the model's NF at a 100 kHz IF with the source at 290 K, an
   estimate (section 10). The locked row carries four sizing attempts as out of
-  reach; signoff reports it as an error besides the miss, because it reads each
-  of those entries as the path of a record file. iip3_oob is the model's, two tones at 20 and 39 MHz
+  reach, each with its record in doc/attempts. iip3_oob is the model's, two tones at 20 and 39 MHz
   above the LO with the IM3 product read at 1 MHz, from the LNA's cubic term.
 - startup is the time from the supply's 90 % point until the LNA gate, averaged
   over each LO cycle, stays within 2 % of its final value, at code 0 with the LO
@@ -597,8 +596,11 @@ Corner   Design   IIP3 per level (dBm)     Slope, -16 to -10 dBm   IIP3 judged
 tt       before   22.1, 22.0, 21.9         3.04                    +21.9 dBm
 tt       present  12.1, 12.8, 14.8         2.75                    +12.5 dBm
 ss_cold  before   9.0, 9.7, 12.3           2.76                    +9.3 dBm
-ss_cold  present  4.3, 5.9, 10.2           2.46                    none
+ss_cold  present  4.3, 5.9, 10.2           2.46                    +4.0 dBm
 =======  =======  =======================  ======================  ===========
+
+The present design's figure at ss_cold is judged from -28 and -22 dBm per tone
+(4.06 and 3.88 dBm, slope 3.06 dB/dB), run at commit 8daedde.
 
 The model's iip3_oob, which counts the LNA's cubic term only, gives 21.4 and
 13.3 dBm at tt and ss_cold (28.6 and 18.3 dBm before). On transistors the
@@ -616,23 +618,23 @@ design before the power sizing at -28, -22 and -16 dBm (``make two-tone
 TWO_TONE_CORNERS=ss_cold TWO_TONE_LEVELS=-28,-22,-16,-10,-4``, commit b87aa4c)
 gave slopes of 2.90 to 3.00 dB/dB there and an IIP3 of +8.8 dBm, which is the
 better figure for that design than the +9.3 dBm of the -16 and -10 dBm pair.
-The present design was not run at those lower levels, so its ss_cold IIP3 is
-known only from the -16 dBm level, 4.3 dBm, against 9.0 dBm before at the same
-level.
+The present design at the same two lowest levels gives +4.0 dBm with a slope of
+3.06 dB/dB, 4.8 dB under the earlier design and 6 dB under the stretch limit.
+A channel-referred drive of the passive gates, meant to win this back, was
+built but is not in the receiver (failures, section 7).
 
 12. Open items
 ==============
 
-The first two items below stand in the open items of the sign-off
-(signoff/pending). The others are limits of the verification that no row gates.
+The items noise_figure, lo8_leakage, transistor IIP3 and passive drive stand in
+the open items of the sign-off (signoff/pending). The others are limits of the verification that no row gates.
 
 ==========================  ==================================================================
 Item                        State
 ==========================  ==================================================================
 noise_figure                Missed at every corner, 7.93 dB at ff_hot from the model against
                             6 dB, with a bound of 6.65 dB from the equations (section 10).
-                            signoff also reports the row as an error, because it reads the
-                            locked out_of_reach entries as paths of record files.
+                            Out of reach after four recorded attempts (doc/attempts).
 lo8_leakage                 Missed at every corner, -30.5 to -34.0 dBm at 8 f_LO into the
                             source against -47 dBm, from the switch charge (section 8.3).
 power aim                   12.39 mW at tt meets the 12.5 mW budget but not the 11 mW aim
@@ -640,8 +642,12 @@ power aim                   12.39 mW at tt meets the 12.5 mW budget but not the 
 loop gain measurement       The decay fit includes a floor, so loop_gain is an upper bound
                             that moves with the watch length (failures, section 2).
 transistor IIP3             Lower after the power sizing: +12.5 dBm at tt (+21.9 before) and
-                            no judged figure at ss_cold, 4.3 dBm at -16 dBm per tone (9.0
-                            before), under the +10 dBm stretch limit (section 11).
+                            +4.0 dBm at ss_cold (+8.8 before), under the +10 dBm stretch
+                            limit (section 11).
+passive drive               The channel-referred drive of the passive gates, which would
+                            free the LNA's bias for linearity, is built and drawn but not in
+                            the receiver: no sizing settled within the 300-cycle runs at
+                            every corner (failures, section 7).
 model linearity             iip3_oob counts the LNA's cubic term only and reads 4 to 9 dB
                             above the transistors (section 11).
 model agreement margin      0.83 dB at ss_cold against the 1 dB limit, 0.2 dB more than

@@ -595,7 +595,9 @@ Port left under the baseband by the boosted gates
   Cause  with the gate at up to 2.2 V a 160 um passive switch carries about 1.7 times
          the channel charge of the 208 um switch at ss_cold, and the charge left on rf at every window
          change holds the port's mean 5.0 mV (ss_cold) to 6.4 mV (ss_hot) under
-         the mean of bb, against 4.2 mV before. The operating point cannot hold
+         the mean of bb in attempt 1 and 12.4 mV at ss_hot in attempt 3. The
+         present design holds it 4.2 mV (ss_cold) and 9.0 mV (ss_hot) under,
+         and settles at ss_hot to 0.89 %, itself close to the check. The operating point cannot hold
          that offset, since rf and bb are equal at DC, so each run starts with
          the LNA current 7 to 9 % from the DAC's, and the self-bias loop, whose
          slow mode is the baseband capacitors charged by gm (100 to 160 LO
@@ -620,7 +622,15 @@ Port left under the baseband by the boosted gates
          an open item in signoff/pending
   Run    rx at tt, ss_cold, ff_hot and the ss_hot crossing and lo_timing at
          tt, ss_cold and ff_hot for each attempt; the rf and bb means per LO
-         cycle from the rx records
+         cycle from the rx records, also of the present design at ss_hot
+
+Model out of agreement with the boosted gates
+  Cause  the model bench on attempt 3 at ss_cold (extracted core and buffer,
+         2.6 CPU minutes) gave R_sw over the window 12.7 ohm, against 17.35 ohm
+         for the present 208 um switch and the 9 ohm budget, and
+         model_agreement 1.49 dB, over its 1 dB limit
+  Fix    none yet; the drive is not in the receiver
+  Run    model at ss_cold on commit 7b4a6ba
 
 Stage 4P's output above its rail
   Cause  the device-stress bench (whole receiver, schematic buffer, sizing of

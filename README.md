@@ -134,10 +134,10 @@ at a 100 kHz IF is an estimate from .noise of the blocks (ngspice has no
 periodic noise analysis). It misses the 6 dB limit at every corner; the
 first-harmonic equations allow no better than 6.65 dB at ff_hot with S11 at its
 limit (`make noise-budget`, extracted core and buffer), after four recorded
-sizing attempts (doc/failures.rst, section 4), and the locked row carries them
-as out of reach. signoff reports that row as an error besides the miss, since
-it reads each locked out_of_reach entry as the path of a record file; the row
-stays in signoff/pending. When the next stage senses the load current at a
+sizing attempts, and the locked row carries them as out of reach. Each attempt
+has its record in doc/attempts (noise_figure_1.rst to noise_figure_4.rst: the
+sizing, its figures with their runs, and why it was dropped), which the locked
+row names; the row stays printed as unmet and in signoff/pending. When the next stage senses the load current at a
 virtual ground, the model gives 4.68, 4.19 and 5.08 dB (nf_current_db, a figure
 of its own and not the row). The model's out-of-band IIP3 counts the LNA's
 cubic term only; section 3.3 gives the transistors' figure.
@@ -246,7 +246,7 @@ slope is within 0.3 of 3 dB/dB.
 | tt | before | 22.1 / 22.0 / 21.9 dBm | 3.04 | +21.9 dBm |
 | tt | present | 12.1 / 12.8 / 14.8 dBm | 2.75 | +12.5 dBm |
 | ss_cold | before | 9.0 / 9.7 / 12.3 dBm | 2.76 | +9.3 dBm |
-| ss_cold | present | 4.3 / 5.9 / 10.2 dBm | 2.46 | none |
+| ss_cold | present | 4.3 / 5.9 / 10.2 dBm | 2.46 | +4.0 dBm, from -28 and -22 dBm (slope 3.06) |
 
 The power sizing lowered the transistor IIP3 by about 9 dB at tt and, at
 -16 dBm, by 4.6 dB at ss_cold, where no pair of levels now has a slope near 3.
@@ -258,7 +258,19 @@ that of the 180/0.35 um LNA at 1.8 mA, and restoring it costs the power budget
 (doc/failures.rst, section 1). The loss is an open item in signoff/pending.
 Each run took 20 to 25 CPU minutes. At ss_cold the product compresses above
 -16 dBm: the earlier design, run again at -28 and -22 dBm, gives +8.8 dBm with
-slopes of 2.90 to 3.00, and the present design was not run at those levels.
+slopes of 2.90 to 3.00. The present design, run at -28 and -22 dBm at ss_cold
+(`make two-tone TWO_TONE_CORNERS=ss_cold TWO_TONE_LEVELS=-28,-22`, commit
+8daedde, 53 CPU minutes for the pilot and both levels), gives 4.06 and 3.88 dBm
+per level with a slope of 3.06 dB/dB, so its judged IIP3 at ss_cold is
++4.0 dBm, 4.8 dB under the earlier design's and 6 dB under the stretch limit.
+`make two-tone` now runs all five levels at both corners.
+
+A channel-referred drive of the passive gates (a coupling capacitor from the
+buffer's last stage and a refresh device to bbcm, which raises the overdrive at
+ss_cold by about 0.4 V) was built and drawn to win this back, but is not in the
+receiver: with it no sizing settled within the 300-cycle runs at every corner,
+and the model lost its agreement at ss_cold (doc/failures.rst, section 7). It
+stays in the repository's history (commit 7b4a6ba) and in signoff/pending.
 
 ### Area
 
