@@ -294,7 +294,11 @@ capacitor does, would halve it; the baseband capacitors stay schematic.
 
 ### CI time
 
-The clean-clone run at e25e836 took 20 minutes 54 s on this machine's 8 cores
+A clean-clone run at 86a7048, after noise_figure's attempt records and the
+two-tone levels, gave the same figures to the printed digit and the same
+verdicts, with noise_figure now read as unmet and out of reach, in 15 minutes
+40 s and 87.8 CPU minutes on an otherwise idle machine. The clean-clone run at
+e25e836 took 20 minutes 54 s on this machine's 8 cores
 and 91.5 CPU minutes (user and system of every process it waited for), with
 SIGNOFF OPEN on signoff/anser.toml and SIGNOFF PASS on signoff/lo_buffer.toml
 and signoff/rf_core.toml. Nine two-tone runs (section 3.3) ran beside it at
