@@ -619,10 +619,18 @@ Port left under the baseband by the boosted gates
          sits only 0.1 to 0.2 V under 0.85 V) lengthened the port's floating
          time to 65 to 77 ps and cost 0.4 to 0.7 dB of conversion gain at tt
          and ff_hot. The receiver stays at the power sizing, and the drive is
-         an open item in signoff/pending
+         an open item in signoff/pending. Run for 600 cycles, so that it
+         settles, attempt 3 gives at the ss_hot crossing S11 -8.98 dB,
+         conversion gain -3.20 dB and -23.8 dBm at 8 f_LO in the source, and
+         at tt -15.08 dB, -2.37 dB and -26.1 dBm, against -9.47 dB, -3.40 dB
+         and, at tt, -16.14 dB, -2.03 dB and -31.7 dBm for the present design:
+         with windows that narrow the drive loses the match at ss_hot and
+         5.6 dB of emission at tt even when settled
   Run    rx at tt, ss_cold, ff_hot and the ss_hot crossing and lo_timing at
          tt, ss_cold and ff_hot for each attempt; the rf and bb means per LO
-         cycle from the rx records, also of the present design at ss_hot
+         cycle from the rx records, also of the present design at ss_hot; the
+         rx deck of attempt 3 at 600 cycles at tt and ss_hot, judged by
+         anser.receiver at 300, 450 and 600 cycles
 
 Model out of agreement with the boosted gates
   Cause  the model bench on attempt 3 at ss_cold (extracted core and buffer,
