@@ -625,7 +625,14 @@ Port left under the baseband by the boosted gates
          at tt -15.08 dB, -2.37 dB and -26.1 dBm, against -9.47 dB, -3.40 dB
          and, at tt, -16.14 dB, -2.03 dB and -31.7 dBm for the present design:
          with windows that narrow the drive loses the match at ss_hot and
-         5.6 dB of emission at tt even when settled
+         5.6 dB of emission at tt even when settled. Attempts 1 to 3 were
+         timed on the buffer's schematic; the drawn buffer delays the passive
+         edges more, and with it the gap at 0.85 V is 15 to 16 ps at XMN3P
+         3.8 um. A last diagnostic on the drawn buffer with XMN3P 3.8 um and
+         the gate's low level 0.15 V under bbcm from an ideal source (not a
+         design) gave a float of 65 to 86 ps, 1.07 % at the ss_hot crossing,
+         and at tt conversion gain -2.62 dB, S11 -16.63 dB and 12.64 mW, so a
+         lower reference alone does not restore the gain or the power
   Run    rx at tt, ss_cold, ff_hot and the ss_hot crossing and lo_timing at
          tt, ss_cold and ff_hot for each attempt; the rf and bb means per LO
          cycle from the rx records, also of the present design at ss_hot; the
