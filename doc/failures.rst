@@ -569,6 +569,7 @@ with the buffer's schematic, which carries about 1.2 mW less than its extraction
      - ff_hot
      - ss_hot crossing
    * - 0. Drive alone: LNA 300/0.3 um at 1.2 mA, switches 208 um, XMN3P 6.5 um
+       (3.8 um in the rx run)
      - gap -30.3 ps at 0.85 V
      - not settled (5.21 %, 1.26 % with the gate bias resistor)
      - gap -20.1 ps
@@ -592,13 +593,13 @@ with the buffer's schematic, which carries about 1.2 mW less than its extraction
      - not settled (1.56 %)
 
 Port left under the baseband by the boosted gates
-  Cause  with the gate at up to 2.2 V a 160 um passive switch carries about 1.7 times
-         the channel charge of the 208 um switch at ss_cold, and the charge left on rf at every window
-         change holds the port's mean 5.0 mV (ss_cold) to 6.4 mV (ss_hot) under
+  Cause  with the gate at up to 2.2 V a 160 um passive switch carries about
+         1.7 times the channel charge of the 208 um switch at ss_cold, and the
+         charge left on rf at every window change holds the port's mean 5.0 mV (ss_cold) to 6.4 mV (ss_hot) under
          the mean of bb in attempt 1 and 12.4 mV at ss_hot in attempt 3. The
          present design holds it 4.2 mV (ss_cold) and 9.0 mV (ss_hot) under,
-         and settles at ss_hot to 0.89 %, itself close to the check. The operating point cannot hold
-         that offset, since rf and bb are equal at DC, so each run starts with
+         and settles at ss_hot to 0.89 %, itself close to the check. The
+         operating point cannot hold that offset, since rf and bb are equal at DC, so each run starts with
          the LNA current 7 to 9 % from the DAC's, and the self-bias loop, whose
          slow mode is the baseband capacitors charged by gm (100 to 160 LO
          cycles), leaves more than 1 % of it after 300 cycles at ss_hot. The
@@ -614,8 +615,7 @@ Port left under the baseband by the boosted gates
          windows widen at the same gap, sagged under the refresh charge after
          the operating point (gate low levels near -0.38 V after 21 cycles at
          tt), and a stiff reference costs tens of microamperes of the DAC's
-         current or tens of picofarads. The narrower
-         passive windows that the 0.85 V gap needs (the gate's low level now
+         current or tens of picofarads. The narrower passive windows that the 0.85 V gap needs (the gate's low level now
          sits only 0.1 to 0.2 V under 0.85 V) lengthened the port's floating
          time to 65 to 77 ps and cost 0.4 to 0.7 dB of conversion gain at tt
          and ff_hot. The receiver stays at the power sizing, and the drive is
@@ -648,8 +648,8 @@ Model out of agreement with the boosted gates
   Run    model at ss_cold on commit 7b4a6ba
 
 Stage 4P's output above its rail
-  Cause  the device-stress bench (whole receiver, schematic buffer, sizing of
-         attempt 1 with XMN3P 3.8 um, last two of 24 LO cycles) found every
+  Cause  the device-stress bench (whole receiver, schematic buffer with
+         stage 4P at 29/66 um, last two of 24 LO cycles) found every
          device on a boosted node inside vdd_lo with 100 mV or more to spare at
          every corner, but the capacitor's driver over it by 77, 87 and 62 mV
          at tt, ss_cold and ff_hot: the rise of n3p kicks drv up through the
