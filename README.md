@@ -137,8 +137,8 @@ limit (`make noise-budget`, extracted core and buffer), after four recorded
 sizing attempts, and the locked row carries them as out of reach. Each attempt
 has its record in doc/attempts (noise_figure_1.rst to noise_figure_4.rst: the
 sizing, its figures with their runs, and why it was dropped), which the locked
-row names; the row stays printed as unmet and in signoff/pending. When the next stage senses the load current at a
-virtual ground, the model gives 4.68, 4.19 and 5.08 dB (nf_current_db, a figure
+row names; the row stays printed as unmet and in signoff/pending. When the
+next stage senses the load current at a virtual ground, the model gives 4.68, 4.19 and 5.08 dB (nf_current_db, a figure
 of its own and not the row). The model's out-of-band IIP3 counts the LNA's
 cubic term only; section 3.3 gives the transistors' figure.
 
