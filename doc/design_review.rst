@@ -258,7 +258,7 @@ The table lists every case, its severity, what was done and where it is shown.
        resistor ties rf to bb0, so rf and bb are equal there. Every block run
        that drives a passive gate includes the opposite phase that refreshes
        it and fails itself if the gate's low level still moves. The
-       operating point still cannot hold the 5 to 6 mV that the gates' charge
+       operating point still cannot hold the 5 to 12 mV that the gates' charge
        puts between rf and bb, and the 300-cycle runs fail their own 1 %
        current check at the ss_hot crossing.
      - rx at every corner and the ss_hot crossing; lo_buffer, lo_timing and the
