@@ -83,13 +83,15 @@ Vao   adrv 0 {bias}
 Hact  nact 0 Vab 1
 {active}
 
-* Baseband load of bb0, the other paths and bbcm held
+* Baseband load of bb0 in the signal's pattern, bb4 in antiphase
+* The six other paths, bb4 and bbcm are held by sources, so the noise read at bb0 is its own R_L alone.
 Vcm   lcm  0 {bbcm}
 Vld   ldrv 0 dc {bias} ac 1
 Vlb   ldrv lbb0 0
 Hload nload 0 Vlb 1
-Vlo7  lbb  0 {bias}
-Xload lbb0 lbb lbb lbb lbb lbb lbb lbb lcm 0 bb_load
+Vld4  lbb4 0 dc {bias} ac 1 180
+Vlo6  lbb  0 {bias}
+Xload lbb0 lbb lbb lbb lbb4 lbb lbb lbb lcm 0 bb_load
 
 * DAC at the code into bbcm
 Iref  iref 0 {iref}

@@ -14,46 +14,21 @@ XRL5  bbcm bb5 vss  sky130_fd_pr__res_generic_nd w=4 l=6
 XRL6  bbcm bb6 vss  sky130_fd_pr__res_generic_nd w=4 l=6
 XRL7  bbcm bb7 vss  sky130_fd_pr__res_generic_nd w=4 l=6
 
-* path capacitors, 4 x 140 pF
-XCB0A bb0 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6  $ 140 pF each at 2 fF/um2, pole near 1.6 MHz with four
-XCB0B bb0 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB0C bb0 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB0D bb0 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
+* path capacitors to vss
+XCB0  bb0 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6  $ 140 pF, all the common mode sees, so that the bias loop settles fast
+XCB1  bb1 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
+XCB2  bb2 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
+XCB3  bb3 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
+XCB4  bb4 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
+XCB5  bb5 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
+XCB6  bb6 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
+XCB7  bb7 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
 
-XCB1A bb1 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB1B bb1 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB1C bb1 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB1D bb1 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-
-XCB2A bb2 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB2B bb2 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB2C bb2 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB2D bb2 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-
-XCB3A bb3 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB3B bb3 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB3C bb3 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB3D bb3 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-
-XCB4A bb4 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB4B bb4 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB4C bb4 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB4D bb4 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-
-XCB5A bb5 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB5B bb5 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB5C bb5 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB5D bb5 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-
-XCB6A bb6 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB6B bb6 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB6C bb6 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB6D bb6 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-
-XCB7A bb7 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB7B bb7 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB7C bb7 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
-XCB7D bb7 vss  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=264.6
+* path capacitors across opposite paths
+XCD0  bb0 bb4  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=396.9  $ 210 pF, doubled where bb4 = -bb0, so odd patterns keep 560 pF
+XCD1  bb1 bb5  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=396.9
+XCD2  bb2 bb6  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=396.9
+XCD3  bb3 bb7  sky130_fd_pr__cap_mim_m3_1 w=264.6 l=396.9
 
 * common-mode bypass
 XCCM  bbcm vss  sky130_fd_pr__cap_mim_m3_1 w=158 l=158  $ kept near 50 pF because start-up charges it from the DAC

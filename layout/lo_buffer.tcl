@@ -7,20 +7,54 @@
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
-# One row of inverters from in (left) to the refresh device XMR (right), each
-# inverter a pair of devices side by side under common gate bars. The pairs
-# alternate N P, P N, so that neighbouring PMOS share one n-well island hanging
-# from the vdd rail. The coupling capacitors lie over the row, XC1 between
-# metal3 and metal4 and XC2 between metal4 and metal5, with lo_p on metal4, so
-# the routing tracks run on metal3 below the vss rail, clear of the plates.
-# XMR and the keeper XMK, which stands upright, end the row beyond the plates,
-# where lo_p comes down from metal4; a longer keeper makes the row taller.
-# At the present sizes the cell is 46.3 x 14.1 um (41.5 x 12.4 um before the
-# capacitors), so the column of eight buffers grows from 99 to 113 um.
+# One row of stages from in (left) to the refresh device XMR (right). A stage
+# is one or more groups, each with its own gate strap and bars. An inverter is
+# one group, its two devices side by side with their drains meeting in the
+# gap. The pairs alternate N P, P N, so that neighbouring PMOS share one n-well
+# island hanging from the vdd rail.
+# The delay inverter 2B and its load XMD2B stand next to the NAND, so that n2b,
+# whose load sets the start of the passive window, stays short and n1 crosses
+# the active branch instead. The NAND of stage 3P is three groups, XMN3Q
+# alone, XMN3P with XMP3P, and XMP3Q alone. XMN3P is drawn with its drain
+# (n3p) at the bottom, so that n3s joins XMN3Q's drain across a strap at the
+# top, and XMP3Q's drain joins XMP3P's across the other strap at the bottom.
+# The coupling capacitors lie over the row, XC1 between metal3 and metal4 and
+# XC2 between metal4 and metal5, with lo_p on metal4, so the routing tracks run
+# on metal3 below the vss rail, clear of the plates. XMR and the keeper XMK,
+# which stands upright, end the row beyond the plates, where lo_p comes down
+# from metal4; a longer keeper makes the row taller.
+# The tallest finger sets the height of the row. At the present sizes the cell
+# is 52.5 x 16.8 um, its height set by the single 10 um fingers of XMN3P and
+# XMN3Q and by a third routing track, taken where n1 and n2 cross the active
+# branch side by side. An NMOS finger of more than about 14 um fails LU.2,
+# because its far end lies more than 15 um from the vss tap.
 set schematic     ip/lo_buffer.spice
 set ports         {in lo_a lo_p rfsh vref vdd vss}
-set stages        {1 2 5A 6A 3A 4A 3P 4P}
 
+# stages left to right, one group a line
+set row {
+    1   {XMN1  XMP1}
+    2   {XMP2  XMN2}
+    5A  {XMN5A XMP5A}
+    6A  {XMP6A XMN6A}
+    3A  {XMN3A XMP3A}
+    4A  {XMP4A XMN4A}
+    2B  {XMN2B XMP2B}
+    2B  {XMD2B}
+    2C  {XMP2C XMN2C}
+    3P  {XMN3Q}
+    3P  {XMN3P XMP3P}
+    3P  {XMP3Q}
+    4P  {XMP4P XMN4P}
+}
+
+# drain on the rail side
+set flipped       {XMN3P}
+
+# strips joined across a strap
+set links         {XMN3Q drain XMN3P source  XMP3Q drain XMP3P drain}
+
+set m2_space      0.14
 set strap_width   0.5
 set strap_space   0.25
 set stage_space   0.35
@@ -102,13 +136,32 @@ set devices [read_devices $schematic]
 if {![dict exists $devices .pins] || [list {*}[dict get $devices .pins]] ne $ports} {
     error "$schematic: ports are not $ports"
 }
-foreach stage $stages {
-    foreach kind {N P} {
-        if {![dict exists $devices XM$kind$stage]} {error "$schematic: no XM$kind$stage"}
+set drawn {XMR XMK XC1 XC2}
+foreach {stage group} $row {
+    if {[llength $group] < 1 || [llength $group] > 2} {error "layout: a group holds one or two devices"}
+    lappend drawn {*}$group
+}
+foreach name $drawn {
+    if {![dict exists $devices $name]} {error "$schematic: no $name"}
+}
+foreach name [dict keys $devices X*] {
+    if {$name ni $drawn} {error "$schematic: $name is not drawn"}
+}
+
+# Devices under one strap share their gate, and a pair its drain
+foreach {stage group} $row {
+    lassign $group first second
+    if {$second eq ""} continue
+    foreach key {gate drain} {
+        if {[dict get $devices $first $key] ne [dict get $devices $second $key]} {
+            error "$schematic: $first and $second differ in $key, the layout joins them"
+        }
     }
 }
-foreach name {XMR XMK XC1 XC2} {
-    if {![dict exists $devices $name]} {error "$schematic: no $name"}
+foreach {a a_side b b_side} $links {
+    if {[dict get $devices $a $a_side] ne [dict get $devices $b $b_side]} {
+        error "$schematic: $a $a_side and $b $b_side differ, the layout joins them"
+    }
 }
 
 # The drawing below holds these nets; a schematic that moves them fails here
@@ -169,10 +222,10 @@ proc paint_box {layer x0 y0 x1 y1} {
 # ---------------------------------------------------------------------------
 # The kit's device with a metal2 strip over each terminal: sources on the even
 # columns, the outer ones, and drains on the odd. The source strip is on the
-# rail side (top for PMOS), the drain strip toward the middle of the row.
-# Fingers are rounded to 10 nm, so that the generator's half width stays on
-# the 5 nm grid.
-proc device_cell {name model kind w l nf} {
+# rail side (top for PMOS), the drain strip toward the middle of the row, and
+# the other way round for a flipped device. Fingers are rounded to 10 nm, so
+# that the generator's half width stays on the 5 nm grid.
+proc device_cell {name model kind w l nf {flip 0}} {
     global strip_max strip_gap
     set finger [expr {round(100.0 * $w / $nf) / 100.0}]
     set strip [expr {min($strip_max, ($finger - $strip_gap) / 2.0)}]
@@ -195,7 +248,7 @@ proc device_cell {name model kind w l nf} {
     # strips
     set high [list [expr {$y1 - $strip}] $y1]
     set low [list $y0 [expr {$y0 + $strip}]]
-    if {$kind eq "P"} {
+    if {($kind eq "P") != $flip} {
         lassign $high s0 s1
         lassign $low d0 d1
     } else {
@@ -212,8 +265,14 @@ proc device_cell {name model kind w l nf} {
             via_area 1 [expr {$x - 0.13}] [expr {$d0 + 0.05}] [expr {$x + 0.13}] [expr {$d1 - 0.05}]
         }
     }
-    return [dict create cell $cell kind $kind x0 $x0 y0 $y0 x1 $x1 y1 $y1 \
+    return [dict create cell $cell kind $kind flip $flip x0 $x0 y0 $y0 x1 $x1 y1 $y1 \
         s0 $s0 s1 $s1 d0 $d0 d1 $d1 pad_top $pad_top pad_bottom $pad_bottom]
+}
+
+# Lower and upper edge of a device's source or drain strip
+proc strip {g side} {
+    set key [expr {$side eq "source" ? "s" : "d"}]
+    return [list [dict get $g ${key}0] [dict get $g ${key}1]]
 }
 
 # The keeper, one long finger along x with its gate pad below, placed turned
@@ -255,16 +314,17 @@ proc cap_cell {name model w l {options {}}} {
 }
 
 set geometry [dict create]
-foreach stage $stages {
-    foreach kind {N P} {
-        set name XM$kind$stage
+set stage_of [dict create]
+foreach {stage group} $row {
+    foreach name $group {
+        dict set stage_of $name $stage
         set device [dict get $devices $name]
         set model [dict get $device model]
-        if {![regexp "^sky130_fd_pr__[string tolower $kind]fet_" $model]} {
+        if {![regexp {^sky130_fd_pr__([np])fet_} $model -> kind]} {
             error "$schematic: $name is a $model"
         }
-        dict set geometry $name [device_cell $name $model $kind [dict get $device w] \
-            [dict get $device l] [dict get $device nf]]
+        dict set geometry $name [device_cell $name $model [string toupper $kind] [dict get $device w] \
+            [dict get $device l] [dict get $device nf] [expr {$name in $flipped}]]
     }
 }
 
@@ -299,16 +359,19 @@ proc place {name x} {
 
 set cursor 0.0
 set plan {}
-for {set i 0} {$i < [llength $stages]} {incr i} {
-    set stage [lindex $stages $i]
-    set pair [expr {$i % 2 == 0 ? [list XMN$stage XMP$stage] : [list XMP$stage XMN$stage]}]
-    lassign $pair first second
+foreach {stage group} $row {
+    lassign $group first second
     set strap [list $cursor [expr {$cursor + $strap_width}]]
     place $first [expr {$cursor + $strap_width + $strap_space}]
-    set middle [expr {[dict get $geometry $first x1] + $pair_gap / 2}]
-    place $second [expr {[dict get $geometry $first x1] + $pair_gap}]
-    lappend plan [dict create stage $stage first $first second $second strap $strap middle $middle]
-    set cursor [expr {[dict get $geometry $second x1] + $stage_space}]
+    set entry [dict create stage $stage devices $group strap $strap]
+    set last $first
+    if {$second ne ""} {
+        dict set entry middle [expr {[dict get $geometry $first x1] + $pair_gap / 2}]
+        place $second [expr {[dict get $geometry $first x1] + $pair_gap}]
+        set last $second
+    }
+    lappend plan $entry
+    set cursor [expr {[dict get $geometry $last x1] + $stage_space}]
 }
 
 # Refresh device, with its gate strap on its left like a stage
@@ -327,23 +390,56 @@ lassign [turned [dict get $keeper pad] $kx 0] gx0 gy0 gx1 gy1
 # Gate bars and straps
 # ---------------------------------------------------------------------------
 # Each device's bars start at its own gate pads. The bars of a pair overlap in
-# the gap and share their outer edges, and the strap on the left joins top and
-# bottom.
+# the gap and share their outer edges. The strap on the left joins top and
+# bottom and reaches the outer edges of its whole stage, so that its metal2
+# stops below the stage's lowest pad, clear of the links that cross it.
+proc group_levels {entry} {
+    global geometry bar_height
+    set top -1e9
+    set bottom 1e9
+    foreach name [dict get $entry devices] {
+        set g [dict get $geometry $name]
+        set top [expr {max($top, [dict get $g pad_top] + $bar_height)}]
+        set bottom [expr {min($bottom, [dict get $g pad_bottom] - $bar_height)}]
+    }
+    return [list $top $bottom]
+}
+
+set levels [dict create]
+foreach entry $plan {
+    lassign [group_levels $entry] top bottom
+    set stage [dict get $entry stage]
+    if {[dict exists $levels $stage]} {
+        lassign [dict get $levels $stage] upper lower
+        set top [expr {max($top, $upper)}]
+        set bottom [expr {min($bottom, $lower)}]
+    }
+    dict set levels $stage [list $top $bottom]
+}
+
 set bar_top -1e9
 set bar_bottom 1e9
 set staged {}
 foreach entry $plan {
-    set first [dict get $geometry [dict get $entry first]]
-    set second [dict get $geometry [dict get $entry second]]
+    lassign [group_levels $entry] top bottom
     lassign [dict get $entry strap] sx0 sx1
-    set middle [dict get $entry middle]
-    set top [expr {max([dict get $first pad_top], [dict get $second pad_top]) + $bar_height}]
-    set bottom [expr {min([dict get $first pad_bottom], [dict get $second pad_bottom]) - $bar_height}]
-    foreach g [list $first $second] x0 [list $sx0 [expr {$middle - $bar_overlap}]] \
-            x1 [list [expr {$middle + $bar_overlap}] [dict get $second x1]] {
+    lassign [dict get $entry devices] first second
+    foreach name [dict get $entry devices] {
+        set g [dict get $geometry $name]
+        if {$second eq ""} {
+            set x0 $sx0
+            set x1 [dict get $g x1]
+        } elseif {$name eq $first} {
+            set x0 $sx0
+            set x1 [expr {[dict get $entry middle] + $bar_overlap}]
+        } else {
+            set x0 [expr {[dict get $entry middle] - $bar_overlap}]
+            set x1 [dict get $g x1]
+        }
         rect m1 $x0 [dict get $g pad_top] $x1 $top
         rect m1 $x0 $bottom $x1 [dict get $g pad_bottom]
     }
+    lassign [dict get $levels [dict get $entry stage]] top bottom
     rect m1 $sx0 $bottom $sx1 $top
     set bar_top [expr {max($bar_top, $top)}]
     set bar_bottom [expr {min($bar_bottom, $bottom)}]
@@ -411,8 +507,7 @@ rect nwell [expr {$left - 0.25}] [expr {$vdd_y - 0.25}] [expr {$right + 0.25}] [
 # One island for each run of neighbouring PMOS
 set island {}
 foreach entry $plan {
-    foreach slot {first second} {
-        set name [dict get $entry $slot]
+    foreach name [dict get $entry devices] {
         set g [dict get $geometry $name]
         if {[dict get $g kind] ne "P"} {
             if {$island ne ""} {
@@ -441,33 +536,109 @@ if {$island ne ""} {
 # ---------------------------------------------------------------------------
 # Sources and drains
 # ---------------------------------------------------------------------------
-# Sources run straight out to their rail over the gate bar, NMOS sources onto
-# the bare vss rail through their own via1; the drains of a pair meet on a
-# metal2 bar in the gap, which runs down to the routing band.
+# Terminals on a device's own rail run straight out to it over the gate bar,
+# NMOS onto the bare vss rail through their own via1, and a device with both on
+# its rail (XMD2B) is covered whole. The drains of a pair meet on a metal2 bar
+# in the gap, which runs down to the routing band.
+set joined [dict create]
 foreach entry $plan {
-    set middle [dict get $entry middle]
-    set low 1e9
-    set high -1e9
-    foreach slot {first second} {
-        set g [dict get $geometry [dict get $entry $slot]]
+    foreach name [dict get $entry devices] {
+        set g [dict get $geometry $name]
         set x0 [dict get $g x0]
         set x1 [dict get $g x1]
-        if {[dict get $g kind] eq "P"} {
-            rect m2 $x0 [dict get $g s0] $x1 [expr {$vdd_y + $rail_height / 2}]
+        set rail [expr {[dict get $g kind] eq "P" ? "vdd" : "vss"}]
+        set outer [expr {[dict get $g flip] ? "drain" : "source"}]
+        set reach {}
+        foreach side {source drain} {
+            set net [dict get $devices $name $side]
+            if {$net in {vdd vss} && $net ne $rail} {error "layout: $name has its $side on $net"}
+            if {$net ne $rail} continue
+            if {$side ne $outer && [dict get $devices $name $outer] ne $rail} {
+                error "layout: $name reaches $rail only from its inner strip"
+            }
+            lappend reach {*}[strip $g $side]
+            dict set joined $name $side 1
+        }
+        if {$reach eq ""} continue
+        if {$rail eq "vdd"} {
+            rect m2 $x0 [tcl::mathfunc::min {*}$reach] $x1 [expr {$vdd_y + $rail_height / 2}]
         } else {
-            rect m2 $x0 [expr {$vss_y - $rail_height}] $x1 [dict get $g s1]
+            rect m2 $x0 [expr {$vss_y - $rail_height}] $x1 [tcl::mathfunc::max {*}$reach]
             via_area 1 [expr {$x0 + 0.1}] [expr {$vss_y - $rail_height + 0.15}] \
                 [expr {$x1 - 0.1}] [expr {$vss_y - 0.15}]
         }
-        if {$slot eq "first"} {
-            rect m2 $x1 [dict get $g d0] [expr {$middle + $drain_width / 2}] [dict get $g d1]
+    }
+}
+
+foreach entry $plan {
+    lassign [dict get $entry devices] first second
+    if {$second eq ""} continue
+    set middle [dict get $entry middle]
+    set low 1e9
+    set high -1e9
+    foreach name [list $first $second] {
+        set g [dict get $geometry $name]
+        if {$name eq $first} {
+            rect m2 [dict get $g x1] [dict get $g d0] [expr {$middle + $drain_width / 2}] [dict get $g d1]
         } else {
-            rect m2 [expr {$middle - $drain_width / 2}] [dict get $g d0] $x0 [dict get $g d1]
+            rect m2 [expr {$middle - $drain_width / 2}] [dict get $g d0] [dict get $g x0] [dict get $g d1]
         }
         set low [expr {min($low, [dict get $g d0])}]
         set high [expr {max($high, [dict get $g d1])}]
+        dict set joined $name drain 1
     }
     rect m2 [expr {$middle - $drain_width / 2}] $low [expr {$middle + $drain_width / 2}] $high
+}
+
+# Links between groups of one stage
+# Each runs on the level of the second strip across the strap between the two
+# groups, then up or down the first device to its own strip.
+set driven {}
+foreach entry $plan {
+    if {[llength [dict get $entry devices]] == 2} {
+        lappend driven [dict get $devices [lindex [dict get $entry devices] 0] drain]
+    }
+}
+foreach {a a_side b b_side} $links {
+    if {[dict get $stage_of $a] ne [dict get $stage_of $b]} {
+        error "layout: $a and $b are linked but lie in different stages"
+    }
+    set ga [dict get $geometry $a]
+    set gb [dict get $geometry $b]
+    lassign [strip $ga $a_side] a0 a1
+    lassign [strip $gb $b_side] b0 b1
+    if {[dict get $ga x0] > [dict get $gb x0]} {
+        set hx0 [dict get $gb x1]
+        set hx1 [dict get $ga x1]
+    } else {
+        set hx0 [dict get $ga x0]
+        set hx1 [dict get $gb x0]
+    }
+    set y0 [expr {min($a0, $b0)}]
+    set y1 [expr {max($a1, $b1)}]
+    lassign [strip $ga [expr {$a_side eq "source" ? "drain" : "source"}]] o0 o1
+    if {$y1 + $m2_space > $o0 && $y0 - $m2_space < $o1} {
+        error "layout: the link from $a to $b comes too close to the other strip of $a"
+    }
+    rect m2 $hx0 $b0 $hx1 $b1
+    rect m2 [dict get $ga x0] $y0 [dict get $ga x1] $y1
+    set net [dict get $devices $a $a_side]
+    if {$net ni $ports && $net ni $driven} {
+        set x [expr {($hx0 + $hx1) / 2}]
+        label_net $net metal2 [expr {$x - 0.1}] $b0 [expr {$x + 0.1}] $b1
+    }
+    dict set joined $a $a_side 1
+    dict set joined $b $b_side 1
+}
+
+foreach entry $plan {
+    foreach name [dict get $entry devices] {
+        foreach side {source drain} {
+            if {![dict exists $joined $name $side]} {
+                error "layout: the $side of $name ([dict get $devices $name $side]) is not drawn"
+            }
+        }
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -480,9 +651,11 @@ foreach entry $plan {
 # plate, whose via2 stays via2_clear outside capm (capm.8).
 set nets [dict create]
 foreach entry $plan {
-    set stage [dict get $entry stage]
-    set device [dict get $devices XMN$stage]
-    dict lappend nets [dict get $device drain] driver [dict get $entry middle]
+    lassign [dict get $entry devices] first second
+    set device [dict get $devices $first]
+    if {$second ne ""} {
+        dict lappend nets [dict get $device drain] driver [dict get $entry middle]
+    }
     dict lappend nets [dict get $device gate] strap \
         [list [expr {[lindex [dict get $entry strap] 0] + $strap_width / 2}] [dict get $entry bottom]]
 }
@@ -497,10 +670,12 @@ foreach net [dict keys $nets] {
             lappend straps $value
             lappend xs [lindex $value 0]
         } else {
+            if {$driver ne ""} {error "routing: $net has two drivers"}
             set driver $value
             lappend xs $value
         }
     }
+    if {$driver eq "" && $net ni $ports} {error "routing: $net has no driver"}
     if {$net eq $plate_net} {
         if {$driver eq "" || [llength $straps] > 0} {error "routing: $net must only drive the plates"}
         set plate_driver $driver

@@ -23,7 +23,7 @@ OUT = ROOT / "build" / "crossings"
 CROSSINGS = ["ss_hot", "ff_cold", "ff_hot_low", "ff_hot_rc_high", "ss_cold_rc_low"]
 
 BENCHES = {
-    "bb_load_rc":     ["r_load_ohm", "c_path_pf", "rc_ns", "pole_mhz", "c_bypass_pf"],
+    "bb_load_rc":     ["r_load_ohm", "c_path_pf", "c_common_pf", "rc_ns", "pole_mhz", "c_bypass_pf"],
     "bias_dac_codes": ["idac_code0_ma", "idac_code8_ma", "idac_code15_ma", "step_min_ua", "step_max_ua",
                        "dnl_lsb", "monotonic", "rout_kohm"],
     "lo_buffer_power": ["power_mw", "power_input_mw", "power_3p_mw", "power_4p_mw", "power_active_mw",
