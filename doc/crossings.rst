@@ -151,21 +151,24 @@ The range stays within 1.006 to 1.369 mA and every code is monotonic.
 4. Baseband load
 ================
 
-The table gives R_L and C_B of one path, their product and the pole. The figures
-come from bench/bb_load_rc.sp in ``make crossings``.
+The table gives R_L of one path, the capacitance it presents to the signal's
+pattern (opposite paths in antiphase) and to the common mode, the product of
+R_L and the signal's capacitance, and the pole. The figures come from
+bench/bb_load_rc.sp through sweeps/crossings.py's block runs, on the split
+baseband capacitors.
 
-==============  =========  ========  ============  ==========
-Corner          R_L (ohm)  C_B (pF)  R_L·C_B (ns)  Pole (MHz)
-==============  =========  ========  ============  ==========
-tt              179.2      561       100.5         1.58
-ss_cold         182.2      626       114.0         1.40
-ff_hot          177.0      499       88.3          1.80
-ss_hot          211.5      626       132.3         1.20
-ff_cold         152.5      499       76.0          2.09
-ff_hot_low      177.0      499       88.3          1.80
-ff_hot_rc_high  216.3      626       135.3         1.18
-ss_cold_rc_low  149.1      499       74.4          2.14
-==============  =========  ========  ============  ==========
+==============  =========  ===========  ===========  ============  ==========
+Corner          R_L (ohm)  Signal (pF)  Common (pF)  R_L·C (ns)    Pole (MHz)
+==============  =========  ===========  ===========  ============  ==========
+tt              179.2      561          140          100.5         1.58
+ss_cold         182.2      626          156          114.0         1.40
+ff_hot          177.0      499          125          88.3          1.80
+ss_hot          211.5      626          156          132.3         1.20
+ff_cold         152.5      499          125          76.0          2.09
+ff_hot_low      177.0      499          125          88.3          1.80
+ff_hot_rc_high  216.3      626          156          135.3         1.18
+ss_cold_rc_low  149.1      499          125          74.4          2.14
+==============  =========  ===========  ===========  ============  ==========
 
 R_L is n-diffusion with a positive temperature coefficient, so it spans 149 ohm
 (res low, -20 C) to 216 ohm (res high, 85 C) at the crossings, against 177 to
@@ -178,25 +181,27 @@ The table gives the trimmed receiver as rx reports it: the code chosen at the
 corner's process, 1.8 V and 27 C, conversion gain, S11 and Z_in at the pin, gm·Rs
 after trim and at code 8, power, and the S11 drift between the last two 50-cycle
 windows. The crossing rows come from rx through sweeps/crossings.py (ss_hot from
-``signoff sim sweeps/crossings.toml rx --corner ss_hot --samples 0 --at flo_mhz=403.5``)
-at commit c94619a, the sign-off rows from the clean-clone CI run at e25e836, the
-same circuit, all on the extracted core and buffers.
+``signoff sim sweeps/crossings.toml rx --corner CORNER --samples 0 --at flo_mhz=403.5``)
+with the split baseband capacitors at commit 5337ab2, the sign-off rows from the
+clean-clone CI run at 5337ab2, all on the extracted core and buffers.
 
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 Corner          Code  cg_db  s11_db  Z_in (ohm)    gmrs   gmrs_untrimmed  power_mw  S11 drift (dB)
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
-tt              8     -2.03  -16.14  47.0 - j15.0  0.954  1.002           12.4      0.01
-ss_cold         9     -3.12  -11.46  70.7 - j25.7  1.049  1.078           9.8       0.10
-ff_hot          7     -1.86  -14.54  39.7 - j13.6  0.853  0.911           15.9      0.02
-ss_hot          9     -3.40  -9.47   75.7 - j35.6  0.849  0.880           10.1      0.12
-ff_cold         7     -1.53  -12.98  34.4 - j11.0  1.048  1.118           15.1      0.02
-ff_hot_low      7     -2.88  -15.70  49.6 - j16.6  0.848  0.905           10.5      0.01
-ff_hot_rc_high  7     -1.36  -15.31  49.6 - j17.3  0.851  0.911           16.0      0.12
-ss_cold_rc_low  9     -4.06  -14.05  58.4 - j20.2  1.052  1.078           9.8       0.02
+tt              8     -2.07  -16.08  47.5 - j15.3  0.957  1.002           12.4      0.02
+ss_cold         9     -3.15  -11.26  71.7 - j26.2  1.051  1.078           9.8       0.07
+ff_hot          7     -1.90  -14.57  40.1 - j13.9  0.855  0.911           15.9      0.00
+ss_hot          9     -3.41  -9.30   76.8 - j36.4  0.855  0.880           10.1      0.09
+ff_cold         7     -1.58  -13.07  34.7 - j11.2  1.049  1.118           15.1      0.00
+ff_hot_low      7     -2.93  -15.59  50.1 - j16.9  0.850  0.905           10.5      0.01
+ff_hot_rc_high  7     -1.38  -15.19  50.1 - j17.7  0.855  0.911           16.0      0.12
+ss_cold_rc_low  9     -4.11  -13.84  59.3 - j20.6  1.053  1.078           9.8       0.01
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 
-Conversion gain stays at -4.06 dB or better, S11 at -9.47 dB or better and
-gm·Rs within 0.848 to 1.052, so those rows hold at every crossing. Power is
+Conversion gain stays at -4.11 dB or better, S11 at -9.30 dB or better and
+gm·Rs within 0.850 to 1.053, so those rows hold at every crossing. Against the
+earlier load with 560 pF to vss (commit c94619a) the settled figures moved by
+0.02 to 0.05 dB in gain and -0.2 to +0.1 dB in S11. Power is
 highest at 1.98 V (15.1 mW at ff_cold, 16.0 mW at 85 C); the specification
 bounds it at tt only.
 
@@ -210,14 +215,15 @@ passive window, which turns the loop gain forward against the lag of the port
 capacitance; before the power sizing the same crossing gave -10.87 dB on the
 extracted core.
 
-The power sizing took that margin back. At ss_hot the trimmed receiver now gives
-S11 -9.47 dB, 0.47 dB inside the limit, with the slowest passive LO edges of
+The power sizing took that margin back. At ss_hot the trimmed receiver gave
+S11 -9.47 dB with its LNA current still 0.89 % from the DAC's, and with the
+split baseband capacitors, settled to 0.01 %, it gives -9.30 dB, 0.30 dB inside
+the limit, with the slowest passive LO edges of
 every corner (flat top 157 ps, floating time 105 ps) and the highest R_L at ss
 (211 ohm). Of the three sizing attempts (failures, section 1), two missed here,
-at -8.21 and -8.69 dB. The conversion gain's self-check at ss_hot moved 0.046 dB
-between the last two windows against its 0.05 dB gate, the closest of any
-corner; a slower LO buffer or a higher R_L would make the 300-cycle run fail
-itself there.
+at -8.21 and -8.69 dB. The conversion gain's self-check at ss_hot moved 0.036 dB
+between the last two windows against its 0.05 dB gate (0.046 dB with the
+earlier load), the closest of any corner.
 
 The active overlap at ss_hot, 0.4 ps before, is now 12.6 ps at the switch gates
 with the LO lines in place, and the smallest passive gap, 5.29 ps at ff_cold,

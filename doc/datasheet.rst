@@ -24,7 +24,8 @@ takes a grounded source or antenna with no external part.
       iref ->[bias_dac]<- trim<3:0> |
                 | I_dac (common mode only)
               bbcm ---+---- ... ---+            bb_load: 8 x R_L from bbcm,
-                     R_L          R_L                    8 x C_B to vss
+                     R_L          R_L                    8 x C_B to vss,
+                                                        4 x C_D across k, k+4
                       |            |
       bb<0> ----------+  ...  bb<7>+----------> eight baseband outputs
         |  |                  |  |
@@ -52,7 +53,8 @@ lna            nfet_01v8_lvt, 300/0.3 um in 60 fingers                     in rf
 mixer_active   8 lvt switches of 64/0.15 um                                in rf_core
 mixer_passive  8 lvt switches of 208/0.15 um, bb<k> gated by lo_p<k+4>     in rf_core
 dc_block       100 pF of stacked MIM in series with the input              no
-bb_load        8 n-diffusion R_L of 179 ohm, 8 MIM C_B of 560 pF           no
+bb_load        8 n-diffusion R_L of 179 ohm, 8 MIM C_B of 140 pF to vss,   no
+               4 MIM C_D of 210 pF across opposite paths
 bias_dac       PMOS mirror of iref, 1.01 to 1.37 mA in 16 codes            no
 lo_buffer      one phase, passive output and delayed active output         yes
 lo_line        one LO line, 100 um of metal 2 as a pi section              no
@@ -124,7 +126,7 @@ ff_hot   ff       1.98     85        low
 ------------
 
 Every transistor figure in this section comes from one clean-clone run of
-``.ci/run`` (``make test``) at commit e25e836, by the bench named. In that run
+``.ci/run`` (``make test``) at commit 5337ab2, by the bench named. In that run
 every bench simulated rf_core and the eight LO buffers from their extractions
 (Magic, capacitance only, fingers folded by ``make layout``) and the other
 blocks from their schematics. The column Kind calls this *extracted*. The
@@ -141,29 +143,29 @@ lo_active_overlap. A blank cell is a corner at which the row is not run.
 ============================  =================  =================  =======  ======  =========  ==============
 Row                           Limit              tt                 ss_cold  ff_hot  Kind       Run
 ============================  =================  =================  =======  ======  =========  ==============
-function_typical              at least -5 dB     -2.03                               extracted  CI, receive
-function                      at least -5 dB     -2.03              -3.15    -1.85   extracted  CI, receive
-conversion_gain               at least -5 dB     -2.03              -3.12    -1.86   extracted  CI, rx
-s11                           at most -9 dB      -16.14             -11.46   -14.54  extracted  CI, rx
-s11_band_edges                at most -9 dB      -16.16 and -16.12                   extracted  CI, rx
-gmrs                          0.75 to 1.25       0.954              1.049    0.853   extracted  CI, rx
+function_typical              at least -5 dB     -2.07                               extracted  CI, receive
+function                      at least -5 dB     -2.07              -3.19    -1.89   extracted  CI, receive
+conversion_gain               at least -5 dB     -2.07              -3.15    -1.90   extracted  CI, rx
+s11                           at most -9 dB      -16.08             -11.26   -14.57  extracted  CI, rx
+s11_band_edges                at most -9 dB      -16.03 and -16.06                   extracted  CI, rx
+gmrs                          0.75 to 1.25       0.957              1.051    0.855   extracted  CI, rx
 gmrs_untrimmed (stretch)      reported           1.002              1.078    0.911   extracted  CI, rx
 power                         at most 20 mW, tt  12.39              9.76     15.94   extracted  CI, rx
 noise_figure                  at most 6 dB       7.29               6.58     7.93    model      CI, model
-model_agreement               at most 1 dB       0.54               0.83     0.49    model      CI, model
+model_agreement               at most 1 dB       0.58               0.86     0.53    model      CI, model
 iip3_oob (stretch)            at least +10 dBm   21.4               13.3     24.3    model      CI, model
-loop_gain                     at most 0.8        0.50               0.38     0.43    extracted  CI, stability
-startup                       at most 5 us       3.40               3.96     2.89    extracted  CI, startup
-conversion_gain_mismatch      at least -5 dB     -2.08 to -2.04                      extracted  CI, rx
-s11_mismatch                  at most -9 dB      -16.15 to -15.92                    extracted  CI, rx
-gmrs_mismatch                 0.75 to 1.25       0.936 to 0.953                      extracted  CI, rx
-gate_grounded_port            0.5 to 0.8 V       0.604              0.655    0.552   extracted  CI, startup
-lo_leakage                    at most -57 dBm    -68.2              -72.4    -68.5   extracted  CI, receive
-lo8_leakage                   at most -47 dBm    -31.7              -34.0    -30.5   extracted  CI, receive
-lo_passive_gap                at least 3 ps      9.95               6.91     9.52    extracted  CI, lo_timing
-lo_active_overlap             at least 5 ps      34.4               29.9     40.3    extracted  CI, lo_timing
-lo_passive_gap_mismatch       at least 3 ps      6.86 to 9.60                        extracted  CI, lo_timing
-lo_active_overlap_mismatch    at least 5 ps      28.0 to 39.2                        extracted  CI, lo_timing
+loop_gain                     at most 0.8        0.49               0.38     0.45    extracted  CI, stability
+startup                       at most 5 us       1.14               1.32     0.98    extracted  CI, startup
+conversion_gain_mismatch      at least -5 dB     -2.12 to -2.04                      extracted  CI, rx
+s11_mismatch                  at most -9 dB      -16.40 to -15.94                    extracted  CI, rx
+gmrs_mismatch                 0.75 to 1.25       0.947 to 0.959                      extracted  CI, rx
+gate_grounded_port            0.5 to 0.8 V       0.605              0.655    0.552   extracted  CI, startup
+lo_leakage                    at most -57 dBm    -68.2              -73.0    -68.5   extracted  CI, receive
+lo8_leakage                   at most -47 dBm    -31.5              -34.0    -30.3   extracted  CI, receive
+lo_passive_gap                at least 3 ps      9.94               6.91     9.53    extracted  CI, lo_timing
+lo_active_overlap             at least 5 ps      34.4               29.9     40.4    extracted  CI, lo_timing
+lo_passive_gap_mismatch       at least 3 ps      6.43 to 9.20                        extracted  CI, lo_timing
+lo_active_overlap_mismatch    at least 5 ps      29.8 to 37.8                        extracted  CI, lo_timing
 ============================  =================  =================  =======  ======  =========  ==============
 
 The rows are measured as follows.
@@ -201,8 +203,9 @@ The rows are measured as follows.
 
 Each 300-cycle run fails itself unless the LNA current is within 1 % of the DAC
 current and conversion gain moved less than 0.05 dB between the last two
-50-cycle windows. The input impedance after trim is 47.0 - j15.0 ohm at tt,
-70.7 - j25.7 ohm at ss_cold and 39.7 - j13.6 ohm at ff_hot. The loop gain is an
+50-cycle windows, and every run of the CI run ended with the LNA current
+within 0.03 % of the DAC's. The input impedance after trim is 47.5 - j15.3 ohm
+at tt, 71.7 - j26.2 ohm at ss_cold and 40.1 - j13.9 ohm at ff_hot. The loop gain is an
 upper bound: its decay fit includes a floor left by the pattern before the kick
 (failures, section 2).
 
@@ -272,7 +275,7 @@ LNA γ from .noise               1.668     1.567     1.749
 R_sw static (ohm)               6.18      12.17     5.06
 R_sw over the window (ohm)      8.14      17.35     6.36
 R_L (ohm)                       179.2     182.2     177.0
-C_B (pF)                        561       626       499
+C_B for the signal (pF)         561       626       499
 series capacitor (pF)           99.9      111.6     88.8
 core side of the port (pF)      1.893     1.957     1.858
 ==============================  ========  ========  ========
@@ -286,16 +289,16 @@ below compares the model with the transistors at the LO.
 =====================================  ==============  ==============  ==============
 Figure at the LO                       tt              ss_cold         ff_hot
 =====================================  ==============  ==============  ==============
-conversion gain, transistors (dB)      -2.03           -3.12           -1.86
+conversion gain, transistors (dB)      -2.07           -3.15           -1.90
 conversion gain, model (dB)            -1.49           -2.29           -1.38
-model_agreement (dB)                   0.54            0.83            0.49
-S11, transistors (dB)                  -16.14          -11.46          -14.54
+model_agreement (dB)                   0.58            0.86            0.53
+S11, transistors (dB)                  -16.08          -11.26          -14.57
 S11, model (dB)                        -14.89          -11.17          -14.63
-Z_in, transistors (ohm)                47.0 - j15.0    70.7 - j25.7    39.7 - j13.6
+Z_in, transistors (ohm)                47.5 - j15.3    71.7 - j26.2    40.1 - j13.9
 Z_in, model (ohm)                      46.5 - j17.3    61.5 - j29.8    40.7 - j14.3
 =====================================  ==============  ==============  ==============
 
-The model reads the gain 0.5 to 0.8 dB high, most at ss_cold, where its
+The model reads the gain 0.5 to 0.9 dB high, most at ss_cold, where its
 Re(Z_in) is 9 ohm low against the transistors. The error grew by about 0.2 dB
 at every corner with the power sizing, a cause not isolated here; the row still
 holds, with 0.17 dB to spare at ss_cold. The transistor figures here come from the model
@@ -343,16 +346,16 @@ Every figure stays inside the gmrs row's range of 0.75 to 1.25.
 ===========
 
 The trimmed receiver was run at tt over five fixed mismatch seeds in CI, and the
-LO windows over ten. The ranges are given below, from the CI run at e25e836.
+LO windows over ten. The ranges are given below, from the CI run at 5337ab2.
 
 ==================  =================
 Figure              Seeds, CI
 ==================  =================
-cg_db               -2.077 to -2.044
-s11_db              -16.15 to -15.92
-gmrs                0.936 to 0.953
-passive gap (ps)    6.86 to 9.60
-active overlap (ps) 27.97 to 39.18
+cg_db               -2.117 to -2.042
+s11_db              -16.40 to -15.94
+gmrs                0.947 to 0.959
+passive gap (ps)    6.43 to 9.20
+active overlap (ps) 29.82 to 37.76
 ==================  =================
 
 A 30-seed run of the trimmed receiver outside CI (``make mismatch``) is recorded
@@ -366,25 +369,26 @@ standard deviation); it was not repeated for the present design.
 The specification's ranges also allow corners that the sign-off corners do not
 cover. Five crossings, each an extreme corner with one setting moved, were run
 once outside CI (``python3 sweeps/crossings.py CORNER``, which ``make crossings``
-runs for all five, and ``signoff sim sweeps/crossings.toml rx --corner ss_hot``,
-at commit c94619a) and are recorded in the crossings and mismatch document. The
+runs for all five, and ``signoff sim sweeps/crossings.toml rx --corner CORNER``
+for rx at commit 5337ab2, lo_timing and the blocks at commit c94619a) and are
+recorded in the crossings and mismatch document. The
 trimmed receiver gave the figures below there, on the extracted core and
 buffers.
 
 ==============  ==================================  ====  =====  ======  =====  ========
 Corner          Setting                             Code  cg_db  s11_db  gmrs   power_mw
 ==============  ==================================  ====  =====  ======  =====  ========
-ss_hot          ss, 1.62 V, 85 C, res and cap high  9     -3.40  -9.47   0.849  10.1
-ff_cold         ff, 1.98 V, -20 C, low              7     -1.53  -12.98  1.048  15.1
-ff_hot_low      ff, 1.62 V, 85 C, low               7     -2.88  -15.70  0.848  10.5
-ff_hot_rc_high  ff, 1.98 V, 85 C, high              7     -1.36  -15.31  0.851  16.0
-ss_cold_rc_low  ss, 1.62 V, -20 C, low              9     -4.06  -14.05  1.052  9.8
+ss_hot          ss, 1.62 V, 85 C, res and cap high  9     -3.41  -9.30   0.855  10.1
+ff_cold         ff, 1.98 V, -20 C, low              7     -1.58  -13.07  1.049  15.1
+ff_hot_low      ff, 1.62 V, 85 C, low               7     -2.93  -15.59  0.850  10.5
+ff_hot_rc_high  ff, 1.98 V, 85 C, high              7     -1.38  -15.19  0.855  16.0
+ss_cold_rc_low  ss, 1.62 V, -20 C, low              9     -4.11  -13.84  1.053  9.8
 ==============  ==================================  ====  =====  ======  =====  ========
 
 Conversion gain, S11 and gm·Rs hold at every crossing. The tightest case is
-ss_hot, with S11 at -9.47 dB against the -9 dB limit (-10.87 dB before the power
+ss_hot, with S11 at -9.30 dB against the -9 dB limit (-10.87 dB before the power
 sizing) and the overlap of adjacent active LO windows at 12.6 ps; conversion
-gain is lowest at ss_cold_rc_low, -4.06 dB. At every crossing the DAC stays
+gain is lowest at ss_cold_rc_low, -4.11 dB. At every crossing the DAC stays
 monotonic, the passive LO windows never overlap (5.29 ps at ff_cold is the
 smallest gap) and the baseband pole stays between 1.18 and 2.14 MHz. The
 stability and start-up benches were not run at the crossings.
@@ -449,9 +453,9 @@ The sign-off corners come from the CI run, the crossings from
 ==============  ========  ============  ==========  ==========
 Corner          Gap (ps)  Overlap (ps)  Float (ps)  Lag (ps)
 ==============  ========  ============  ==========  ==========
-tt              9.95      34.4          55.1        131 to 142
+tt              9.94      34.4          55.1        131 to 142
 ss_cold         6.91      29.9          72.7        185 to 199
-ff_hot          9.52      40.3          47.5        108 to 118
+ff_hot          9.53      40.4          47.5        108 to 118
 ss_hot          31.99     12.6          105.3       182 to 196
 ff_cold         5.29      28.4          35.3        99 to 107
 ff_hot_low      20.54     21.7          86.7        151 to 163
@@ -460,7 +464,7 @@ ss_cold_rc_low  6.89      30.0          71.9        185 to 199
 ==============  ========  ============  ==========  ==========
 
 Every corner and crossing holds a gap of at least 3 ps and an overlap of at
-least 5 ps. Over ten mismatch seeds the gap lies between 6.86 and 9.60 ps at tt
+least 5 ps. Over ten mismatch seeds the gap lies between 6.43 and 9.20 ps at tt
 (CI) and between 3.41 and 5.04 ps at ff_cold, where it is smallest. The lag,
 110 to 182 ps at the sign-off corners before the LO lines and the power
 sizing, now spans 99 to 199 ps over the corners and crossings.
@@ -482,9 +486,9 @@ pair's default step control and -71.2 dBm with trtol 14 in an earlier run.
 =======  ==============  ================  ===========================
 Corner   f_LO (dBm)      8 f_LO (dBm)      8 f_LO before sizing (dBm)
 =======  ==============  ================  ===========================
-tt       -68.2           -31.7             -32.2
-ss_cold  -72.4           -34.0             -33.9
-ff_hot   -68.5           -30.5             -30.6
+tt       -68.2           -31.5             -32.2
+ss_cold  -73.0           -34.0             -33.9
+ff_hot   -68.5           -30.3             -30.6
 =======  ==============  ================  ===========================
 
 The figure at 8 f_LO misses its limit by 13 to 17 dB at every corner. At each
@@ -514,15 +518,20 @@ Block                            Area (mm²)  Source
 ===============================  ==========  ===============================================
 rf_core                          0.0076      drawn, 158.1 x 48.05 um
 8 lo_buffer                      0.0041      drawn, 41.5 x 12.4 um each
-bb_load C_B                      2.240       32 plates of 264.6 x 264.6 um of single MIM
+bb_load C_B and C_D              0.980       8 plates of 264.6 x 264.6 um and 4 of
+                                             264.6 x 396.9 um of single MIM
 bb_load bypass and R_L           0.025       one 158 x 158 um plate, R_L bodies 192 um²
 dc_block                         0.025       two stacked pairs of 111.6 x 111.6 um
 bias_dac                         about 0.006 device estimate
-total                            about 2.31
+total                            about 1.05
 ===============================  ==========  ===============================================
 
-C_B takes 97 % of the area. Stacking a second MIM layer over it, as the input
-capacitor does, would halve it.
+The baseband capacitors take 93 % of the area. Each path has 140 pF to vss and
+shares 210 pF with its opposite path, which the signal drives in antiphase, so
+a path presents 560 pF to the signal and 140 pF to the common mode, and the
+self-bias loop settles four times faster than with 560 pF to vss, which took
+2.31 mm². Stacking a second MIM layer, as the input capacitor does, would halve
+the area again.
 
 10. Noise figure
 ================
@@ -635,7 +644,7 @@ Item                        State
 noise_figure                Missed at every corner, 7.93 dB at ff_hot from the model against
                             6 dB, with a bound of 6.65 dB from the equations (section 10).
                             Out of reach after four recorded attempts (doc/attempts).
-lo8_leakage                 Missed at every corner, -30.5 to -34.0 dBm at 8 f_LO into the
+lo8_leakage                 Missed at every corner, -30.3 to -34.0 dBm at 8 f_LO into the
                             source against -47 dBm, from the switch charge (section 8.3).
 power aim                   12.39 mW at tt meets the 12.5 mW budget but not the 11 mW aim
                             (section 8.1).

@@ -236,8 +236,13 @@ The table lists every case, its severity, what was done and where it is shown.
        drive's gain was to be counted in R_sw over the window and the LNA's
        freed bias. On the drive as built the narrower passive windows that
        the 0.85 V gap needs lengthened the float to 65 to 77 ps, and the charge
-       left on the port is what keeps the receiver runs from settling
-       (failures, section 7).
+       left on the port moved the self-bias point that the runs must settle
+       to. A fourth sizing started the passive window with a NAND on a sharp
+       edge, which held the float at the present buffer's on the block bench,
+       but drawn it ran 7 to 8 ps longer than the present buffer's at the same
+       gap and gave 3.7 dB more emission at tt. Since R_sw times the channel
+       charge is fixed, R_sw at ss_cold cannot halve without more charge on
+       the port (failures, section 7).
      - lo_timing float and gate levels at tt, ss_cold and ff_hot; rx at the
        ss_hot crossing
      - open; drive not in the receiver
@@ -247,9 +252,11 @@ The table lists every case, its severity, what was done and where it is shown.
      - The bound of bootstrapped switches: V_GS, V_GD and V_DS within the
        corner's vdd_lo, gate to body only while the device has no channel,
        junctions reverse-biased. A stress bench of the whole receiver applies
-       it; the boosted devices pass with 100 mV to spare, stage 4P's output
-       overshoots its rail by up to 87 mV.
-     - stress at tt, ss_cold and ff_hot (commit 7b4a6ba)
+       it; the boosted devices pass with 0.19 V or more to spare, while
+       stage 4P and its input are kicked past the rails by 62 to 87 mV, the
+       Miller kick of every fast CMOS stage.
+     - stress at tt, ss_cold and ff_hot (commit 7b4a6ba), at tt and ss_cold
+       (commit d3381be)
      - open; drive not in the receiver
    * - The operating point cannot set a gate behind a coupling capacitor, so
        the runs start with every passive switch off.
@@ -259,11 +266,15 @@ The table lists every case, its severity, what was done and where it is shown.
        that drives a passive gate includes the opposite phase that refreshes
        it and fails itself if the gate's low level still moves. The
        operating point still cannot hold the 5 to 12 mV that the gates' charge
-       puts between rf and bb, and the 300-cycle runs fail their own 1 %
-       current check at the ss_hot crossing.
+       puts between rf and bb. With 4.48 nF of C_B on the common mode the
+       300-cycle runs failed their own 1 % current check at the ss_hot
+       crossing; the baseband capacitors, now split between vss and the
+       opposite path, leave the common mode 140 pF a path, and every run
+       settles within 0.01 %.
      - rx at every corner and the ss_hot crossing; lo_buffer, lo_timing and the
-       model's window run with their settling checks (commit 7b4a6ba)
-     - open
+       model's window run with their settling checks (commits 7b4a6ba and
+       d3381be)
+     - settling covered; drive not in the receiver
    * - 1.6 pF of single MIM does not fit the buffer's cell.
      - cost
      - Both MIM layers are stacked over the buffer's devices with the middle

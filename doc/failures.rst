@@ -552,12 +552,16 @@ bbcm to bbcm + k vdd_lo, with k of 0.79 to 0.84 over the corners, up to 2.2 V.
 The buffer was drawn again with its capacitor, refresh device and keeper (DRC
 clean in KLayout and Magic, LVS match, 46.3 x 14.1 um), and the block benches,
 the LO-window bench and a device-stress bench were rewritten for it. The work is
-kept in commit 7b4a6ba and is not in the present receiver, because no sizing
-settled at every corner within the 300-cycle runs. The table gives the attempts.
-Receiver figures come from `signoff sim ... rx --samples 0` with the buffer from
+kept in commit 7b4a6ba, attempt 4 in commit d3381be, and neither is in the
+present receiver: attempts 1 to 3 did not settle at every corner within the
+300-cycle runs, and attempt 4, which settles with the split baseband
+capacitors, lost power and gain once its buffer was drawn. The table gives
+the attempts.
+Receiver figures of attempts 0 to 3 come from `signoff sim ... rx --samples 0` with the buffer from
 its schematic and rf_core drawn again at the attempt's sizes and extracted; the
 ss_hot column is the crossing of sweeps/crossings.toml. Power is the whole IP
 with the buffer's schematic, which carries about 1.2 mW less than its extraction.
+Attempt 4's row is on its drawn buffer, from rx, receive and lo_timing.
 
 .. list-table::
    :header-rows: 1
@@ -591,6 +595,18 @@ with the buffer's schematic, which carries about 1.2 mW less than its extraction
      - CG -2.45 dB, S11 -12.77 dB; gap 8.9 ps, float 77 ps
      - CG -2.30 dB, S11 -15.33 dB; gap 16.7 ps, float 65 ps
      - not settled (1.56 %)
+   * - 4. As 3 with switches 128 um and the baseband capacitors split; the
+       passive window started by a NAND of n2 and a copy of the input delayed
+       by a weak NMOS (1/0.3 um) with a gate load and squared by one inverter;
+       stage 3P 18 um PMOS over two 10 um NMOS in series, stage 4P 24/70 um;
+       drawn, 52.5 x 16.8 um (commit d3381be)
+     - code 8, CG -2.49 dB, S11 -17.00 dB, 13.19 mW (10.11 mW LO); gap
+       8.5 ps, float 63 ps; 8 f_LO -28.0 dBm
+     - code 10, CG -2.90 dB, S11 -12.75 dB; gap 9.5 ps, float 80 ps;
+       8 f_LO -27.6 dBm
+     - code 6, CG -2.42 dB, S11 -17.57 dB; gap 5.4 ps, float 54 ps;
+       8 f_LO -28.8 dBm
+     - not settled (cg drift 0.054 dB); gap 2.0 ps at ff_cold
 
 Port left under the baseband by the boosted gates
   Cause  with the gate at up to 2.2 V a 160 um passive switch carries about
@@ -656,3 +672,84 @@ Stage 4P's output above its rail
          gate-drain capacitance of stage 4P before its NMOS conducts
   Fix    none yet; the row is not built in the present receiver
   Run    stress at tt, ss_cold and ff_hot on commit 7b4a6ba's bench
+
+Self-bias loop too slow for the 300-cycle runs
+  Cause  the self-bias loop charges the common mode of the eight paths from
+         the DAC, and that mode saw all 4.48 nF of C_B, so its time constant
+         C / gm was 100 to 160 LO cycles. The present design settled at the
+         ss_hot crossing to 0.89 % of the DAC's current, and at tt run for
+         600 cycles it still read 0.34 %. Every change to the passive drive
+         that moved the port's mean under the baseband (above) failed the 1 %
+         gate there
+  Fix    each path keeps 140 pF to vss and each opposite pair k, k+4 shares
+         210 pF. The first harmonic and every odd pattern has bb(k+4) = -bb(k),
+         so a path still presents 561 pF to the signal at tt (bb_load_rc),
+         and the pole stays at 1.58 MHz, while the common mode sees 140 pF a
+         path. The LNA current then settles within 0.01 % of the DAC's at
+         tt, ss_cold, ff_hot and the ss_hot crossing, the start-up bench
+         settles at tt in 1.19 us against 3.40 us, and the MIM area falls from
+         32 to 14 plates of 140 pF. Even patterns (bb(k+4) = bb(k), folded from
+         near 2 f_LO) now see 140 pF, a pole near 6.3 MHz
+  Trade  the settled figures sit a little under the figures that the slow
+         mode left: S11 at the ss_hot crossing -9.30 dB against -9.47 dB
+         (0.30 dB inside the limit), at ss_cold -11.26 against -11.46 dB,
+         conversion gain at tt -2.07 against -2.03 dB, model_agreement at
+         ss_cold 0.86 against 0.83 dB. The old load run for 600 cycles at tt
+         gave -2.03 dB and -16.14 dB with 0.34 % still to settle, so part of
+         the change is the even patterns' smaller capacitance and not the
+         settling alone; it was not separated further
+  Run    rx at tt, ss_cold, ff_hot and the ss_hot crossing, model at the same
+         three corners, startup and stability at tt, bb_load_rc at tt,
+         ss_cold and ff_hot; the old load's rx at tt for 600 cycles
+
+Passive window narrowed with a tail at the low level
+  Cause  with the gate low level at bbcm, 0.85 V lies 8 to 20 % of the way up
+         the gate's swing, where the rising edge is slow to start and the
+         falling edge ends in the driver's triode tail. An inverter that
+         delays the window's start by a weak pull-down (XMN3P) also slows
+         that start, so the time from the 0.85 V gap to the 1.4 V conduction
+         level grew from 37 ps (present buffer, block bench at tt) to 50 ps
+  Fix    tried in attempt 4: stage 3P became a NAND of n2 and a delayed copy,
+         so the window starts on a sharp edge. On the block bench this took
+         the time back to 41 ps at tt and under the present buffer's at
+         ss_cold. A delay from n2 through two stages gave a gap 24 ps larger
+         at ss_cold than at tt, and one weak inverter from n1 let n2b stall
+         at ss_cold once drawn (1.07 V peak); the delay taken from the input
+         through two stages, as many as the main path, held the gap within
+         5.4 to 9.5 ps over tt, ss_cold and ff_hot. Drawn, the buffer's
+         wiring (297 fF) added 2.5 mW of LO power at tt and the float rose to
+         54 to 80 ps, 7 to 8 ps longer than the present buffer's at the same
+         gap, which cost the conversion gain at tt and ff_hot in the table.
+         Attempt 4 is not kept
+  Run    lo_buffer block bench over XMN3P, stage 4P and the NAND's delay at
+         tt, ss_cold, ff_cold and ff_hot; lo_timing on the drawn buffer over
+         the delay's sizes; rx and receive at tt, ss_cold and ff_hot with the
+         buffer's schematic and drawn
+
+Emission and switch resistance tied by the channel charge
+  Cause  a switch's on resistance and its channel charge obey
+         R_sw · Q_ch = L² / mu at any overdrive, so halving R_sw at ss_cold
+         doubles the charge left on rf at each window change. With the
+         buffer's schematic, attempt 4 gave R_sw over the window 9.79 ohm at
+         ss_cold (model bench, against 17.35 ohm now and the 9 ohm budget)
+         and -29.5 dBm at 8 f_LO there, against -34.0 dBm now. The budgets
+         of R_sw at most 9 ohm and an emission no worse than now cannot both
+         hold at ss_cold unless the floating time halves
+  Fix    none; recorded with the passive drive's open item
+  Run    model and receive at ss_cold on attempt 4's schematic buffer
+
+Miller kicks at the capacitor's driver
+  Cause  on attempt 4 the stress bench (whole receiver, drawn buffer) gave
+         margin_v of +73 mV at tt and +76 mV at ss_cold, all at stage 4P: n3p
+         is kicked above vdd_lo by its own input's edge through the
+         gate-drain capacitance of stage 3P, and drv by n3p's edge through
+         stage 4P's, before the opposite device conducts. The boosted
+         devices kept 0.19 V (switches) and 0.23 V (refresh and keeper) inside
+         vdd_lo. Every CMOS stage with edges this fast shows the kick; the
+         present buffer's lo_p overshoots its high level by 58 mV on the
+         block bench
+  Fix    none kept. On the block bench, stage 3P at a third of its width
+         (6 um PMOS, 5 um NMOS) cut the kicks to 30 to 50 mV, but the
+         time from the 0.85 V gap to the 1.4 V level grew by 20 ps at tt
+  Run    stress at tt and ss_cold on attempt 4; lo_buffer block bench with
+         the peaks of n3p and drv at tt, ss_cold and ff_cold

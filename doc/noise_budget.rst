@@ -52,7 +52,8 @@ The parts are taken from the runs listed below.
      - none
    * - load
      - 4kT/R_L per path, x = a² Z_BB / N
-     - bb_load with bbcm and seven paths held, R_L, C_B and noise from bb0
+     - bb_load with bb4 in antiphase to bb0 and bbcm and the other paths held, R_L,
+       the signal's path capacitance and noise from bb0
    * - LNA
      - γ 4kT gm, times 1/a²
      - rf_core by its ports, lo_a0 high and every other LO line low, the

@@ -31,7 +31,8 @@ so lets narrower switches and a lighter LO driver hold the match.
    iref ->[bias_dac]<- trim<3:0> |
              | I_dac (common mode only)
            bbcm ---+---- ... ---+            bb_load: 8 x R_L from bbcm,
-                  R_L          R_L                    8 x C_B to vss
+                  R_L          R_L                    8 x C_B to vss,
+                                                      4 x C_D across k, k+4
                    |            |
    bb<0> ----------+  ...  bb<7>+----------> eight baseband outputs
      |  |                  |  |
@@ -54,7 +55,7 @@ The blocks are one file each in `ip/`.
 | mixer_active | ip/mixer_active.spice | 8 lvt switches, 64/0.15 um |
 | mixer_passive | ip/mixer_passive.spice | 8 lvt switches, 208/0.15 um, bb<k> gated by lo_p<k+4> |
 | dc_block | ip/dc_block.spice | 100 pF of stacked MIM in series with the input |
-| bb_load | ip/bb_load.spice | 8 n-diffusion R_L of 179 ohm, 8 MIM C_B of 560 pF, 50 pF on bbcm |
+| bb_load | ip/bb_load.spice | 8 n-diffusion R_L of 179 ohm, 8 MIM C_B of 140 pF to vss, 4 MIM C_D of 210 pF across opposite paths (560 pF a path for the signal), 50 pF on bbcm |
 | bias_dac | ip/bias_dac.spice | PMOS mirror of iref, 1.01 to 1.37 mA in 16 codes |
 | lo_buffer | ip/lo_buffer.spice, layout/lo_buffer.tcl | one phase, inverter chain with a passive output and a delayed active output; drawn |
 | lo_line | ip/lo_line.spice | one LO line, a pi section of metal 2 |
@@ -81,7 +82,7 @@ transistor two-tone and the noise figure, and `make plots` draws its plots from
 a sign-off run.
 
 Every figure below comes from one clean-clone run of `.ci/run` (`make test`) at
-commit e25e836, with an empty HOME, bench and corner as named. Every transistor
+commit 5337ab2, with an empty HOME, bench and corner as named. Every transistor
 bench simulates rf_core and the eight LO buffers from their extractions (Magic,
 capacitance only, fingers folded by `make layout`) and the other blocks from
 their schematics; signoff's own table calls these rows "schematic" because of
@@ -89,44 +90,49 @@ those blocks. The rows of the model bench come from the Verilog-A model, whose
 parameters come from block runs at the same corner on the extracted core. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
 ff_hot (ff, 1.98 V, 85 C, res and cap low); the LO is at 403.5 MHz unless
-stated. The column Before gives the figure of the clean-clone run at ad8237d,
-before the power sizing, the LO lines and the drawn buffer; a single figure
-there is the worst corner.
+stated. The column Before gives the figure of the clean-clone run at 28c0c56,
+the same circuit with 560 pF from every path to vss; a single figure there is
+the worst corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Before | Bench |
 |---|---|---|---|---|---|---|
-| function (cg_db at code 8) | at least -5 dB | -2.03 | -3.15 | -1.85 | -2.90 | receive |
-| conversion_gain (after trim) | at least -5 dB | -2.03 | -3.12 | -1.86 | -2.91 | rx |
-| s11 (after trim) | at most -9 dB | -16.14 | -11.46 | -14.54 | -12.16 | rx |
-| s11_band_edges, 402 and 405 MHz | at most -9 dB | -16.16, -16.12 | | | -16.40 | rx |
-| gmrs (after trim) | 0.75 to 1.25 | 0.954 | 1.049 | 0.853 | 0.863 to 1.064 | rx |
-| gmrs_untrimmed (code 8, stretch) | reported | 1.002 | 1.078 | 0.911 | 0.956 to 1.111 | rx |
-| power | at most 20 mW at tt | 12.39 | 9.76 | 15.94 | 15.8 at tt | rx |
-| loop_gain (code 15, port open) | at most 0.8 | 0.50 | 0.38 | 0.43 | 0.65 | stability |
-| startup (settle_us, code 0) | at most 5 us | 3.40 | 3.96 | 2.89 | 3.28 | startup |
-| gate_grounded_port (own row) | 0.5 to 0.8 V | 0.604 | 0.655 | 0.552 | 0.619 | startup |
-| lo_leakage (own row, f_LO) | at most -57 dBm | -68.2 | -72.4 | -68.5 | -68.8 | receive |
-| lo8_leakage (own row, 8 f_LO) | at most -47 dBm | -31.7 | -34.0 | -30.5 | -30.6 | receive, open |
-| lo_passive_gap (own row) | at least 3 ps | 9.95 | 6.91 | 9.52 | | lo_timing |
-| lo_active_overlap (own row) | at least 5 ps | 34.4 | 29.9 | 40.3 | | lo_timing |
-| noise_figure (model, estimate) | at most 6 dB | 7.29 | 6.58 | 7.93 | 8.03 | model, open |
-| model_agreement | at most 1 dB | 0.54 | 0.83 | 0.49 | 0.64 | model |
-| iip3_oob (model, stretch) | at least +10 dBm | 21.4 | 13.3 | 24.3 | 18.3 | model |
+| function (cg_db at code 8) | at least -5 dB | -2.07 | -3.19 | -1.89 | -3.15 | receive |
+| conversion_gain (after trim) | at least -5 dB | -2.07 | -3.15 | -1.90 | -3.12 | rx |
+| s11 (after trim) | at most -9 dB | -16.08 | -11.26 | -14.57 | -11.46 | rx |
+| s11_band_edges, 402 and 405 MHz | at most -9 dB | -16.03, -16.06 | | | -16.12 | rx |
+| gmrs (after trim) | 0.75 to 1.25 | 0.957 | 1.051 | 0.855 | 0.853 to 1.049 | rx |
+| gmrs_untrimmed (code 8, stretch) | reported | 1.002 | 1.078 | 0.911 | 0.911 to 1.078 | rx |
+| power | at most 20 mW at tt | 12.39 | 9.76 | 15.94 | 12.39 at tt | rx |
+| loop_gain (code 15, port open) | at most 0.8 | 0.49 | 0.38 | 0.45 | 0.50 | stability |
+| startup (settle_us, code 0) | at most 5 us | 1.14 | 1.32 | 0.98 | 3.96 | startup |
+| gate_grounded_port (own row) | 0.5 to 0.8 V | 0.605 | 0.655 | 0.552 | 0.552 to 0.655 | startup |
+| lo_leakage (own row, f_LO) | at most -57 dBm | -68.2 | -73.0 | -68.5 | -68.2 | receive |
+| lo8_leakage (own row, 8 f_LO) | at most -47 dBm | -31.5 | -34.0 | -30.3 | -30.5 | receive, open |
+| lo_passive_gap (own row) | at least 3 ps | 9.94 | 6.91 | 9.53 | 6.91 | lo_timing |
+| lo_active_overlap (own row) | at least 5 ps | 34.4 | 29.9 | 40.4 | 29.9 | lo_timing |
+| noise_figure (model, estimate) | at most 6 dB | 7.29 | 6.58 | 7.93 | 7.93 | model, open |
+| model_agreement | at most 1 dB | 0.58 | 0.86 | 0.53 | 0.83 | model |
+| iip3_oob (model, stretch) | at least +10 dBm | 21.4 | 13.3 | 24.3 | 13.3 | model |
 
 The trim chose codes 8, 9 and 7 at tt, ss_cold and ff_hot. Over five mismatch
-seeds at tt, conversion gain lies between -2.08 and -2.04 dB, S11 between -16.15
-and -15.92 dB and gm·Rs between 0.936 and 0.953; over ten seeds the passive gap
-lies between 6.86 and 9.60 ps and the active overlap between 28.0 and 39.2 ps.
-The input impedance after trim is 47.0 - j15.0 ohm at tt, 70.7 - j25.7 ohm at
-ss_cold and 39.7 - j13.6 ohm at ff_hot. Power at ss_cold and ff_hot is printed
+seeds at tt, conversion gain lies between -2.12 and -2.04 dB, S11 between -16.40
+and -15.94 dB and gm·Rs between 0.947 and 0.959; over ten seeds the passive gap
+lies between 6.43 and 9.20 ps and the active overlap between 29.8 and 37.8 ps.
+The input impedance after trim is 47.5 - j15.3 ohm at tt, 71.7 - j26.2 ohm at
+ss_cold and 40.1 - j13.9 ohm at ff_hot. Power at ss_cold and ff_hot is printed
 by rx; the specification bounds it at tt only.
 
-Every row that was met is still met. The power sizing spent margin on several
-of them: conversion gain fell by 0.21 to 0.42 dB, S11 at ss_cold by 0.7 dB, the
-grounded-port gate at ff_hot moved 67 mV closer to its 0.5 V bound, the model's
-agreement at ss_cold moved to 0.83 dB, the start-up at ss_cold to 3.96 us and
-the model's out-of-band IIP3 at ss_cold fell by 5 dB. The loop gain and the NF
-estimate improved.
+Every row that was met is still met. The baseband capacitors, split between
+vss and the opposite path, leave the common mode a quarter of the capacitance,
+so the self-bias loop settles four times faster: every receiver run now ends
+with the LNA current within 0.03 % of the DAC's (0.89 % at the ss_hot crossing
+before), the start-up row fell from 3.40, 3.96 and 2.89 us to 1.14, 1.32 and
+0.98 us, and the baseband area from 2.24 to 0.98 mm². This was traded against
+small margins that the settled figures give back: conversion gain 0.03 to
+0.04 dB, S11 0.2 dB at ss_cold and 0.17 dB at the ss_hot crossing (-9.30 dB,
+section 3.2), the loop gain at ff_hot 0.02 and the model's agreement at ss_cold
+0.03 dB (doc/failures.rst, section 7). The power, the LO windows, the noise
+estimate and the model's IIP3 are unchanged.
 
 The model reads the conversion gain at the LO as -1.49, -2.29 and -1.38 dB and
 S11 as -14.89, -11.17 and -14.63 dB at tt, ss_cold and ff_hot. Its noise figure
@@ -176,8 +182,8 @@ Notes on the figures:
   trtol 14 (doc/failures.rst, section 2). A run fails itself unless the LNA
   current is within 1 % of the DAC current and cg_db moved less than 0.05 dB
   between the last two 50-cycle windows. S11 settles more slowly than the gain;
-  its drift is printed by every run as s11_drift_db (at most 0.10 dB in this
-  run, with S11 at least 2.4 dB inside its limit).
+  its drift is printed by every run as s11_drift_db (at most 0.08 dB in this
+  run, with S11 at least 2.2 dB inside its limit).
 - The loop gain is an upper bound: the decay fit includes a floor left by the
   pattern before the kick, and shorter watches of the same records give lower
   figures (doc/failures.rst, section 2).
@@ -209,17 +215,17 @@ every weaker passive driver that was tried lost S11 at ss_hot
 
 The table gives the LO windows at the switch gates of the whole receiver
 (lo_timing) at the sign-off corners, from the CI run, and at the crossings,
-from `signoff sim sweeps/crossings.toml lo_timing` at commit c94619a, the same
-circuit. Gap is the worst passive gap at 0.85 V, Overlap the worst active
+from `signoff sim sweeps/crossings.toml lo_timing` at commit c94619a, with the same
+buffers and core. Gap is the worst passive gap at 0.85 V, Overlap the worst active
 overlap above 1.0 V, Float the longest time from one lo_p falling through 1.4 V
 to the next rising through it, and Lag the range over the eight phases of the
 active window's centre behind the passive one's.
 
 | Corner | Gap (ps) | Overlap (ps) | Float (ps) | Lag (ps) |
 |---|---|---|---|---|
-| tt | 9.95 | 34.4 | 55.1 | 131 to 142 |
+| tt | 9.94 | 34.4 | 55.1 | 131 to 142 |
 | ss_cold | 6.91 | 29.9 | 72.7 | 185 to 199 |
-| ff_hot | 9.52 | 40.3 | 47.5 | 108 to 118 |
+| ff_hot | 9.53 | 40.4 | 47.5 | 108 to 118 |
 | ss_hot | 31.99 | 12.6 | 105.3 | 182 to 196 |
 | ff_cold | 5.29 | 28.4 | 35.3 | 99 to 107 |
 | ff_hot_low | 20.54 | 21.7 | 86.7 | 151 to 163 |
@@ -228,7 +234,7 @@ active window's centre behind the passive one's.
 
 Over ten mismatch seeds at ff_cold, where the gap is smallest, it lies between
 3.41 and 5.04 ps. At the ss_hot crossing the trimmed receiver gives S11
--9.47 dB, the tightest case of the specification's ranges (doc/crossings.rst).
+-9.30 dB, the tightest case of the specification's ranges (doc/crossings.rst).
 
 ### 3.3 Out-of-band linearity on transistors
 
@@ -268,9 +274,13 @@ per level with a slope of 3.06 dB/dB, so its judged IIP3 at ss_cold is
 A channel-referred drive of the passive gates (a coupling capacitor from the
 buffer's last stage and a refresh device to bbcm, which raises the overdrive at
 ss_cold by about 0.4 V) was built and drawn to win this back, but is not in the
-receiver: with it no sizing settled within the 300-cycle runs at every corner,
-and the model lost its agreement at ss_cold (doc/failures.rst, section 7). It
-stays in the repository's history (commit 7b4a6ba) and in signoff/pending.
+receiver. Its first three sizings did not settle within the 300-cycle runs at
+every corner, a slow mode that the split baseband capacitors now remove. The
+fourth, with a NAND-started passive window, settled and on the buffer's
+schematic gave S11 -11.04 dB at the ss_hot crossing, but once the buffer was
+drawn it took 13.19 mW at tt and lost 0.4 to 0.5 dB of conversion gain at tt
+and ff_hot (doc/failures.rst, section 7). It stays in the repository's history
+(commits 7b4a6ba and d3381be) and in signoff/pending.
 
 ### Area
 
@@ -283,17 +293,26 @@ with no wiring.
 |---|---|---|
 | rf_core | 0.0076 | drawn, 158.1 x 48.05 um (signoff's rf_core.area_um2) |
 | 8 lo_buffer | 0.0041 | drawn, 41.5 x 12.4 um each (signoff's lo_buffer.area_um2) |
-| bb_load C_B | 2.240 | 32 plates of 264.6 x 264.6 um of single MIM |
+| bb_load C_B and C_D | 0.980 | 8 plates of 264.6 x 264.6 um and 4 of 264.6 x 396.9 um of single MIM |
 | bb_load bypass and R_L | 0.025 | one 158 x 158 um plate; R_L bodies 192 um² |
 | dc_block | 0.025 | two stacked pairs of 111.6 x 111.6 um |
 | bias_dac | about 0.006 | device estimate |
-| total | about 2.31 | |
+| total | about 1.05 | |
 
-C_B takes 97 % of the area. Stacking a second MIM layer over it, as the input
-capacitor does, would halve it; the baseband capacitors stay schematic.
+The baseband capacitors take 93 % of the area. Each path has 140 pF to vss and
+shares 210 pF with its opposite path, which the signal's pattern drives in
+antiphase, so a path presents 560 pF to the signal and 140 pF to the common
+mode (doc/failures.rst, section 7). This took the area from 2.31 mm² with
+560 pF to vss. Stacking a second MIM layer, as the input capacitor does, would
+halve it again; the baseband capacitors stay schematic.
 
 ### CI time
 
+The figures of this README come from a clean-clone run at 5337ab2, with the
+split baseband capacitors. It took 16 minutes 34 s and 92.6 CPU minutes on
+this machine's 8 cores, otherwise idle, and ended with SIGNOFF OPEN on
+signoff/anser.toml (noise_figure and lo8_leakage) and SIGNOFF PASS on
+signoff/lo_buffer.toml and signoff/rf_core.toml.
 A clean-clone run at 86a7048, after noise_figure's attempt records and the
 two-tone levels, gave the same figures to the printed digit and the same
 verdicts, with noise_figure now read as unmet and out of reach, in 15 minutes
