@@ -609,7 +609,9 @@ ss_cold  present  4.3, 5.9, 10.2           2.46                    +4.0 dBm
 =======  =======  =======================  ======================  ===========
 
 The present design's figure at ss_cold is judged from -28 and -22 dBm per tone
-(4.06 and 3.88 dBm, slope 3.06 dB/dB), run at commit 8daedde.
+(4.06 and 3.88 dBm, slope 3.06 dB/dB), run at commit 8daedde. With the split
+baseband capacitors (commit 5337ab2) it gives +3.8 dBm there (-28 and -22 dBm,
+slope 3.00) and +12.5 dBm at tt (-16 and -10 dBm, slope 2.74), outside CI.
 
 The model's iip3_oob, which counts the LNA's cubic term only, gives 21.4 and
 13.3 dBm at tt and ss_cold (28.6 and 18.3 dBm before). On transistors the

@@ -270,7 +270,7 @@ The table lists every case, its severity, what was done and where it is shown.
        300-cycle runs failed their own 1 % current check at the ss_hot
        crossing; the baseband capacitors, now split between vss and the
        opposite path, leave the common mode 140 pF a path, and every run
-       settles within 0.01 %.
+       settles within 0.03 %.
      - rx at every corner and the ss_hot crossing; lo_buffer, lo_timing and the
        model's window run with their settling checks (commits 7b4a6ba and
        d3381be)

@@ -253,6 +253,8 @@ slope is within 0.3 of 3 dB/dB.
 | tt | present | 12.1 / 12.8 / 14.8 dBm | 2.75 | +12.5 dBm |
 | ss_cold | before | 9.0 / 9.7 / 12.3 dBm | 2.76 | +9.3 dBm |
 | ss_cold | present | 4.3 / 5.9 / 10.2 dBm | 2.46 | +4.0 dBm, from -28 and -22 dBm (slope 3.06) |
+| tt | present, split load | 12.1 / 12.9 / not run | 2.74 | +12.5 dBm |
+| ss_cold | present, split load | -28 / -22 dBm: 3.81 / 3.80 | 3.00 | +3.8 dBm |
 
 The power sizing lowered the transistor IIP3 by about 9 dB at tt and, at
 -16 dBm, by 4.6 dB at ss_cold, where no pair of levels now has a slope near 3.
@@ -269,7 +271,12 @@ slopes of 2.90 to 3.00. The present design, run at -28 and -22 dBm at ss_cold
 8daedde, 53 CPU minutes for the pilot and both levels), gives 4.06 and 3.88 dBm
 per level with a slope of 3.06 dB/dB, so its judged IIP3 at ss_cold is
 +4.0 dBm, 4.8 dB under the earlier design's and 6 dB under the stretch limit.
-`make two-tone` now runs all five levels at both corners.
+`make two-tone` now runs all five levels at both corners. With the split
+baseband capacitors (commit 5337ab2) the present design was run again at
+-16 and -10 dBm at tt and at -28 and -22 dBm at ss_cold (71 and 59 CPU
+minutes with the pilots): +12.5 and +3.8 dBm, within 0.2 dB of the earlier
+load, since the tones at 20 and 39 MHz drive the odd patterns, whose
+capacitance is unchanged.
 
 A channel-referred drive of the passive gates (a coupling capacitor from the
 buffer's last stage and a refresh device to bbcm, which raises the overdrive at
