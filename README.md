@@ -127,11 +127,12 @@ vss and the opposite path, leave the common mode a quarter of the capacitance,
 so the self-bias loop settles four times faster: every receiver run now ends
 with the LNA current within 0.03 % of the DAC's (0.89 % at the ss_hot crossing
 before), the start-up row fell from 3.40, 3.96 and 2.89 us to 1.14, 1.32 and
-0.98 us, and the baseband area from 2.24 to 0.98 mm². This was traded against
-small margins that the settled figures give back: conversion gain 0.03 to
-0.04 dB, S11 0.2 dB at ss_cold and 0.17 dB at the ss_hot crossing (-9.30 dB,
-section 3.2), the loop gain at ff_hot 0.02 and the model's agreement at ss_cold
-0.03 dB (doc/failures.rst, section 7). The power, the LO windows, the noise
+0.98 us, and the baseband area from 2.24 to 0.98 mm². The trade is a little
+margin on several rows, partly because the settled figures no longer carry the
+slow mode's residue: conversion gain 0.03 to 0.04 dB, S11 0.2 dB at ss_cold and
+0.17 dB at the ss_hot crossing (-9.30 dB, section 3.2), the loop gain at ff_hot
+0.02, the model's agreement at ss_cold 0.03 dB and the worst mismatch seed of
+the passive gap 0.43 ps (doc/failures.rst, section 7). The power, the noise
 estimate and the model's IIP3 are unchanged.
 
 The model reads the conversion gain at the LO as -1.49, -2.29 and -1.38 dB and
@@ -319,7 +320,9 @@ The figures of this README come from a clean-clone run at 5337ab2, with the
 split baseband capacitors. It took 16 minutes 34 s and 92.6 CPU minutes on
 this machine's 8 cores, otherwise idle, and ended with SIGNOFF OPEN on
 signoff/anser.toml (noise_figure and lo8_leakage) and SIGNOFF PASS on
-signoff/lo_buffer.toml and signoff/rf_core.toml.
+signoff/lo_buffer.toml and signoff/rf_core.toml. A second clean-clone run at
+8386008, after the documents and open items only, gave the same figures to the
+printed digit and the same verdicts in 17 minutes 34 s and 99.6 CPU minutes.
 A clean-clone run at 86a7048, after noise_figure's attempt records and the
 two-tone levels, gave the same figures to the printed digit and the same
 verdicts, with noise_figure now read as unmet and out of reach, in 15 minutes
