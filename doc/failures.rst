@@ -723,6 +723,10 @@ Passive window narrowed with a tail at the low level
          wiring (297 fF) added 2.5 mW of LO power at tt and the float rose to
          54 to 80 ps, 7 to 8 ps longer than the present buffer's at the same
          gap, which cost the conversion gain at tt and ff_hot in the table.
+         On the block bench at tt the drawn buffer takes 1.28 mW a phase
+         against 0.95 mW on its schematic (the present buffer 1.24 against
+         1.09 mW), and its passive gap is 48 ps wider than the schematic's at
+         the same sizes, most of it the wiring on the delay's slow node.
          Attempt 4 is not kept
   Run    lo_buffer block bench over XMN3P, stage 4P and the NAND's delay at
          tt, ss_cold, ff_cold and ff_hot; lo_timing on the drawn buffer over
