@@ -43,4 +43,12 @@ CWB4  bb4  vss  20f
 CWB5  bb5  vss  20f
 CWB6  bb6  vss  20f
 CWB7  bb7  vss  20f
+
+* bottom plates of the capacitors across, estimated
+* The kit's MIM model has no substrate capacitance. Each XCD's metal3 plate lies
+* on bb4 to bb7, 105000 um2 at 12.4 aF/um2, as in dc_block.
+CPB4  bb4  vss  1.3p
+CPB5  bb5  vss  1.3p
+CPB6  bb6  vss  1.3p
+CPB7  bb7  vss  1.3p
 .ends bb_load
