@@ -155,24 +155,24 @@ The table gives R_L of one path, the capacitance it presents to the signal's
 pattern (opposite paths in antiphase) and to the common mode, the product of
 R_L and the signal's capacitance, and the pole. The figures come from
 bench/bb_load_rc.sp through sweeps/crossings.py's block runs, on the split
-baseband capacitors.
+baseband capacitors at commit e6791de.
 
 ==============  =========  ===========  ===========  ============  ==========
 Corner          R_L (ohm)  Signal (pF)  Common (pF)  R_L·C (ns)    Pole (MHz)
 ==============  =========  ===========  ===========  ============  ==========
-tt              179.2      561          140          100.5         1.58
-ss_cold         182.2      626          156          114.0         1.40
-ff_hot          177.0      499          125          88.3          1.80
-ss_hot          211.5      626          156          132.3         1.20
-ff_cold         152.5      499          125          76.0          2.09
-ff_hot_low      177.0      499          125          88.3          1.80
-ff_hot_rc_high  216.3      626          156          135.3         1.18
-ss_cold_rc_low  149.1      499          125          74.4          2.14
+tt              179.2      562          141          100.6         1.58
+ss_cold         182.2      627          157          114.2         1.39
+ff_hot          177.0      499          125          88.4          1.80
+ss_hot          211.5      627          157          132.5         1.20
+ff_cold         152.5      499          125          76.1          2.09
+ff_hot_low      177.0      499          125          88.4          1.80
+ff_hot_rc_high  216.3      626          157          135.5         1.17
+ss_cold_rc_low  149.1      499          125          74.5          2.14
 ==============  =========  ===========  ===========  ============  ==========
 
 R_L is n-diffusion with a positive temperature coefficient, so it spans 149 ohm
 (res low, -20 C) to 216 ohm (res high, 85 C) at the crossings, against 177 to
-182 ohm at the sign-off corners. The pole stays between 1.18 and 2.14 MHz.
+182 ohm at the sign-off corners. The pole stays between 1.17 and 2.14 MHz.
 
 5. Receiver
 ===========
@@ -182,8 +182,9 @@ corner's process, 1.8 V and 27 C, conversion gain, S11 and Z_in at the pin, gm·
 after trim and at code 8, power, and the S11 drift between the last two 50-cycle
 windows. The crossing rows come from rx through sweeps/crossings.py (ss_hot from
 ``signoff sim sweeps/crossings.toml rx --corner CORNER --samples 0 --at flo_mhz=403.5``)
-with the split baseband capacitors at commit 5337ab2, the sign-off rows from the
-clean-clone CI run at 5337ab2, all on the extracted core and buffers.
+with the split baseband capacitors at commit 5337ab2, before their bottom-plate
+loads were added, and the sign-off rows from the clean-clone CI run at e6791de,
+all on the extracted core and buffers.
 
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 Corner          Code  cg_db  s11_db  Z_in (ohm)    gmrs   gmrs_untrimmed  power_mw  S11 drift (dB)

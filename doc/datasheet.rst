@@ -126,7 +126,7 @@ ff_hot   ff       1.98     85        low
 ------------
 
 Every transistor figure in this section comes from one clean-clone run of
-``.ci/run`` (``make test``) at commit 5337ab2, by the bench named. In that run
+``.ci/run`` (``make test``) at commit e6791de, by the bench named. In that run
 every bench simulated rf_core and the eight LO buffers from their extractions
 (Magic, capacitance only, fingers folded by ``make layout``) and the other
 blocks from their schematics. The column Kind calls this *extracted*. The
@@ -147,25 +147,25 @@ function_typical              at least -5 dB     -2.07                          
 function                      at least -5 dB     -2.07              -3.19    -1.89   extracted  CI, receive
 conversion_gain               at least -5 dB     -2.07              -3.15    -1.90   extracted  CI, rx
 s11                           at most -9 dB      -16.08             -11.26   -14.57  extracted  CI, rx
-s11_band_edges                at most -9 dB      -16.03 and -16.06                   extracted  CI, rx
+s11_band_edges                at most -9 dB      -16.10 and -16.06                   extracted  CI, rx
 gmrs                          0.75 to 1.25       0.957              1.051    0.855   extracted  CI, rx
 gmrs_untrimmed (stretch)      reported           1.002              1.078    0.911   extracted  CI, rx
 power                         at most 20 mW, tt  12.39              9.76     15.94   extracted  CI, rx
 noise_figure                  at most 6 dB       7.29               6.58     7.93    model      CI, model
 model_agreement               at most 1 dB       0.58               0.86     0.53    model      CI, model
 iip3_oob (stretch)            at least +10 dBm   21.4               13.3     24.3    model      CI, model
-loop_gain                     at most 0.8        0.49               0.38     0.45    extracted  CI, stability
-startup                       at most 5 us       1.14               1.32     0.98    extracted  CI, startup
-conversion_gain_mismatch      at least -5 dB     -2.12 to -2.04                      extracted  CI, rx
-s11_mismatch                  at most -9 dB      -16.40 to -15.94                    extracted  CI, rx
-gmrs_mismatch                 0.75 to 1.25       0.947 to 0.959                      extracted  CI, rx
+loop_gain                     at most 0.8        0.50               0.38     0.40    extracted  CI, stability
+startup                       at most 5 us       1.15               1.32     0.98    extracted  CI, startup
+conversion_gain_mismatch      at least -5 dB     -2.10 to -2.08                      extracted  CI, rx
+s11_mismatch                  at most -9 dB      -16.12 to -15.90                    extracted  CI, rx
+gmrs_mismatch                 0.75 to 1.25       0.940 to 0.959                      extracted  CI, rx
 gate_grounded_port            0.5 to 0.8 V       0.605              0.655    0.552   extracted  CI, startup
 lo_leakage                    at most -57 dBm    -68.2              -73.0    -68.5   extracted  CI, receive
-lo8_leakage                   at most -47 dBm    -31.5              -34.0    -30.3   extracted  CI, receive
+lo8_leakage                   at most -47 dBm    -31.6              -34.0    -30.3   extracted  CI, receive
 lo_passive_gap                at least 3 ps      9.94               6.91     9.53    extracted  CI, lo_timing
 lo_active_overlap             at least 5 ps      34.4               29.9     40.4    extracted  CI, lo_timing
-lo_passive_gap_mismatch       at least 3 ps      6.43 to 9.20                        extracted  CI, lo_timing
-lo_active_overlap_mismatch    at least 5 ps      29.8 to 37.8                        extracted  CI, lo_timing
+lo_passive_gap_mismatch       at least 3 ps      7.58 to 10.03                       extracted  CI, lo_timing
+lo_active_overlap_mismatch    at least 5 ps      31.0 to 36.6                        extracted  CI, lo_timing
 ============================  =================  =================  =======  ======  =========  ==============
 
 The rows are measured as follows.
@@ -346,16 +346,16 @@ Every figure stays inside the gmrs row's range of 0.75 to 1.25.
 ===========
 
 The trimmed receiver was run at tt over five fixed mismatch seeds in CI, and the
-LO windows over ten. The ranges are given below, from the CI run at 5337ab2.
+LO windows over ten. The ranges are given below, from the CI run at e6791de.
 
 ==================  =================
 Figure              Seeds, CI
 ==================  =================
-cg_db               -2.117 to -2.042
-s11_db              -16.40 to -15.94
-gmrs                0.947 to 0.959
-passive gap (ps)    6.43 to 9.20
-active overlap (ps) 29.82 to 37.76
+cg_db               -2.105 to -2.079
+s11_db              -16.12 to -15.90
+gmrs                0.940 to 0.959
+passive gap (ps)    7.58 to 10.03
+active overlap (ps) 30.98 to 36.61
 ==================  =================
 
 A 30-seed run of the trimmed receiver outside CI (``make mismatch``) is recorded
@@ -390,7 +390,7 @@ ss_hot, with S11 at -9.30 dB against the -9 dB limit (-10.87 dB before the power
 sizing) and the overlap of adjacent active LO windows at 12.6 ps; conversion
 gain is lowest at ss_cold_rc_low, -4.11 dB. At every crossing the DAC stays
 monotonic, the passive LO windows never overlap (5.29 ps at ff_cold is the
-smallest gap) and the baseband pole stays between 1.18 and 2.14 MHz. The
+smallest gap) and the baseband pole stays between 1.17 and 2.14 MHz. The
 stability and start-up benches were not run at the crossings.
 
 8. LO path
@@ -464,7 +464,7 @@ ss_cold_rc_low  6.89      30.0          71.9        185 to 199
 ==============  ========  ============  ==========  ==========
 
 Every corner and crossing holds a gap of at least 3 ps and an overlap of at
-least 5 ps. Over ten mismatch seeds the gap lies between 6.43 and 9.20 ps at tt
+least 5 ps. Over ten mismatch seeds the gap lies between 7.58 and 10.03 ps at tt
 (CI) and between 3.41 and 5.04 ps at ff_cold, where it is smallest. The lag,
 110 to 182 ps at the sign-off corners before the LO lines and the power
 sizing, now spans 99 to 199 ps over the corners and crossings.
@@ -486,7 +486,7 @@ pair's default step control and -71.2 dBm with trtol 14 in an earlier run.
 =======  ==============  ================  ===========================
 Corner   f_LO (dBm)      8 f_LO (dBm)      8 f_LO before sizing (dBm)
 =======  ==============  ================  ===========================
-tt       -68.2           -31.5             -32.2
+tt       -68.2           -31.6             -32.2
 ss_cold  -73.0           -34.0             -33.9
 ff_hot   -68.5           -30.3             -30.6
 =======  ==============  ================  ===========================

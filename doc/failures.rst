@@ -683,11 +683,15 @@ Self-bias loop too slow for the 300-cycle runs
          gate there
   Fix    each path keeps 140 pF to vss and each opposite pair k, k+4 shares
          210 pF. The first harmonic and every odd pattern has bb(k+4) = -bb(k),
-         so a path still presents 561 pF to the signal at tt (bb_load_rc),
-         and the pole stays at 1.58 MHz, while the common mode sees 140 pF a
-         path. The LNA current then settles within 0.03 % of the DAC's at
+         so a path still presents 562 pF to the signal at tt (bb_load_rc),
+         and the pole stays at 1.58 MHz, while the common mode sees 141 pF a
+         path. Each capacitor across is two halves turned opposite ways, so
+         every path carries one metal3 plate's substrate load (0.65 pF,
+         estimated as in dc_block, since the kit's MIM model has none); with
+         the whole plate on bb4 to bb7 the loop gain at ff_hot read 0.50
+         against 0.45 with the plates left out. The LNA current then settles within 0.03 % of the DAC's at
          tt, ss_cold, ff_hot and the ss_hot crossing, the start-up bench
-         settles in 1.14, 1.32 and 0.98 us against 3.40, 3.96 and 2.89 us
+         settles in 1.15, 1.32 and 0.98 us against 3.40, 3.96 and 2.89 us
          at tt, ss_cold and ff_hot, and the MIM area falls from
          32 to 14 plates of 140 pF. Even patterns (bb(k+4) = bb(k), folded from
          near 2 f_LO) now see 140 pF, a pole near 6.3 MHz
@@ -695,7 +699,8 @@ Self-bias loop too slow for the 300-cycle runs
          mode left: S11 at the ss_hot crossing -9.30 dB against -9.47 dB
          (0.30 dB inside the limit), at ss_cold -11.26 against -11.46 dB,
          conversion gain at tt -2.07 against -2.03 dB, model_agreement at
-         ss_cold 0.86 against 0.83 dB, loop gain at ff_hot 0.45 against 0.43.
+         ss_cold 0.86 against 0.83 dB; the loop gain at ff_hot reads 0.40
+         against 0.43.
          The old load run for 600 cycles at tt
          gave -2.03 dB and -16.14 dB with 0.34 % still to settle, so part of
          the change is the even patterns' smaller capacitance and not the
@@ -703,7 +708,8 @@ Self-bias loop too slow for the 300-cycle runs
   Run    rx at tt, ss_cold, ff_hot and the ss_hot crossing, model at the same
          three corners, startup and stability at tt, bb_load_rc at tt,
          ss_cold and ff_hot; the old load's rx at tt for 600 cycles; the
-         clean-clone CI run at 5337ab2 and rx at the five crossings
+         clean-clone CI runs at 5337ab2 and e6791de and rx at the five
+         crossings (at 5337ab2)
 
 Passive window narrowed with a tail at the low level
   Cause  with the gate low level at bbcm, 0.85 V lies 8 to 20 % of the way up

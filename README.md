@@ -82,7 +82,7 @@ transistor two-tone and the noise figure, and `make plots` draws its plots from
 a sign-off run.
 
 Every figure below comes from one clean-clone run of `.ci/run` (`make test`) at
-commit 5337ab2, with an empty HOME, bench and corner as named. Every transistor
+commit e6791de, with an empty HOME, bench and corner as named. Every transistor
 bench simulates rf_core and the eight LO buffers from their extractions (Magic,
 capacitance only, fingers folded by `make layout`) and the other blocks from
 their schematics; signoff's own table calls these rows "schematic" because of
@@ -99,15 +99,15 @@ the worst corner.
 | function (cg_db at code 8) | at least -5 dB | -2.07 | -3.19 | -1.89 | -3.15 | receive |
 | conversion_gain (after trim) | at least -5 dB | -2.07 | -3.15 | -1.90 | -3.12 | rx |
 | s11 (after trim) | at most -9 dB | -16.08 | -11.26 | -14.57 | -11.46 | rx |
-| s11_band_edges, 402 and 405 MHz | at most -9 dB | -16.03, -16.06 | | | -16.12 | rx |
+| s11_band_edges, 402 and 405 MHz | at most -9 dB | -16.10, -16.06 | | | -16.12 | rx |
 | gmrs (after trim) | 0.75 to 1.25 | 0.957 | 1.051 | 0.855 | 0.853 to 1.049 | rx |
 | gmrs_untrimmed (code 8, stretch) | reported | 1.002 | 1.078 | 0.911 | 0.911 to 1.078 | rx |
 | power | at most 20 mW at tt | 12.39 | 9.76 | 15.94 | 12.39 at tt | rx |
-| loop_gain (code 15, port open) | at most 0.8 | 0.49 | 0.38 | 0.45 | 0.50 | stability |
-| startup (settle_us, code 0) | at most 5 us | 1.14 | 1.32 | 0.98 | 3.96 | startup |
+| loop_gain (code 15, port open) | at most 0.8 | 0.50 | 0.38 | 0.40 | 0.50 | stability |
+| startup (settle_us, code 0) | at most 5 us | 1.15 | 1.32 | 0.98 | 3.96 | startup |
 | gate_grounded_port (own row) | 0.5 to 0.8 V | 0.605 | 0.655 | 0.552 | 0.552 to 0.655 | startup |
 | lo_leakage (own row, f_LO) | at most -57 dBm | -68.2 | -73.0 | -68.5 | -68.2 | receive |
-| lo8_leakage (own row, 8 f_LO) | at most -47 dBm | -31.5 | -34.0 | -30.3 | -30.5 | receive, open |
+| lo8_leakage (own row, 8 f_LO) | at most -47 dBm | -31.6 | -34.0 | -30.3 | -30.5 | receive, open |
 | lo_passive_gap (own row) | at least 3 ps | 9.94 | 6.91 | 9.53 | 6.91 | lo_timing |
 | lo_active_overlap (own row) | at least 5 ps | 34.4 | 29.9 | 40.4 | 29.9 | lo_timing |
 | noise_figure (model, estimate) | at most 6 dB | 7.29 | 6.58 | 7.93 | 7.93 | model, open |
@@ -115,9 +115,9 @@ the worst corner.
 | iip3_oob (model, stretch) | at least +10 dBm | 21.4 | 13.3 | 24.3 | 13.3 | model |
 
 The trim chose codes 8, 9 and 7 at tt, ss_cold and ff_hot. Over five mismatch
-seeds at tt, conversion gain lies between -2.12 and -2.04 dB, S11 between -16.40
-and -15.94 dB and gm·Rs between 0.947 and 0.959; over ten seeds the passive gap
-lies between 6.43 and 9.20 ps and the active overlap between 29.8 and 37.8 ps.
+seeds at tt, conversion gain lies between -2.10 and -2.08 dB, S11 between -16.12
+and -15.90 dB and gm·Rs between 0.940 and 0.959; over ten seeds the passive gap
+lies between 7.58 and 10.03 ps and the active overlap between 31.0 and 36.6 ps.
 The input impedance after trim is 47.5 - j15.3 ohm at tt, 71.7 - j26.2 ohm at
 ss_cold and 40.1 - j13.9 ohm at ff_hot. Power at ss_cold and ff_hot is printed
 by rx; the specification bounds it at tt only.
@@ -126,14 +126,16 @@ Every row that was met is still met. The baseband capacitors, split between
 vss and the opposite path, leave the common mode a quarter of the capacitance,
 so the self-bias loop settles four times faster: every receiver run now ends
 with the LNA current within 0.03 % of the DAC's (0.89 % at the ss_hot crossing
-before), the start-up row fell from 3.40, 3.96 and 2.89 us to 1.14, 1.32 and
+before), the start-up row fell from 3.40, 3.96 and 2.89 us to 1.15, 1.32 and
 0.98 us, and the baseband area from 2.24 to 0.98 mm². The trade is a little
 margin on several rows, partly because the settled figures no longer carry the
 slow mode's residue: conversion gain 0.03 to 0.04 dB, S11 0.2 dB at ss_cold and
-0.17 dB at the ss_hot crossing (-9.30 dB, section 3.2), the loop gain at ff_hot
-0.02, the model's agreement at ss_cold 0.03 dB and the worst mismatch seed of
-the passive gap 0.43 ps (doc/failures.rst, section 7). The power, the noise
-estimate and the model's IIP3 are unchanged.
+0.17 dB at the ss_hot crossing (-9.30 dB, section 3.2, run before the bottom
+plates below were added) and the model's agreement at ss_cold 0.03 dB
+(doc/failures.rst, section 7). The loop gain at ff_hot improved from 0.43 to
+0.40. Each capacitor across is drawn as two halves turned opposite ways, so
+every path carries one bottom plate's substrate load, estimated at 0.65 pF.
+The power, the noise estimate and the model's IIP3 are unchanged.
 
 The model reads the conversion gain at the LO as -1.49, -2.29 and -1.38 dB and
 S11 as -14.89, -11.17 and -14.63 dB at tt, ss_cold and ff_hot. Its noise figure
@@ -273,7 +275,7 @@ slopes of 2.90 to 3.00. The present design, run at -28 and -22 dBm at ss_cold
 per level with a slope of 3.06 dB/dB, so its judged IIP3 at ss_cold is
 +4.0 dBm, 4.8 dB under the earlier design's and 6 dB under the stretch limit.
 `make two-tone` now runs all five levels at both corners. With the split
-baseband capacitors (commit 5337ab2) the present design was run again at
+baseband capacitors (commit 5337ab2, before their bottom-plate loads) the present design was run again at
 -16 and -10 dBm at tt and at -28 and -22 dBm at ss_cold (71 and 59 CPU
 minutes with the pilots): +12.5 and +3.8 dBm, within 0.2 dB of the earlier
 load, since the tones at 20 and 39 MHz drive the odd patterns, whose
@@ -316,13 +318,13 @@ halve it again; the baseband capacitors stay schematic.
 
 ### CI time
 
-The figures of this README come from a clean-clone run at 5337ab2, with the
-split baseband capacitors. It took 16 minutes 34 s and 92.6 CPU minutes on
-this machine's 8 cores, otherwise idle, and ended with SIGNOFF OPEN on
-signoff/anser.toml (noise_figure and lo8_leakage) and SIGNOFF PASS on
-signoff/lo_buffer.toml and signoff/rf_core.toml. A second clean-clone run at
-8386008, after the documents and open items only, gave the same figures to the
-printed digit and the same verdicts in 17 minutes 34 s and 99.6 CPU minutes.
+The figures of this README come from a clean-clone run at e6791de, with the
+split baseband capacitors and their bottom-plate loads. It took 14 minutes
+38 s and 82.5 CPU minutes on this machine's 8 cores, otherwise idle, and ended
+with SIGNOFF OPEN on signoff/anser.toml (noise_figure and lo8_leakage) and
+SIGNOFF PASS on signoff/lo_buffer.toml and signoff/rf_core.toml. Runs of the
+same split without the bottom plates took 16 minutes 34 s and 92.6 CPU minutes
+(5337ab2) and 17 minutes 34 s and 99.6 CPU minutes (8386008).
 A clean-clone run at 86a7048, after noise_figure's attempt records and the
 two-tone levels, gave the same figures to the printed digit and the same
 verdicts, with noise_figure now read as unmet and out of reach, in 15 minutes
