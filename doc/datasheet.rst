@@ -632,13 +632,15 @@ better figure for that design than the +9.3 dBm of the -16 and -10 dBm pair.
 The present design at the same two lowest levels gives +4.0 dBm with a slope of
 3.06 dB/dB, 4.8 dB under the earlier design and 6 dB under the stretch limit.
 A channel-referred drive of the passive gates, meant to win this back, was
-built but is not in the receiver (failures, section 7).
+built but is not in the receiver. Its sixth sizing, drawn, gave +4.3 dBm at
+ss_cold at the same two levels (slope 3.07 dB/dB), so the lower switch
+resistance alone does not restore the IIP3 (failures, section 7).
 
 12. Open items
 ==============
 
-The items noise_figure, lo8_leakage, transistor IIP3 and passive drive stand in
-the open items of the sign-off (signoff/pending). The others are limits of the verification that no row gates.
+The items noise_figure, lo8_leakage, transistor IIP3, passive drive and device
+stress stand in the open items of the sign-off (signoff/pending). The others are limits of the verification that no row gates.
 
 ==========================  ==================================================================
 Item                        State
@@ -657,8 +659,14 @@ transistor IIP3             Lower after the power sizing: +12.5 dBm at tt (+21.9
                             limit (section 11).
 passive drive               The channel-referred drive of the passive gates, which would
                             free the LNA's bias for linearity, is built and drawn but not in
-                            the receiver: no sizing settled within the 300-cycle runs at
-                            every corner (failures, section 7).
+                            the receiver. Six sizings and window timings are recorded; the
+                            sixth, drawn, improves S11 at every corner run but fails
+                            model_agreement at ss_cold (1.22 dB), takes 12.78 mW at tt and
+                            gives +4.3 dBm of IIP3 at ss_cold (failures, section 7).
+device stress               Not built in this receiver. On the drawn drives the boosted
+                            devices keep 0.19 V inside vdd_lo, and the capacitor's driver
+                            is kicked 73 to 120 mV past the rails, as is every CMOS stage
+                            whose output rests at a rail (failures, section 7).
 model linearity             iip3_oob counts the LNA's cubic term only and reads 4 to 9 dB
                             above the transistors (section 11).
 model agreement margin      0.83 dB at ss_cold against the 1 dB limit, 0.2 dB more than

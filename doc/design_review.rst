@@ -240,11 +240,14 @@ The table lists every case, its severity, what was done and where it is shown.
        to. A fourth sizing started the passive window with a NAND on a sharp
        edge, which held the float at the present buffer's on the block bench,
        but drawn it ran 7 to 8 ps longer than the present buffer's at the same
-       gap and gave 3.7 dB more emission at tt. Since R_sw times the channel
-       charge is fixed, R_sw at ss_cold cannot halve without more charge on
-       the port (failures, section 7).
-     - lo_timing float and gate levels at tt, ss_cold and ff_hot; rx at the
-       ss_hot crossing
+       gap and gave 3.7 dB more emission at tt. A sixth opened each window on
+       the previous phase's end, which never overlaps at the NAND's
+       threshold, but its gap at 0.85 V still grows from 5 ps at ff_cold to
+       25 ps at ss_cold, and the float with it (89 ps against 73 ps now).
+       Since R_sw times the channel charge is fixed, R_sw at ss_cold cannot
+       halve without more charge on the port (failures, section 7).
+     - lo_timing float and gate levels at tt, ss_cold and ff_hot (and at
+       ff_cold and ss_hot for the sixth sizing); rx at the ss_hot crossing
      - open; drive not in the receiver
    * - The stress bound as first written forbids the boost, since the bodies
        are at vss and the gate reaches about 2 V.
@@ -253,10 +256,13 @@ The table lists every case, its severity, what was done and where it is shown.
        corner's vdd_lo, gate to body only while the device has no channel,
        junctions reverse-biased. A stress bench of the whole receiver applies
        it; the boosted devices pass with 0.19 V or more to spare, while
-       stage 4P and its input are kicked past the rails by 62 to 87 mV, the
-       Miller kick of every fast CMOS stage.
+       stage 4P and its input are kicked past the rails by 62 to 120 mV, the
+       Miller kick of every CMOS stage whose output rests at a rail. The
+       present buffer's own last stage overshoots by 51 to 73 mV, so the
+       bound cannot hold exactly at any CMOS driver (failures, section 7).
      - stress at tt, ss_cold and ff_hot (commit 7b4a6ba), at tt and ss_cold
-       (commit d3381be)
+       (commits d3381be and 146c9bb); the present buffer's block bench at
+       tt, ss_cold and ff_hot
      - open; drive not in the receiver
    * - The operating point cannot set a gate behind a coupling capacitor, so
        the runs start with every passive switch off.

@@ -552,16 +552,20 @@ bbcm to bbcm + k vdd_lo, with k of 0.79 to 0.84 over the corners, up to 2.2 V.
 The buffer was drawn again with its capacitor, refresh device and keeper (DRC
 clean in KLayout and Magic, LVS match, 46.3 x 14.1 um), and the block benches,
 the LO-window bench and a device-stress bench were rewritten for it. The work is
-kept in commit 7b4a6ba, attempt 4 in commit d3381be, and neither is in the
-present receiver: attempts 1 to 3 did not settle at every corner within the
-300-cycle runs, and attempt 4, which settles with the split baseband
-capacitors, lost power and gain once its buffer was drawn. The table gives
-the attempts.
+kept in commit 7b4a6ba, attempt 4 in commit d3381be and attempt 6 in commit
+146c9bb, and none is in the present receiver: attempts 1 to 3 did not settle at
+every corner within the 300-cycle runs, attempts 4 and 5 lost the match at the
+ss_hot crossing once the buffer was drawn, and attempt 6 keeps the match but
+fails model_agreement at ss_cold and the power budget. The table gives the
+attempts.
 Receiver figures of attempts 0 to 3 come from `signoff sim ... rx --samples 0` with the buffer from
 its schematic and rf_core drawn again at the attempt's sizes and extracted; the
 ss_hot column is the crossing of sweeps/crossings.toml. Power is the whole IP
 with the buffer's schematic, which carries about 1.2 mW less than its extraction.
-Attempt 4's row is on its drawn buffer, from rx, receive and lo_timing.
+The rows of attempts 4 to 6 are on their drawn buffers, from rx, receive,
+lo_timing and model. Attempt 6's lo_timing runs on Gear integration over 30
+cycles, since the trapezoidal rule stopped on a step too small at ff_cold and
+the gate's low level still moved 6 mV a cycle at ss_hot after 21.
 
 .. list-table::
    :header-rows: 1
@@ -607,6 +611,26 @@ Attempt 4's row is on its drawn buffer, from rx, receive and lo_timing.
      - code 6, CG -2.42 dB, S11 -17.57 dB; gap 5.4 ps, float 54 ps;
        8 f_LO -28.8 dBm
      - not settled (cg drift 0.054 dB); gap 2.0 ps at ff_cold
+   * - 5. Attempt 4's drawn buffer with the LNA back at 300/0.3 um and 1.2 mA
+       and the DAC of the present receiver
+     - code 8, CG -2.51 dB, S11 -16.14 dB, 12.32 mW; gap 17.5 ps, float
+       70 ps
+     - code 10, CG -2.97 dB, S11 -12.66 dB
+     - code 7, CG -2.47 dB, S11 -16.35 dB
+     - not settled (cg drift 0.057 dB); at 250 cycles CG -4.19 dB and S11
+       -6.97 dB; gap 75 ps, float 150 ps
+   * - 6. As 5, with each passive window opened by the previous phase's off
+       node: stage 3P a NAND of n2 and prev, two 16 um NMOS in two fingers
+       under a 36 um PMOS, the delay stages 2B and 2C removed, the off nodes
+       linked over 120 um lines; drawn, 46.6 x 16.8 um (commit 146c9bb)
+     - code 8, CG -2.40 dB, S11 -17.26 dB, 12.78 mW (2.19 mW core, 10.59 mW
+       LO); gap 13.0 ps, float 62 ps
+     - CG -2.99 dB, S11 -12.80 dB; gap 25.4 ps, float 89 ps; R_sw over the
+       window 12.3 ohm, model_agreement 1.22 dB; two-tone IIP3 +4.3 dBm
+       (-28 / -22 dBm, slope 3.07) with the NAND at 14 um
+     - gap 8.1 ps, float 52 ps
+     - with the NAND at 14 um: code 9, CG -3.48 dB, S11 -9.57 dB; gap
+       37.9 ps, float 111 ps (25.0 and 95 ps at 16 um); gap 5.4 ps at ff_cold
 
 Port left under the baseband by the boosted gates
   Cause  with the gate at up to 2.2 V a 160 um passive switch carries about
@@ -659,9 +683,12 @@ Model out of agreement with the boosted gates
   Cause  the model bench on attempt 3 at ss_cold (extracted core and buffer,
          2.6 CPU minutes) gave R_sw over the window 12.7 ohm, against 17.35 ohm
          for the present 208 um switch and the 9 ohm budget, and
-         model_agreement 1.49 dB, over its 1 dB limit
+         model_agreement 1.49 dB, over its 1 dB limit. Attempt 6 gave
+         12.3 ohm and 1.22 dB. The model takes R_sw over the window but not
+         the port's floating time, which the boosted windows lengthen at
+         ss_cold
   Fix    none yet; the drive is not in the receiver
-  Run    model at ss_cold on commit 7b4a6ba
+  Run    model at ss_cold on commits 7b4a6ba and 146c9bb
 
 Stage 4P's output above its rail
   Cause  the device-stress bench (whole receiver, schematic buffer with
@@ -751,6 +778,54 @@ Emission and switch resistance tied by the channel charge
   Fix    none; recorded with the passive drive's open item
   Run    model and receive at ss_cold on attempt 4's schematic buffer
 
+Delayed copy slowed by its drawn wiring
+  Cause  in attempt 4's drawn buffer the delay's slow node n2x carries 10 fF
+         of wiring and 2.5 fF of coupling to drv, and its slow ramp into
+         stage 2C moves with the mobility. On the block bench of the
+         extraction the gap grew from 3.1 ps at tt and -4.2 ps at ff_cold to
+         57 ps at ss_hot, and in the receiver to 75 ps at the ss_hot
+         crossing with a float of 150 ps. With the LNA back at 1.2 mA
+         (attempt 5) the crossing still did not settle, and after 250 cycles
+         S11 read -6.97 dB
+  Fix    none kept. A 0.15 um weak device with its load retuned still left
+         55 ps between ff_cold and ss_hot on the block bench, so attempt 6
+         opens each window on the previous one's end instead
+  Run    rx at tt, ss_cold, ff_hot and the ss_hot crossing, lo_timing at
+         ff_cold and ss_hot, lo_buffer block bench on the extraction at five
+         corners
+
+Window opened by the previous phase's end
+  Cause  in attempt 6 window k+1 waits for phase k's off node, so no two
+         windows overlap at the NAND's threshold at any corner. The gap at
+         0.85 V is still a chain, the NAND and the first 15 % of stage 4P's
+         rise, against the falling gate's tail, and it scales with the
+         corner: 5.4 ps at ff_cold, 8.1 ps at ff_hot, 13.0 ps at tt, 25.0 ps
+         at ss_hot and 25.4 ps at ss_cold, where the present buffer keeps
+         5.3 to 9.9 ps over ff_cold, tt, ss_cold and ff_hot. The float is
+         38, 52, 62, 95 and 89 ps at those corners against 35, 48, 55, 105
+         and 73 ps now. The off node's rise opens the next window, and at
+         18 um its PMOS took 230 ps at ss_cold on the extraction and left
+         runt windows, so it is 36 um. The match improves at every corner
+         run (S11 -17.26, -12.80 and, with the NAND at 14 um, -9.57 dB at tt,
+         ss_cold and the ss_hot crossing against -16.08, -11.26 and -9.30 dB)
+         and R_sw over the window at ss_cold falls to 12.3 ohm from 17.35 ohm.
+         But model_agreement at ss_cold reads 1.22 dB (1.38 dB with the NAND
+         at 14 um), over its 1 dB limit, since the model has no floating
+         time; conversion gain at tt falls to -2.40 from -2.07 dB; the whole
+         IP takes 12.78 mW at tt against the 12.5 mW budget; and with the
+         NAND at 14 um the emission at 8 f_LO is -27.7 dBm at tt against
+         -31.6 dBm, and the two-tone at ss_cold gives +4.3 dBm (slope 3.07)
+         against +3.8 dBm now. The lower R_sw alone buys 0.5 dB of IIP3 at
+         ss_cold, so the IIP3 budgets need the LNA's current density, which
+         the power budget does not leave room for at this LO power
+  Fix    none kept, because a met row (model_agreement) would fail and the
+         drive does not buy the linearity it was for
+  Run    lo_timing at tt, ss_cold, ff_hot, ff_cold and ss_hot; rx at tt and
+         ss_cold (NAND at 14 and 16 um) and at the ss_hot crossing (14 um);
+         model at ss_cold (both); receive at tt and make two-tone at ss_cold
+         at -28 and -22 dBm (14 um); stress at tt and ss_cold (16 um); the
+         lo_buffer sign-off of the drawn buffer at 16 um, SIGNOFF PASS
+
 Miller kicks at the capacitor's driver
   Cause  on attempt 4 the stress bench (whole receiver, drawn buffer) gave
          margin_v of +73 mV at tt and +76 mV at ss_cold, all at stage 4P: n3p
@@ -761,8 +836,25 @@ Miller kicks at the capacitor's driver
          vdd_lo. Every CMOS stage with edges this fast shows the kick; the
          present buffer's lo_p overshoots its high level by 58 mV on the
          block bench
+         In attempt 6 the stress bench gave +120 mV at tt and +108 mV at
+         ss_cold, from the off node's overshoot on stage 4P's gate (V_GS
+         1.92 V at tt), with the switches 0.20 V and the refresh devices and
+         keepers 0.22 V inside vdd_lo. A device whose drain rests at its
+         rail is pushed past it while its gate moves, by about the edge's
+         slew times its gate-drain capacitance times the on-resistance of
+         the device that holds the node, which vanishes only with the slew,
+         so no CMOS stage driven from a finite edge holds its rail-side
+         pairs exactly within vdd_lo. The present buffer's own last stage,
+         which drives the gates directly, overshoots vdd_lo by 61, 73 and
+         51 mV at tt, ss_cold and ff_hot on the block bench (schematic),
+         and its input n3p by 64, 71 and 51 mV
   Fix    none kept. On the block bench, stage 3P at a third of its width
          (6 um PMOS, 5 um NMOS) cut the kicks to 30 to 50 mV, but the
-         time from the 0.85 V gap to the 1.4 V level grew by 20 ps at tt
-  Run    stress at tt and ss_cold on attempt 4; lo_buffer block bench with
-         the peaks of n3p and drv at tt, ss_cold and ff_cold
+         time from the 0.85 V gap to the 1.4 V level grew by 20 ps at tt.
+         A cascoded stage 4P (gates at vdd_lo and vss) still passed 51 to
+         63 mV to drv through the conducting cascode and took 1.41 mW a
+         phase against 0.95 mW on the block bench
+  Run    stress at tt and ss_cold on attempts 4 and 6; lo_buffer block bench
+         with the peaks of n3p and drv at tt, ss_cold and ff_cold, of the
+         present buffer at tt, ss_cold and ff_hot, and of a cascoded stage 4P
+         at tt and ss_cold

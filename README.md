@@ -289,8 +289,15 @@ every corner, a slow mode that the split baseband capacitors now remove. The
 fourth, with a NAND-started passive window, settled and on the buffer's
 schematic gave S11 -11.04 dB at the ss_hot crossing, but once the buffer was
 drawn it took 13.19 mW at tt and lost 0.4 to 0.5 dB of conversion gain at tt
-and ff_hot (doc/failures.rst, section 7). It stays in the repository's history
-(commits 7b4a6ba and d3381be) and in signoff/pending.
+and ff_hot. A sixth opened each passive window on the previous phase's end,
+with the LNA kept at 1.2 mA and 128 um switches. Drawn, it improved S11 at
+every corner run (-12.80 dB at ss_cold, -9.57 dB at the ss_hot crossing) and
+lowered R_sw over the window at ss_cold from 17.35 to 12.3 ohm, but its float
+at ss_cold grew from 73 to 89 ps, model_agreement at ss_cold read 1.22 dB
+against its 1 dB limit, the whole IP took 12.78 mW at tt, and the two-tone at
+ss_cold gave +4.3 dBm, only 0.5 dB over the present design
+(doc/failures.rst, section 7). The drive stays in the repository's history
+(commits 7b4a6ba, d3381be and 146c9bb) and in signoff/pending.
 
 ### Area
 
