@@ -19,12 +19,12 @@ XMP2  n2   n1   vdd vdd sky130_fd_pr__pfet_01v8 w=15    l=0.15 nf=2  ad=4.35  as
 * every corner, and the gap at 0.85 V follows the previous gate's falling tail
 * instead of a delay of its own. The window ends on n2 through XMP3P. off is this
 * phase's own node, taken to the next phase's buffer.
-XMN3P off  prev n3s vss sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=2  $ late input nearest the output
-XMN3Q n3s  n2   vss vss sky130_fd_pr__nfet_01v8 w=16    l=0.15 nf=2
-XMP3P off  n2   vdd vdd sky130_fd_pr__pfet_01v8 w=36    l=0.15 nf=4  $ fast off rise, which ends this window and opens the next
+XMN3P off  prev n3s vss sky130_fd_pr__nfet_01v8 w=11    l=0.15 nf=1  $ late input nearest the output
+XMN3Q n3s  n2   vss vss sky130_fd_pr__nfet_01v8 w=11    l=0.15 nf=1
+XMP3P off  n2   vdd vdd sky130_fd_pr__pfet_01v8 w=28    l=0.15 nf=4  $ fast off rise, which ends this window and opens the next
 XMP3Q off  prev vdd vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  $ holds off while prev is low; small load on the previous phase
-XMN4P drv  off  vss vss sky130_fd_pr__nfet_01v8 w=24    l=0.15 nf=3
-XMP4P drv  off  vdd vdd sky130_fd_pr__pfet_01v8 w=70    l=0.15 nf=8  $ drives C_c in series with 128 um of switch
+XMN4P drv  off  vss vss sky130_fd_pr__nfet_01v8 w=18    l=0.15 nf=2
+XMP4P drv  off  vdd vdd sky130_fd_pr__pfet_01v8 w=52    l=0.15 nf=6  $ drives C_c in series with 96 um of switch
 
 * gate coupling and refresh
 * The passive gate swings from vref (bbcm) to vref + k vdd, k near 0.85, so its
@@ -33,8 +33,8 @@ XMP4P drv  off  vdd vdd sky130_fd_pr__pfet_01v8 w=70    l=0.15 nf=8  $ drives C_
 * The refresh device takes its gate from phase k+4's lo_p, so no terminal pair of
 * it sees more than k vdd. The keeper only sets lo_p at the operating point, where
 * every phase is high and every refresh device has V_GS = 0.
-XC1   lo_p drv  sky130_fd_pr__cap_mim_m3_1 w=38 l=8.1                                              $ 0.82 pF, k near 0.85 with the other layer
-XC2   drv  lo_p sky130_fd_pr__cap_mim_m3_2 w=38 l=8.1                                              $ stacked over XC1
+XC1   lo_p drv  sky130_fd_pr__cap_mim_m3_1 w=30 l=8.1                                              $ 0.65 pF, k near 0.84 with the other layer
+XC2   drv  lo_p sky130_fd_pr__cap_mim_m3_2 w=30 l=8.1                                              $ stacked over XC1
 XMR   lo_p rfsh vref vss sky130_fd_pr__nfet_01v8 w=8     l=0.15 nf=2  ad=1.16  as=2.32  pd=9.16  ps=18.32 $ about 70 ohm, restores the low level within one window
 XMK   lo_p vdd  vref vss sky130_fd_pr__nfet_01v8 w=0.42  l=8    nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ about 90 kohm; l=20 has a negative pclm at ss
 

@@ -15,9 +15,9 @@ set active_w      64
 set active_l      0.15
 set active_nf     8
 
-set passive_w     128
+set passive_w     96
 set passive_l     0.15
-set passive_nf    16
+set passive_nf    12
 
 # Gate of the passive switch of path k, bb<k> gated by lo_p<k+4>
 set passive_lo    {4 5 6 7 0 1 2 3}
