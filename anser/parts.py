@@ -18,13 +18,11 @@ PATHS      = 8
 FIF        = 100e3
 RL_NOMINAL = 179.0
 
-# switch window run: DC step across the switch, LO edge of the benches, cycles,
-# and the largest change of the gate's low level over the last cycle
+# switch window run: DC step across the switch, LO edge of the benches, cycles
 WINDOW_STEP   = 0.01
 WINDOW_EDGE   = 50e-12
 WINDOW_CYCLES = 6
 WINDOW_SKIP   = 2
-WINDOW_SETTLE = 3e-3
 
 # gate swing of the cubic fit, and its polynomial order
 CUBIC_SPAN  = 0.06
@@ -84,7 +82,7 @@ Hact  nact 0 Vab 1
 {active}
 
 * Baseband load of bb0 in the signal's pattern, bb4 in antiphase
-* The six other paths, bb4 and bbcm are held by sources, so the noise read at bb0 is its own R_L alone.
+* The six other paths, bb4 and bbcm sit on sources, so the noise read at bb0 is its own R_L alone.
 Vcm   lcm  0 {bbcm}
 Vld   ldrv 0 dc {bias} ac 1
 Vlb   ldrv lbb0 0
@@ -104,11 +102,12 @@ Vdi   dcm  dout 0
 Hdac  ndac 0 Vdi 1
 Xdac  iref trim0 trim1 trim2 trim3 dcm vdd 0 bias_dac
 
-* Port: pin through the series capacitor, gate side biased through its own resistor
+* Port: pin through the series capacitor, gate side biased through 1 Gohm
 Vpin  pin  0 dc 0 ac 1
 Vqb   qbias 0 {bias}
+Rqb   qbias qrf 1g
 Vqbb  qbb  0 {bias}
-Xblk  pin qrf qbias 0 dc_block
+Xblk  pin qrf 0 dc_block
 {port}
 
 * Gate side alone
@@ -119,11 +118,10 @@ Vgb   gbb  0 {bias}
 * Series capacitor as a two-port, driven from the pin and from the core side
 Vbp   bpin  0 dc 0 ac 1
 Vbr   brf   0 {bias}
-Vbc   cbias 0 {bias}
-Xcap1 bpin brf cbias 0 dc_block
+Xcap1 bpin brf 0 dc_block
 Vbp2  bpin2 0 0
 Vbr2  brf2  0 dc {bias} ac 1
-Xcap2 bpin2 brf2 cbias 0 dc_block
+Xcap2 bpin2 brf2 0 dc_block
 
 .control
 set num_threads=1
@@ -211,7 +209,7 @@ def measure(folder, header, netlist, vdd, temp, code, idac, bias, flo, iref=bloc
             raise MeasurementError(f"{name} is not finite")
     sweep = read_table(folder / "lna_sweep.txt", ["v-sweep", "id"])
     figures = parameters(found, sweep["v-sweep"], sweep["id"], idac, bias, temp, flo)
-    return figures | dict(r_window=window_resistance(folder, header, netlist, bias, bbcm, flo))
+    return figures | dict(r_window=window_resistance(folder, header, netlist, bias, flo))
 
 
 def parameters(found, gate, drain, idac, bias, temp, flo):
@@ -246,75 +244,24 @@ def parameters(found, gate, drain, idac, bias, temp, flo):
 # Passive switch over its LO window
 # ---------------------------------------------------------------------------
 # The static on-resistance misses the edges of the real window. One LO buffer,
-# fed like the benches' clock, drives through its LO lines the passive switch of
-# bb0 and the active switch 4 of its own phase. The switch carries a small DC step
-# in each sense, in two copies, so that charge fed through from the gate cancels.
-# Each copy has the opposite phase's buffer as well, with its lines and gates in
-# a core of its own at the bias, and each of the pair refreshes the other.
-#
-# The clocks start low, so that the operating point leaves each gate at the
-# refresh level with its driver low, the state it returns to in every cycle.
-# Started high, the gates would begin from the keeper's level and take ten or
-# more cycles to settle.
+# fed like the benches' clock, drives through its LO lines the passive switch of bb0 and the active
+# switch 4 of its own phase. The switch carries a small DC step in each sense, in
+# two copies, so that charge fed through from the gate cancels.
 
 WINDOW_DECK = """* passive switch over the LO window
 {header}
 {netlist}
 
-Vdd   vdd     0 {{vdd}}
-Vzero zero    0 0
-Vref  ref     0 {bbcm}
-Vbias bias    0 {bias}
-Vclk  clk      0 pulse(0 {{vdd}} 0 {edge} {edge} {width} {period})
-Vopp  clk_opp  0 pulse(0 {{vdd}} {half} {edge} {edge} {width} {period})
-Vpre  clk_pre  0 pulse(0 {{vdd}} {before} {edge} {edge} {width} {period})
-Vpro  clk_pro  0 pulse(0 {{vdd}} {before_opp} {edge} {edge} {width} {period})
-Rclk  clk      in      100
-Ropp  clk_opp  in_opp  100
-Rpre  clk_pre  in_pre  100
-Rpro  clk_pro  in_pro  100
-
-* phase 4 of each copy, phase 0 half a period later, and phases 3 and 7, whose
-* off nodes open the windows of phases 4 and 0
-Xbufp  in     drv_ap  drv_pp  rfsh_p  ref prev_p  off_p  vdd 0 lo_buffer
-Xbufn  in     drv_an  drv_pn  rfsh_n  ref prev_n  off_n  vdd 0 lo_buffer
-Xoppp  in_opp drv_aop drv_pop rfsh_op ref prev_op off_op vdd 0 lo_buffer
-Xoppn  in_opp drv_aon drv_pon rfsh_on ref prev_on off_on vdd 0 lo_buffer
-Xprep  in_pre drv_aep drv_pep rfsh_ep ref vdd     off_ep vdd 0 lo_buffer
-Xpren  in_pre drv_aen drv_pen rfsh_en ref vdd     off_en vdd 0 lo_buffer
-Xprop  in_pro drv_aqp drv_pqp rfsh_qp ref vdd     off_qp vdd 0 lo_buffer
-Xpron  in_pro drv_aqn drv_pqn rfsh_qn ref vdd     off_qn vdd 0 lo_buffer
-Xlpp   drv_pp  lo_pp  0 lo_line length=100
-Xlap   drv_ap  lo_ap  0 lo_line length=100
-Xlpn   drv_pn  lo_pn  0 lo_line length=100
-Xlan   drv_an  lo_an  0 lo_line length=100
-Xlpop  drv_pop lo_pop 0 lo_line length=100
-Xlaop  drv_aop lo_aop 0 lo_line length=100
-Xlpon  drv_pon lo_pon 0 lo_line length=100
-Xlaon  drv_aon lo_aon 0 lo_line length=100
-Xlrpp  drv_pop rfsh_p  0 lo_line length=50
-Xlrpn  drv_pon rfsh_n  0 lo_line length=50
-Xlrop  drv_pp  rfsh_op 0 lo_line length=50
-Xlron  drv_pn  rfsh_on 0 lo_line length=50
-Xlfp   off_ep  prev_p  0 lo_line length=120
-Xlfn   off_en  prev_n  0 lo_line length=120
-Xlfop  off_qp  prev_op 0 lo_line length=120
-Xlfon  off_qn  prev_on 0 lo_line length=120
-
-* Phases 3 and 7 refresh each other and drive lumped gates: line, strap and
-* switch, about 0.28 pF.
-Xlpep  drv_pep lo_pep 0 lo_line length=100
-Xlpen  drv_pen lo_pen 0 lo_line length=100
-Xlpqp  drv_pqp lo_pqp 0 lo_line length=100
-Xlpqn  drv_pqn lo_pqn 0 lo_line length=100
-Xlrep  drv_pqp rfsh_ep 0 lo_line length=50
-Xlren  drv_pqn rfsh_en 0 lo_line length=50
-Xlrqp  drv_pep rfsh_qp 0 lo_line length=50
-Xlrqn  drv_pen rfsh_qn 0 lo_line length=50
-Cgep   lo_pep 0 0.28p
-Cgen   lo_pen 0 0.28p
-Cgqp   lo_pqp 0 0.28p
-Cgqn   lo_pqn 0 0.28p
+Vdd   vdd  0 {{vdd}}
+Vzero zero 0 0
+Vclk  clk  0 pulse({{vdd}} 0 {delay} {edge} {edge} {width} {period})
+Rclk  clk  in 100
+Xbufp in drv_ap drv_pp vdd 0 lo_buffer
+Xbufn in drv_an drv_pn vdd 0 lo_buffer
+Xlpp  drv_pp lo_pp 0 lo_line
+Xlap  drv_ap lo_ap 0 lo_line
+Xlpn  drv_pn lo_pn 0 lo_line
+Xlan  drv_an lo_an 0 lo_line
 
 Vrp   rfp  0 {high}
 Vbp   bbp  0 {bias}
@@ -324,69 +271,43 @@ Vrn   rfn  0 {low}
 Vbn   bbn  0 {bias}
 Vsn   bbn  bbn0 0
 {minus}
-{plus_opposite}
-{minus_opposite}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop} 0 5p
-wrdata window.txt i(vsp) i(vsn) v(lo_pp) v(lo_pn)
+wrdata window.txt i(vsp) i(vsn)
 .endc
 .end
 """
 
 
-def _window_core(name, rf, bb0, bb, lo_a, lo_p, phase=4):
+def _window_core(name, rf, bb0, bb, lo_a, lo_p):
     lines = ["zero"] * PATHS
-    active = lines[:phase] + [lo_a] + lines[phase + 1:]
-    passive = lines[:phase] + [lo_p] + lines[phase + 1:]
+    active = lines[:4] + [lo_a] + lines[5:]
+    passive = lines[:4] + [lo_p] + lines[5:]
     return (f"X{name} {rf} {bb0} {' '.join([bb] * (PATHS - 1))}\n+ {' '.join(active)}\n"
             f"+ {' '.join(passive)} 0 0 rf_core\n")
 
 
-def window_resistance(folder, header, netlist, bias, bbcm, flo, paths=PATHS):
+def window_resistance(folder, header, netlist, bias, flo, paths=PATHS):
     """R_sw that gives the switch's mean conductance over the LO period, with a
-    window of 1/paths: 1 / (paths * <g>). The gates are refreshed to bbcm."""
+    window of 1/paths: 1 / (paths * <g>)."""
     period = 1 / flo
-    deck = WINDOW_DECK.format(header=header, netlist=netlist, bias=f"{bias:.5f}", bbcm=f"{bbcm:.5f}",
-                              high=f"{bias + WINDOW_STEP:.5f}", low=f"{bias - WINDOW_STEP:.5f}", edge=WINDOW_EDGE,
-                              period=period, half=period / 2, width=period / paths - WINDOW_EDGE,
-                              before=period - period / paths, before_opp=period / 2 - period / paths,
+    deck = WINDOW_DECK.format(header=header, netlist=netlist, bias=f"{bias:.5f}", high=f"{bias + WINDOW_STEP:.5f}",
+                              low=f"{bias - WINDOW_STEP:.5f}", edge=WINDOW_EDGE, period=period,
+                              delay=period / paths - WINDOW_EDGE / 2, width=(paths - 1) * period / paths - WINDOW_EDGE,
                               stop=WINDOW_CYCLES * period,
                               plus=_window_core("plus", "rfp", "bbp0", "bbp", "lo_ap", "lo_pp"),
-                              minus=_window_core("minus", "rfn", "bbn0", "bbn", "lo_an", "lo_pn"),
-                              plus_opposite=_window_core("plus_opposite", "bias", "bias", "bias", "lo_aop", "lo_pop", 0),
-                              minus_opposite=_window_core("minus_opposite", "bias", "bias", "bias", "lo_aon", "lo_pon", 0))
+                              minus=_window_core("minus", "rfn", "bbn0", "bbn", "lo_an", "lo_pn"))
     ngspice.run(deck, folder, "window")
-    table = read_table(folder / "window.txt", ["time", "i(vsp)", "i(vsn)", "v(lo_pp)", "v(lo_pn)"])
-    window_settled([low_drift(table["time"], table[gate], period, WINDOW_CYCLES) for gate in ("v(lo_pp)", "v(lo_pn)")])
+    table = read_table(folder / "window.txt", ["time", "i(vsp)", "i(vsn)"])
     start, stop = WINDOW_SKIP * period, WINDOW_CYCLES * period
     # the sense sources read the current from bb back towards rf
     plus = -harmonic.mean(table["time"], table["i(vsp)"], start, stop)
     minus = -harmonic.mean(table["time"], table["i(vsn)"], start, stop)
     return window_figure(plus, minus, paths)
-
-
-def low_drift(time, gate, period, cycles):
-    """Change of a passive gate's low level over the last of cycles: its mean from
-    3/8 to 7/8 of the period, around the opposite window, against the cycle before."""
-    last, earlier = ((cycle + 3 / 8) * period for cycle in (cycles - 1, cycles - 2))
-    return (harmonic.mean(time, gate, last, last + period / 2)
-            - harmonic.mean(time, gate, earlier, earlier + period / 2))
-
-
-def window_settled(drifts, limit=WINDOW_SETTLE):
-    """The largest drift of the low level, which must be within limit."""
-    drifts = list(drifts)
-    if not drifts or not all(math.isfinite(drift) for drift in drifts):
-        raise MeasurementError(f"the passive gate's low level has no finite drift: {drifts}")
-    worst = max(drifts, key=abs)
-    if abs(worst) > limit:
-        raise MeasurementError(f"the passive gate's low level moved {worst * 1e3:.2f} mV over the last LO cycle "
-                               f"(at most {limit * 1e3:.1f} mV): the refresh has not settled")
-    return worst
 
 
 def window_figure(plus, minus, paths=PATHS, step=WINDOW_STEP):

@@ -8,27 +8,19 @@
 * ---------------------------------------------------------------------------
 * Parameters
 * ---------------------------------------------------------------------------
-* The passive gates sit at bbcm at the operating point and fall to about k vdd
-* below it at the first falling edge. The refresh then takes away half of what
-* remains in each cycle at tt, but only a quarter at ss_hot, so 21 cycles are run;
-* they leave the low level moving by about 2 mV a cycle at ss_hot.
 .param vdd      = 1.8
 .param flo_mhz  = 403.5
 .param code     = 8
 .param iref     = 20u
-.param cycles   = 30
+.param cycles   = 8
 .param vgap     = 0.85
 .param vactive  = 1.0
 .param vconduct = 1.4
-.param vsettle  = 3m
 .csparam tper     = {period}
 .csparam tstart   = {(cycles-2)*period}
-.csparam tstop    = {cycles*period}
 .csparam vgap     = {vgap}
 .csparam vactive  = {vactive}
 .csparam vconduct = {vconduct}
-.csparam vsettle  = {vsettle}
-.csparam vsupply  = {vdd}
 .csparam vmid     = {vdd/2}
 
 * ---------------------------------------------------------------------------
@@ -44,9 +36,6 @@ Rs    rf_in   0  50
 * ---------------------------------------------------------------------------
 .save v(xdut.lo_p0) v(xdut.lo_p1) v(xdut.lo_p2) v(xdut.lo_p3) v(xdut.lo_p4) v(xdut.lo_p5) v(xdut.lo_p6) v(xdut.lo_p7)
 +     v(xdut.lo_a0) v(xdut.lo_a1) v(xdut.lo_a2) v(xdut.lo_a3) v(xdut.lo_a4) v(xdut.lo_a5) v(xdut.lo_a6) v(xdut.lo_a7)
-* Gear integration, because the trapezoidal rule stopped on a step too small at
-* ff_cold.
-.option method=gear
 .tran 1p {cycles*period} 0 2p
 
 * ---------------------------------------------------------------------------
@@ -56,10 +45,6 @@ Rs    rf_in   0  50
 * window k+1 (phase 0 after phase 7) begins. Every crossing is the first after its
 * boundary, and one found more than half a period later voids the run, because a
 * failed measure would keep its old value.
-*
-* A passive gate's high level is its value at the centre of its window at 0.85 V,
-* and its low level its mean over the half period centred on the opposite window,
-* after its window and, for the drift, before it.
 .control
 set num_threads=1
 run
@@ -68,9 +53,6 @@ let gap     = vector(8)
 let overlap = vector(8)
 let float   = vector(8)
 let lag     = vector(8)
-let low     = vector(8)
-let high    = vector(8)
-let drift   = vector(8)
 let found   = 1
 let k = 0
 while k < 8
@@ -85,7 +67,6 @@ while k < 8
   meas tran t2 when v(xdut.lo_p$&next)=$&vgap rise=1 td=$&bound
   let found = found and t1 gt bound and t1 lt limit and t2 gt bound and t2 lt limit
   let gap[k] = (t2 - t1)*1e12
-  let fall_gap = t1
 
   let t1 = 0
   let t2 = 0
@@ -102,33 +83,11 @@ while k < 8
   let overlap[k] = (t1 - t2)*1e12
 
   let t1 = 0
-  meas tran t1 when v(xdut.lo_p$&k)=$&vgap rise=1 td=$&start
-  let found  = found and t1 gt start and t1 lt limit
-  let centre = (t1 + fall_gap)/2
-  let after  = centre + tper/4
-  let ends   = centre + 3*tper/4
-  let before = centre - 3*tper/4
-  let starts = centre - tper/4
-  let found  = found and ends lt tstop
-  let top     = 0
-  let rest    = 0
-  let earlier = 0
-  meas tran top     find v(xdut.lo_p$&k) at=$&centre
-  meas tran rest    avg  v(xdut.lo_p$&k) from=$&after  to=$&ends
-  meas tran earlier avg  v(xdut.lo_p$&k) from=$&before to=$&starts
-  let high[k]  = top
-  let low[k]   = rest
-  let drift[k] = (rest - earlier)*1e3
-  let found    = found and top gt rest
-  let level    = rest + 0.5*(top - rest)
-
-  * lag, lo_p at the middle of its swing from low to high and lo_a at vdd/2
-  let t1 = 0
   let t2 = 0
   let t3 = 0
   let t4 = 0
-  meas tran t1 when v(xdut.lo_p$&k)=$&level rise=1 td=$&start
-  meas tran t2 when v(xdut.lo_p$&k)=$&level fall=1 td=$&bound
+  meas tran t1 when v(xdut.lo_p$&k)=$&vmid rise=1 td=$&start
+  meas tran t2 when v(xdut.lo_p$&k)=$&vmid fall=1 td=$&bound
   meas tran t3 when v(xdut.lo_a$&k)=$&vmid rise=1 td=$&start
   meas tran t4 when v(xdut.lo_a$&k)=$&vmid fall=1 td=$&bound
   let found = found and t1 gt start and t1 lt limit and t2 gt bound and t2 lt limit and t3 gt start and t3 lt limit and t4 gt bound and t4 lt limit
@@ -137,44 +96,20 @@ while k < 8
   let k = k + 1
 end
 
-* The low level nearest the switches' conduction, the lowest high level and the
-* smallest swing stand for the eight phases.
-let swing             = (high - low)/vsupply
-let gate_low_drift_mv = vecmax(abs(drift))
-let settled           = gate_low_drift_mv le vsettle*1e3
-echo "gate_low_drift_mv = $&gate_low_drift_mv"
-if found and settled
+if found
   let gap_ps            = vecmin(gap)
   let overlap_active_ps = vecmin(overlap)
   let float_ps          = vecmax(float)
   let lag_min_ps        = vecmin(lag)
   let lag_max_ps        = vecmax(lag)
-  let gate_low_v        = vecmax(low)
-  let gate_high_v       = vecmin(high)
-  let gate_k            = vecmin(swing)
   echo "gap_ps = $&gap_ps"
   echo "overlap_active_ps = $&overlap_active_ps"
   echo "float_ps = $&float_ps"
   echo "lag_min_ps = $&lag_min_ps"
   echo "lag_max_ps = $&lag_max_ps"
-  echo "gate_low_v = $&gate_low_v"
-  echo "gate_high_v = $&gate_high_v"
-  echo "gate_k = $&gate_k"
-  echo "gap by phase, ps:" $&gap
-  echo "overlap by phase, ps:" $&overlap
-  echo "float by phase, ps:" $&float
-  echo "lag by phase, ps:" $&lag
-  echo "low by phase, V:" $&low
-  echo "high by phase, V:" $&high
-  echo "drift by phase, mV:" $&drift
+  print gap overlap float lag
 else
-  if found
-    echo "drift by phase, mV:" $&drift
-    let limit_mv = vsettle*1e3
-    echo "lo_timing: a gate's low level moved by more than $&limit_mv mV over the second-last cycle, not settled"
-  else
-    echo "lo_timing: a window edge was not found within half a period"
-  end
+  echo "lo_timing: a window edge was not found within half a period"
 end
 .endc
 .end

@@ -6,7 +6,7 @@
 + lo_in0 lo_in1 lo_in2 lo_in3 lo_in4 lo_in5 lo_in6 lo_in7
 + trim0 trim1 trim2 trim3 iref vdd vdd_lo vss vss_lna
 
-Xinput rf_in rf bb0 vss dc_block
+Xinput rf_in rf vss dc_block
 
 Xcore rf bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7
 + lo_a0 lo_a1 lo_a2 lo_a3 lo_a4 lo_a5 lo_a6 lo_a7
@@ -17,21 +17,19 @@ Xload bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 bbcm vss bb_load
 Xdac iref trim0 trim1 trim2 trim3 bbcm vdd vss bias_dac
 
 * LO buffers, one per phase
-* Each passive gate is refreshed to bbcm while the opposite phase is high, and
-* each passive window waits for the previous phase's off node (prev<k>).
-Xlo0 lo_in0 drv_a0 drv_p0 rfsh0 bbcm prev0 off0 vdd_lo vss lo_buffer
-Xlo1 lo_in1 drv_a1 drv_p1 rfsh1 bbcm prev1 off1 vdd_lo vss lo_buffer
-Xlo2 lo_in2 drv_a2 drv_p2 rfsh2 bbcm prev2 off2 vdd_lo vss lo_buffer
-Xlo3 lo_in3 drv_a3 drv_p3 rfsh3 bbcm prev3 off3 vdd_lo vss lo_buffer
-Xlo4 lo_in4 drv_a4 drv_p4 rfsh4 bbcm prev4 off4 vdd_lo vss lo_buffer
-Xlo5 lo_in5 drv_a5 drv_p5 rfsh5 bbcm prev5 off5 vdd_lo vss lo_buffer
-Xlo6 lo_in6 drv_a6 drv_p6 rfsh6 bbcm prev6 off6 vdd_lo vss lo_buffer
-Xlo7 lo_in7 drv_a7 drv_p7 rfsh7 bbcm prev7 off7 vdd_lo vss lo_buffer
+Xlo0 lo_in0 drv_a0 drv_p0 vdd_lo vss lo_buffer
+Xlo1 lo_in1 drv_a1 drv_p1 vdd_lo vss lo_buffer
+Xlo2 lo_in2 drv_a2 drv_p2 vdd_lo vss lo_buffer
+Xlo3 lo_in3 drv_a3 drv_p3 vdd_lo vss lo_buffer
+Xlo4 lo_in4 drv_a4 drv_p4 vdd_lo vss lo_buffer
+Xlo5 lo_in5 drv_a5 drv_p5 vdd_lo vss lo_buffer
+Xlo6 lo_in6 drv_a6 drv_p6 vdd_lo vss lo_buffer
+Xlo7 lo_in7 drv_a7 drv_p7 vdd_lo vss lo_buffer
 
 * LO lines
-* The buffers (46.6 x 16.8 um each) stand in a column of 134 um at rf_core's left
+* The buffers (41.5 x 12.4 um each) stand in a column of 99 um at rf_core's left
 * edge, where its gate straps end (lo_a at the bottom, lo_p at the top), in phase
-* order and centred on the core's 48 um. The farthest output is about 97 um from
+* order and centred on the core's 48 um. The farthest output is about 80 um from
 * its strap. Every line is routed to 100 um, so that no pair of phases is skewed
 * by its wiring, and phases 7 and 0, which are neighbours in time but the
 * column's two ends, match the rest.
@@ -51,28 +49,4 @@ Xla4 drv_a4 lo_a4 vss lo_line length=100
 Xla5 drv_a5 lo_a5 vss lo_line length=100
 Xla6 drv_a6 lo_a6 vss lo_line length=100
 Xla7 drv_a7 lo_a7 vss lo_line length=100
-
-* Refresh taps
-* Phase k+4's buffer stands four places away in the column, about 50 um.
-Xlr0 drv_p4 rfsh0 vss lo_line length=50
-Xlr1 drv_p5 rfsh1 vss lo_line length=50
-Xlr2 drv_p6 rfsh2 vss lo_line length=50
-Xlr3 drv_p7 rfsh3 vss lo_line length=50
-Xlr4 drv_p0 rfsh4 vss lo_line length=50
-Xlr5 drv_p1 rfsh5 vss lo_line length=50
-Xlr6 drv_p2 rfsh6 vss lo_line length=50
-Xlr7 drv_p3 rfsh7 vss lo_line length=50
-
-* Off links
-* Phase k's off node runs to phase k+1's buffer, the next place in the column,
-* and phase 7's to phase 0's seven places away (117 um). Every link is routed to
-* 120 um, so that no pair of windows is skewed by it.
-Xlf0 off0 prev1 vss lo_line length=120
-Xlf1 off1 prev2 vss lo_line length=120
-Xlf2 off2 prev3 vss lo_line length=120
-Xlf3 off3 prev4 vss lo_line length=120
-Xlf4 off4 prev5 vss lo_line length=120
-Xlf5 off5 prev6 vss lo_line length=120
-Xlf6 off6 prev7 vss lo_line length=120
-Xlf7 off7 prev0 vss lo_line length=120
 .ends anser_rx

@@ -7,23 +7,20 @@
 * reference diode, 10 units of 2 uA
 XMREF iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=20  l=2 nf=10 ad=3.48  as=3.48  pd=27.48  ps=27.48  $ unit finger w=2 l=2 carries 2 uA, vdsat near 0.22 V
 
-* fixed part, 711 units
-XMF1  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=158 l=2 nf=79 ad=23.49 as=23.49 pd=185.5  ps=185.5  $ 9 x 79 units give 1.422 mA, code 8 at 1.694 mA
-XMF2  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=158 l=2 nf=79 ad=23.49 as=23.49 pd=185.5  ps=185.5 
-XMF3  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=158 l=2 nf=79 ad=23.49 as=23.49 pd=185.5  ps=185.5 
-XMF4  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=158 l=2 nf=79 ad=23.49 as=23.49 pd=185.5  ps=185.5 
-XMF5  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=158 l=2 nf=79 ad=23.49 as=23.49 pd=185.5  ps=185.5 
-XMF6  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=158 l=2 nf=79 ad=23.49 as=23.49 pd=185.5  ps=185.5 
-XMF7  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=158 l=2 nf=79 ad=23.49 as=23.49 pd=185.5  ps=185.5 
-XMF8  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=158 l=2 nf=79 ad=23.49 as=23.49 pd=185.5  ps=185.5 
-XMF9  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=158 l=2 nf=79 ad=23.49 as=23.49 pd=185.5  ps=185.5 
+* fixed part, 504 units
+XMF1  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=2 nf=84 ad=24.93 as=24.93 pd=196.9  ps=196.9  $ 6 x 84 units give 1.008 mA
+XMF2  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=2 nf=84 ad=24.93 as=24.93 pd=196.9  ps=196.9
+XMF3  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=2 nf=84 ad=24.93 as=24.93 pd=196.9  ps=196.9
+XMF4  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=2 nf=84 ad=24.93 as=24.93 pd=196.9  ps=196.9
+XMF5  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=2 nf=84 ad=24.93 as=24.93 pd=196.9  ps=196.9
+XMF6  out  iref vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=2 nf=84 ad=24.93 as=24.93 pd=196.9  ps=196.9
 
-* bit sources, 17 units per LSB
-XMB0  src0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=34  l=2 nf=17 ad=5.51  as=5.51  pd=43.51  ps=43.51  $ 34 uA, 1.9 % of the code-8 current
-XMB1  src1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=68  l=2 nf=34 ad=10.44 as=10.44 pd=82.44  ps=82.44
-XMB2  src2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=2 nf=68 ad=20.30 as=20.30 pd=160.30 ps=160.30
-XMB3A src3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=2 nf=68 ad=20.30 as=20.30 pd=160.30 ps=160.30
-XMB3B src3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=2 nf=68 ad=20.30 as=20.30 pd=160.30 ps=160.30
+* bit sources, 12 units per LSB
+XMB0  src0 iref vdd vdd sky130_fd_pr__pfet_01v8 w=24  l=2 nf=12 ad=3.89  as=3.89  pd=30.71  ps=30.71  $ 24 uA, 2.0 % of the code-8 current
+XMB1  src1 iref vdd vdd sky130_fd_pr__pfet_01v8 w=48  l=2 nf=24 ad=7.37  as=7.37  pd=58.19  ps=58.19
+XMB2  src2 iref vdd vdd sky130_fd_pr__pfet_01v8 w=96  l=2 nf=48 ad=14.33 as=14.33 pd=113.15 ps=113.15
+XMB3A src3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=96  l=2 nf=48 ad=14.33 as=14.33 pd=113.15 ps=113.15
+XMB3B src3 iref vdd vdd sky130_fd_pr__pfet_01v8 w=96  l=2 nf=48 ad=14.33 as=14.33 pd=113.15 ps=113.15
 
 * series switches
 XMS0  out  sel0 src0 vdd sky130_fd_pr__pfet_01v8 w=5   l=0.15 nf=1 ad=1.45  as=1.45  pd=10.58  ps=10.58  $ width follows the bit current
@@ -42,7 +39,7 @@ XMP3  sel3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  
 XMN3  sel3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire loads, estimated
-CWG   iref vss  200f  $ mirror gate line across 1030 units
+CWG   iref vss  140f  $ mirror gate line across 694 units
 CWO   out  vss  100f
 CWS0  src0 vss  10f
 CWS1  src1 vss  10f

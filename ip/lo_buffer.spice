@@ -2,7 +2,7 @@
 * lo_buffer.spice  one LO phase, passive and active switch drivers
 * ---------------------------------------------------------------------------
 
-.subckt lo_buffer in lo_a lo_p rfsh vref prev off vdd vss
+.subckt lo_buffer in lo_a lo_p vdd vss
 
 * input stage
 XMN1  n1   in   vss vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15 nf=1  ad=0.435 as=0.435 pd=3.58  ps=3.58  $ about 6 fF on the clock line
@@ -13,30 +13,14 @@ XMN2  n2   n1   vss vss sky130_fd_pr__nfet_01v8 w=6     l=0.15 nf=1  ad=1.74  as
 XMP2  n2   n1   vdd vdd sky130_fd_pr__pfet_01v8 w=15    l=0.15 nf=2  ad=4.35  as=4.35  pd=31.2  ps=31.2  $ balanced
 
 * passive branch
-* Stage 3P is a NAND of n2 and prev, the previous phase's off node, which is high
-* only once that phase's driver has pulled its gate down. The window therefore
-* starts on the end of the previous window, through the same kinds of stages at
-* every corner, and the gap at 0.85 V follows the previous gate's falling tail
-* instead of a delay of its own. The window ends on n2 through XMP3P. off is this
-* phase's own node, taken to the next phase's buffer.
-XMN3P off  prev n3s vss sky130_fd_pr__nfet_01v8 w=11    l=0.15 nf=1  $ late input nearest the output
-XMN3Q n3s  n2   vss vss sky130_fd_pr__nfet_01v8 w=11    l=0.15 nf=1
-XMP3P off  n2   vdd vdd sky130_fd_pr__pfet_01v8 w=28    l=0.15 nf=4  $ fast off rise, which ends this window and opens the next
-XMP3Q off  prev vdd vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  $ holds off while prev is low; small load on the previous phase
-XMN4P drv  off  vss vss sky130_fd_pr__nfet_01v8 w=18    l=0.15 nf=2
-XMP4P drv  off  vdd vdd sky130_fd_pr__pfet_01v8 w=52    l=0.15 nf=6  $ drives C_c in series with 96 um of switch
-
-* gate coupling and refresh
-* The passive gate swings from vref (bbcm) to vref + k vdd, k near 0.85, so its
-* overdrive no longer depends on the LNA's V_GS. Both MIM layers are stacked with
-* the middle plate on lo_p; the outer plates take drv's substrate capacitance.
-* The refresh device takes its gate from phase k+4's lo_p, so no terminal pair of
-* it sees more than k vdd. The keeper only sets lo_p at the operating point, where
-* every phase is high and every refresh device has V_GS = 0.
-XC1   lo_p drv  sky130_fd_pr__cap_mim_m3_1 w=30 l=8.1                                              $ 0.65 pF, k near 0.84 with the other layer
-XC2   drv  lo_p sky130_fd_pr__cap_mim_m3_2 w=30 l=8.1                                              $ stacked over XC1
-XMR   lo_p rfsh vref vss sky130_fd_pr__nfet_01v8 w=8     l=0.15 nf=2  ad=1.16  as=2.32  pd=9.16  ps=18.32 $ about 70 ohm, restores the low level within one window
-XMK   lo_p vdd  vref vss sky130_fd_pr__nfet_01v8 w=0.42  l=8    nf=1  ad=0.12  as=0.12  pd=1.42  ps=1.42  $ about 90 kohm; l=20 has a negative pclm at ss
+* The gap between adjacent passive phases is trimmed with XMN3P. On the drawn
+* buffer it grows by about 3 ps at tt and 4 ps at ss_cold for 0.25 um less, but
+* by only 2 ps at ff_cold, where it is smallest. A PMOS change moves the gap
+* more at ss_cold than at tt, and XMN3P must be retuned after it.
+XMN3P n3p  n2   vss vss sky130_fd_pr__nfet_01v8 w=6.5   l=0.15 nf=1  ad=1.88  as=1.88  pd=13.58 ps=13.58 $ sets the passive gap, 5.3 ps at ff_cold in the receiver
+XMP3P n3p  n2   vdd vdd sky130_fd_pr__pfet_01v8 w=22    l=0.15 nf=3  ad=4.25  as=4.25  pd=30.49 ps=30.49 $ fan-out near 4 into stage 4P
+XMN4P lo_p n3p  vss vss sky130_fd_pr__nfet_01v8 w=38    l=0.15 nf=5  ad=6.61  as=6.61  pd=47.34 ps=47.34 $ fall near 33 ps at the switch gate, early lo_p fall for the gap
+XMP4P lo_p n3p  vdd vdd sky130_fd_pr__pfet_01v8 w=85    l=0.15 nf=10 ad=14.79 as=14.79 pd=105.5 ps=105.5 $ rise near 46 ps into 0.26 pF of switch, strap and line
 
 * active delay
 * Every active window is held back against its passive window, so the loop gain

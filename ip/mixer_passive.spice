@@ -8,13 +8,13 @@
 * Switches, path k in window k+4
 * Path k is tied back to the input half an LO period after its active window, which closes the
 * translational loop with positive real gain.
-XM0 bb0 lo_p4 rf vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=13.92 as=15.31 pd=99.5 ps=109.4 $ narrowed to fit the power budget beside the 1.7 mA LNA
-XM1 bb1 lo_p5 rf vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=13.92 as=15.31 pd=99.5 ps=109.4 $ same as XM0
-XM2 bb2 lo_p6 rf vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=13.92 as=15.31 pd=99.5 ps=109.4 $ same as XM0
-XM3 bb3 lo_p7 rf vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=13.92 as=15.31 pd=99.5 ps=109.4 $ same as XM0
-XM4 bb4 lo_p0 rf vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=13.92 as=15.31 pd=99.5 ps=109.4 $ same as XM0
-XM5 bb5 lo_p1 rf vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=13.92 as=15.31 pd=99.5 ps=109.4 $ same as XM0
-XM6 bb6 lo_p2 rf vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=13.92 as=15.31 pd=99.5 ps=109.4 $ same as XM0
-XM7 bb7 lo_p3 rf vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=13.92 as=15.31 pd=99.5 ps=109.4 $ same as XM0
+XM0 bb0 lo_p4 rf vss sky130_fd_pr__nfet_01v8_lvt w=208 l=0.15 nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1 $ 12.1 ohm at ss_cold, 6.2 ohm at tt with the channel at the 1.2 mA LNA's V_GS; gate charge against LO power
+XM1 bb1 lo_p5 rf vss sky130_fd_pr__nfet_01v8_lvt w=208 l=0.15 nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1 $ same as XM0
+XM2 bb2 lo_p6 rf vss sky130_fd_pr__nfet_01v8_lvt w=208 l=0.15 nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1 $ same as XM0
+XM3 bb3 lo_p7 rf vss sky130_fd_pr__nfet_01v8_lvt w=208 l=0.15 nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1 $ same as XM0
+XM4 bb4 lo_p0 rf vss sky130_fd_pr__nfet_01v8_lvt w=208 l=0.15 nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1 $ same as XM0
+XM5 bb5 lo_p1 rf vss sky130_fd_pr__nfet_01v8_lvt w=208 l=0.15 nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1 $ same as XM0
+XM6 bb6 lo_p2 rf vss sky130_fd_pr__nfet_01v8_lvt w=208 l=0.15 nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1 $ same as XM0
+XM7 bb7 lo_p3 rf vss sky130_fd_pr__nfet_01v8_lvt w=208 l=0.15 nf=26 ad=30.16 as=32.48 pd=215.5 ps=232.1 $ same as XM0
 
 .ends mixer_passive

@@ -8,8 +8,7 @@ Fingers on the same gate, body, length and drain-source pair (in either order)
 become one device with w and nf added. Magic may put the whole diffusion of a node
 on one of its fingers, so each node's summed ad/as and pd/ps are shared among the
 devices on it in proportion to width. N and P diffusion are summed apart, because
-an inverter's output node has both. Capacitors and MIM capacitors pass unchanged,
-a MIM with its top plate first.
+an inverter's output node has both. Capacitors pass unchanged.
 """
 
 import re
@@ -19,7 +18,6 @@ SIZES = ("ad", "as", "pd", "ps")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 POLARITY = re.compile(r"([np])fet", re.IGNORECASE)
-MIM = re.compile(r"^sky130_fd_pr__cap_mim_m3_[12]$", re.IGNORECASE)
 
 
 class NetlistError(ValueError):
@@ -71,27 +69,9 @@ def parse_device(fields, where):
     return nodes, model, params
 
 
-def parse_mim(fields, where):
-    if len(fields) < 4:
-        raise NetlistError(f"{where}: a MIM capacitor needs two plates and a model")
-    top, bottom, model = fields[1:4]
-    params = {}
-    for item in fields[4:]:
-        key, sep, value = item.partition("=")
-        if not sep or not key or not value:
-            raise NetlistError(f"{where}: not a parameter: {item!r}")
-        params[key.lower()] = number(value, where)
-    missing = [key for key in ("w", "l") if key not in params]
-    if missing:
-        raise NetlistError(f"{where}: missing {', '.join(missing)}")
-    if any(params.get(key, 1.0) != 1.0 for key in ("m", "mult", "mf")):
-        raise NetlistError(f"{where}: a multiplier is not folded")
-    return top, bottom, model, params["w"], params["l"]
-
-
 def merge(text):
     """Return the folded netlist; raise NetlistError on any line not understood."""
-    header, devices, order, passive, mims, footer = [], {}, [], [], [], []
+    header, devices, order, passive, footer = [], {}, [], [], []
     diffusion = {}
     subckt = None
     for where_number, line in join_lines(text):
@@ -112,8 +92,6 @@ def merge(text):
             footer.append(line)
         elif subckt is None or footer:
             raise NetlistError(f"{where}: outside the subcircuit: {line!r}")
-        elif head.startswith("x") and len(fields) > 3 and MIM.match(fields[3]):
-            mims.append(parse_mim(fields, where))
         elif head.startswith("x") or head.startswith("m"):
             (drain, gate, source, body), model, params = parse_device(fields, where)
             kind = polarity(model, where)
@@ -159,9 +137,6 @@ def merge(text):
             f"XM{index} {drain} {gate} {source} {body} {key[0]} "
             f"w={device['w']:.6g} l={key[3]:.6g} nf={device['nf']} "
             f"ad={sizes[0]:.6g} as={sizes[2]:.6g} pd={sizes[1]:.6g} ps={sizes[3]:.6g}")
-    out += [f"XC{index} {top} {bottom} {model} w={w:.6g} l={l:.6g}"
-            for index, (model, top, bottom, w, l) in enumerate(sorted(
-                (model, top, bottom, w, l) for top, bottom, model, w, l in mims))]
     out += [f"C{index} {a} {b} {value}" for index, (a, b, value) in enumerate(capacitors)]
     out += footer
     return "\n".join(out) + "\n"

@@ -6,18 +6,18 @@
 # ---------------------------------------------------------------------------
 # Sizes (ip/lna.spice, ip/mixer_active.spice, ip/mixer_passive.spice)
 # ---------------------------------------------------------------------------
-set lna_w         180
-set lna_l         0.35
-set lna_nf        36
+set lna_w         300
+set lna_l         0.3
+set lna_nf        60
 set lna_dummies   2
 
 set active_w      64
 set active_l      0.15
 set active_nf     8
 
-set passive_w     96
+set passive_w     208
 set passive_l     0.15
-set passive_nf    12
+set passive_nf    26
 
 # Gate of the passive switch of path k, bb<k> gated by lo_p<k+4>
 set passive_lo    {4 5 6 7 0 1 2 3}

@@ -26,17 +26,14 @@ BENCHES = {
     "bb_load_rc":     ["r_load_ohm", "c_path_pf", "c_common_pf", "rc_ns", "pole_mhz", "c_bypass_pf"],
     "bias_dac_codes": ["idac_code0_ma", "idac_code8_ma", "idac_code15_ma", "step_min_ua", "step_max_ua",
                        "dnl_lsb", "monotonic", "rout_kohm"],
-    "lo_buffer_power": ["power_mw", "power_input_mw", "power_3p_mw", "power_4p_mw", "power_active_mw",
-                        "gate_low_drift_mv"],
+    "lo_buffer_power": ["power_mw", "power_input_mw", "power_3p_mw", "power_4p_mw", "power_active_mw"],
 }
 
 # Through the sign-off tool, on the drawn blocks' extractions
 DRAWN = {
     "lo_buffer": ["gap_ps", "float_ps", "width_passive_ps", "flat_top_ps", "width_active_ps", "lag_ps",
-                  "overlap_active_ps", "rise_ps", "fall_ps", "power_mw", "gate_low_v", "gate_high_v", "gate_k",
-                  "gate_low_drift_mv"],
-    "lo_timing": ["gap_ps", "overlap_active_ps", "float_ps", "lag_min_ps", "lag_max_ps", "gate_low_v", "gate_high_v",
-                  "gate_k", "gate_low_drift_mv"],
+                  "overlap_active_ps", "rise_ps", "fall_ps", "power_mw"],
+    "lo_timing": ["gap_ps", "overlap_active_ps", "float_ps", "lag_min_ps", "lag_max_ps"],
     "rx":        ["code", "cg_db", "s11_db", "zin_re_ohm", "zin_im_ohm", "gmrs", "gmrs_untrimmed", "power_mw",
                   "current_error_pct", "cg_drift_db", "s11_drift_db"],
 }

@@ -80,35 +80,6 @@ def test_inverter_output_keeps_each_diffusion_type():
     assert pmos["as"] == pytest.approx(2.4)
 
 
-def test_mim_keeps_plates_and_sizes():
-    merged = merge_fingers.merge((CASES / "fingers_mim.spice").read_text())
-    lines = merged.splitlines()
-    assert "XC0 top mid sky130_fd_pr__cap_mim_m3_1 w=38 l=10.5" in lines
-    assert "XC1 mid top sky130_fd_pr__cap_mim_m3_2 w=6 l=4" in lines
-    assert "C0 mid top 35.2f" in lines
-    assert devices(merged)[("mid", "g", "top", "vss", 0.15)]["w"] == pytest.approx(2.0)
-
-
-def test_mim_order_does_not_matter():
-    lines = (CASES / "fingers_mim.spice").read_text().splitlines()
-    start, end = lines.index(".subckt cell top mid g vss") + 1, lines.index(".ends")
-    shuffled = lines[:start] + list(reversed(lines[start:end])) + lines[end:]
-    assert merge_fingers.merge("\n".join(shuffled)) == merge_fingers.merge("\n".join(lines))
-
-
-@pytest.mark.parametrize("mim, message", [
-    ("X1 top mid sky130_fd_pr__cap_mim_m3_1 l=10.5", "missing w"),
-    ("X1 top mid sky130_fd_pr__cap_mim_m3_1 l=10.5 w=3x8", "not a number"),
-    ("X1 top mid sky130_fd_pr__cap_mim_m3_1 l=10.5 w=38 m=2", "multiplier"),
-    ("X1 top mid sky130_fd_pr__cap_mim_m3_1 l=10.5 w38", "not a parameter"),
-])
-def test_garbled_mim_fails(mim, message):
-    text = (CASES / "fingers_mim.spice").read_text().replace(
-        "X1 top mid sky130_fd_pr__cap_mim_m3_1 l=10.5 w=38", mim)
-    with pytest.raises(merge_fingers.NetlistError, match=message):
-        merge_fingers.merge(text)
-
-
 def test_model_of_unknown_polarity_fails():
     text = ".subckt cell a b\nX0 a g b b sky130_fd_pr__cap_var w=1 l=1 ad=0 as=0 pd=0 ps=0\n.ends\n"
     with pytest.raises(merge_fingers.NetlistError, match="not an nfet or a pfet"):

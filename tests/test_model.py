@@ -137,55 +137,6 @@ def test_window_resistance_by_hand():
         parts.window_figure(-1e-3, 1e-3)
 
 
-PERIOD = 1 / 403.5e6
-
-
-def _gate(lows, swing=1.5):
-    """A passive gate over len(lows) cycles: the low level of each cycle, and
-    its window from 0.1 to 0.22 of the period, whose top grows by 50 mV a cycle."""
-    time = np.linspace(0, len(lows) * PERIOD, 400 * len(lows) + 1)
-    cycle = np.minimum((time / PERIOD).astype(int), len(lows) - 1)
-    phase = time / PERIOD - cycle
-    window = (phase > 0.1) & (phase < 0.22)
-    gate = np.asarray(lows)[cycle] + np.where(window, swing + 0.05 * cycle, 0.0)
-    return time, gate
-
-
-def test_window_low_drift_of_a_rising_gate():
-    # 4 mV a cycle; the window and the edges of the cycle stay out of the mean
-    time, gate = _gate([0.600, 0.604, 0.608, 0.612, 0.616, 0.620])
-    assert parts.low_drift(time, gate, PERIOD, 6) == pytest.approx(4e-3, abs=1e-6)
-    time, gate = _gate([0.620, 0.612, 0.604, 0.596])
-    assert parts.low_drift(time, gate, PERIOD, 4) == pytest.approx(-8e-3, abs=1e-6)
-
-
-def test_window_low_drift_reads_the_last_two_cycles():
-    time, gate = _gate([0.500, 0.600, 0.640, 0.641])
-    assert parts.low_drift(time, gate, PERIOD, 4) == pytest.approx(1e-3, abs=1e-6)
-    assert parts.low_drift(time, gate, PERIOD, 3) == pytest.approx(40e-3, abs=1e-6)
-
-
-def test_window_low_drift_fails_on_a_short_or_garbled_record():
-    time, gate = _gate([0.6, 0.6, 0.6])
-    with pytest.raises(MeasurementError):
-        parts.low_drift(time, gate, PERIOD, 4)
-    gate[len(gate) // 2] = float("nan")
-    with pytest.raises(MeasurementError):
-        parts.low_drift(time, gate, PERIOD, 3)
-
-
-@pytest.mark.parametrize("drifts, worst", [([1e-3, -2e-3], -2e-3), ([-2e-3, 1e-3], -2e-3),
-                                           ([2.5e-3, 0.5e-3], 2.5e-3), ([0.5e-3, 2.5e-3], 2.5e-3)])
-def test_window_settled_gives_the_largest_drift(drifts, worst):
-    assert parts.window_settled(drifts) == worst
-
-
-@pytest.mark.parametrize("drifts", [[1e-3, -4e-3], [-4e-3, 1e-3], [3.5e-3, 0.0], [0.0, float("nan")], []])
-def test_window_settled_rejects_an_unsettled_gate(drifts):
-    with pytest.raises(MeasurementError):
-        parts.window_settled(drifts)
-
-
 def test_model_run_needs_the_compiled_model(tmp_path):
     with pytest.raises(MeasurementError):
         model.deck(dict(rs=50.0), 27, tmp_path / "none.osdi")

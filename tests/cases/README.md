@@ -12,6 +12,3 @@ their generators are kept here.
 | fingers.spice | written by hand in the form of Magic's ext2spice output: fingers on the same nets, swapped, on another gate and of another length |
 | fingers_garbled.spice | fingers.spice with one size that is not a number |
 | fingers_inverter.spice | written by hand in the same form: an inverter whose output node has both N and P diffusion |
-| fingers_mim.spice | written by hand in the same form: one finger and two stacked MIM capacitors of unequal w and l |
-| stress_switch.txt | written by hand: a short record of one switch's terminals with a known worst pair and a gate-to-body excursion while the channel is off |
-| stress_garbled.txt | stress_switch.txt with one row cut short |
