@@ -634,7 +634,10 @@ The present design at the same two lowest levels gives +4.0 dBm with a slope of
 A channel-referred drive of the passive gates, meant to win this back, was
 built but is not in the receiver. Its sixth sizing, drawn, gave +4.3 dBm at
 ss_cold at the same two levels (slope 3.07 dB/dB), so the lower switch
-resistance alone does not restore the IIP3 (failures, section 7).
+resistance alone does not restore the IIP3. The seventh, with the LNA at
+1.69 mA, gave +15.1 dBm at ss_cold from -22 and -16 dBm (slope 2.78 dB/dB),
+and at tt +19.3 and +17.6 dBm per level at -16 and -10 dBm with no cubic pair,
+but took 13.65 mW at tt (failures, section 7).
 
 12. Open items
 ==============
@@ -659,10 +662,11 @@ transistor IIP3             Lower after the power sizing: +12.5 dBm at tt (+21.9
                             limit (section 11).
 passive drive               The channel-referred drive of the passive gates, which would
                             free the LNA's bias for linearity, is built and drawn but not in
-                            the receiver. Six sizings and window timings are recorded; the
-                            sixth, drawn, improves S11 at every corner run but fails
-                            model_agreement at ss_cold (1.22 dB), takes 12.78 mW at tt and
-                            gives +4.3 dBm of IIP3 at ss_cold (failures, section 7).
+                            the receiver. Eight sizings and window timings are recorded.
+                            The seventh, drawn, with the LNA at 1.69 mA, gives +15.1 dBm of
+                            IIP3 at ss_cold and the best match so far, but takes 13.65 mW at
+                            tt and fails model_agreement at ss_cold (1.19 dB); trimmed to
+                            12.17 mW it loses the match at ss_cold (failures, section 7).
 device stress               Not built in this receiver. On the drawn drives the boosted
                             devices keep 0.19 V inside vdd_lo, and the capacitor's driver
                             is kicked 73 to 120 mV past the rails, as is every CMOS stage

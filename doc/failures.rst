@@ -552,12 +552,14 @@ bbcm to bbcm + k vdd_lo, with k of 0.79 to 0.84 over the corners, up to 2.2 V.
 The buffer was drawn again with its capacitor, refresh device and keeper (DRC
 clean in KLayout and Magic, LVS match, 46.3 x 14.1 um), and the block benches,
 the LO-window bench and a device-stress bench were rewritten for it. The work is
-kept in commit 7b4a6ba, attempt 4 in commit d3381be and attempt 6 in commit
-146c9bb, and none is in the present receiver: attempts 1 to 3 did not settle at
+kept in commit 7b4a6ba, attempt 4 in commit d3381be and attempts 6 to 8 in
+commits 146c9bb, 697fc5f and 4b9aefc, and none is in the present receiver: attempts 1 to 3 did not settle at
 every corner within the 300-cycle runs, attempts 4 and 5 lost the match at the
 ss_hot crossing once the buffer was drawn, and attempt 6 keeps the match but
-fails model_agreement at ss_cold and the power budget. The table gives the
-attempts.
+fails model_agreement at ss_cold and the power budget. Attempt 7 spends the
+drive on the LNA's current and meets the IIP3 budget at ss_cold, but not the
+power budget or model_agreement, and attempt 8, trimmed to the power budget,
+loses the match at ss_cold. The table gives the attempts.
 Receiver figures of attempts 0 to 3 come from `signoff sim ... rx --samples 0` with the buffer from
 its schematic and rf_core drawn again at the attempt's sizes and extracted; the
 ss_hot column is the crossing of sweeps/crossings.toml. Power is the whole IP
@@ -631,6 +633,23 @@ the gate's low level still moved 6 mV a cycle at ss_hot after 21.
      - gap 8.1 ps, float 52 ps
      - with the NAND at 14 um: code 9, CG -3.48 dB, S11 -9.57 dB; gap
        37.9 ps, float 111 ps (25.0 and 95 ps at 16 um); gap 5.4 ps at ff_cold
+   * - 7. As 6 with the LNA at 180/0.35 um and the DAC from 1.422 mA, 1.69 mA
+       at code 8 (commit 697fc5f)
+     - code 8, CG -2.37 dB, S11 -18.35 dB, 13.65 mW (3.08 mW core, 10.57 mW
+       LO); two-tone with no cubic pair, +19.3 and +17.6 dBm per level at
+       -16 and -10 dBm (slope 3.57)
+     - code 10, CG -2.92 dB, S11 -12.92 dB; R_sw over the window 12.2 ohm,
+       model_agreement 1.19 dB; two-tone IIP3 +15.1 dBm (-22 / -16 dBm,
+       slope 2.78)
+     - not run
+     - code 10, CG -3.15 dB, S11 -10.72 dB
+   * - 8. As 7 with 96 um switches, stage 4P 18/52 um, C_c 2 x 0.65 pF and
+       the NAND at 11 um (commit 4b9aefc)
+     - code 8, CG -3.02 dB, S11 -14.76 dB, 12.17 mW (3.08 mW core, 9.09 mW
+       LO); gap 12.1 ps, float 67 ps
+     - code 10, CG -3.56 dB, S11 -9.40 dB; gap 26.1 ps, float 98 ps
+     - gap 6.6 ps, float 56 ps
+     - not run; gap 5.7 ps at ff_cold
 
 Port left under the baseband by the boosted gates
   Cause  with the gate at up to 2.2 V a 160 um passive switch carries about
@@ -825,6 +844,39 @@ Window opened by the previous phase's end
          model at ss_cold (both); receive at tt and make two-tone at ss_cold
          at -28 and -22 dBm (14 um); stress at tt and ss_cold (16 um); the
          lo_buffer sign-off of the drawn buffer at 16 um, SIGNOFF PASS
+
+LNA current spent with the drive
+  Cause  with the drive the LNA's V_GS no longer takes the passive switch's
+         overdrive, so attempt 7 ran the LNA at 180/0.35 um and 1.69 mA at
+         code 8, as before the power sizing, with attempt 6's buffer and
+         128 um switches. It gave the best match of any design so far (S11
+         -18.35 dB at tt, -12.92 dB at ss_cold and -10.72 dB at the ss_hot
+         crossing, 1.72 dB inside the limit), conversion gain -2.37 dB at tt
+         and -2.92 dB at ss_cold, and the two-tone at ss_cold judged
+         +15.1 dBm from -22 and -16 dBm (slope 2.78), over the +10 dBm
+         budget and 11 dB over the present design. At tt no pair of levels
+         is cubic: -16 and -10 dBm give +19.3 and +17.6 dBm per level with
+         a slope of 3.57, the -28 dBm product lies 19 dB over its image
+         (20 dB needed) and the -22 dBm run stopped on a step too small, so
+         the +20 dBm budget at tt is not judged.
+         But the whole IP took 13.65 mW at tt against the 12.5 mW budget,
+         and model_agreement at ss_cold read 1.19 dB. Attempt 8 took 1.48 mW
+         of LO power back with 96 um switches and a smaller stage 4P and
+         C_c: 12.17 mW at tt, but conversion gain fell to -3.02 dB at tt and
+         S11 at ss_cold to -9.40 dB, 0.40 dB inside the limit against
+         2.26 dB now
+  Fix    none kept. The linearity that the LNA's current buys costs about
+         1.2 mW over the budget with switches wide enough for the match, and
+         the model disagrees at ss_cold with either sizing, since it has no
+         floating time. The model's floating time comes first, then the
+         power
+  Run    rx at tt, ss_cold and the ss_hot crossing and model at ss_cold
+         (attempt 7); make two-tone at tt and at ss_cold, two levels a run
+         (-28 and -22, -16 and -10 dBm) with the same trimmed code and pilot
+         gain in each, so the -22 / -16 dBm pair at ss_cold joins two runs,
+         and the -28 dBm product at ss_cold moved 0.55 dB between its
+         windows and is not used; rx at tt and ss_cold and lo_timing at tt,
+         ss_cold, ff_hot and ff_cold (attempt 8)
 
 Miller kicks at the capacitor's driver
   Cause  on attempt 4 the stress bench (whole receiver, drawn buffer) gave

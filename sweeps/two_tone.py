@@ -41,7 +41,7 @@ def figures(path):
 
 
 def table(rows, columns):
-    widths = [max(len(column), *(len(row[index]) for row in rows)) for index, column in enumerate(columns)]
+    widths = [max([len(column)] + [len(row[index]) for row in rows]) for index, column in enumerate(columns)]
     lines = ["  ".join(column.rjust(width) for column, width in zip(columns, widths))]
     lines += ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in rows]
     return "\n".join(lines)

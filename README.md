@@ -295,9 +295,16 @@ every corner run (-12.80 dB at ss_cold, -9.57 dB at the ss_hot crossing) and
 lowered R_sw over the window at ss_cold from 17.35 to 12.3 ohm, but its float
 at ss_cold grew from 73 to 89 ps, model_agreement at ss_cold read 1.22 dB
 against its 1 dB limit, the whole IP took 12.78 mW at tt, and the two-tone at
-ss_cold gave +4.3 dBm, only 0.5 dB over the present design
-(doc/failures.rst, section 7). The drive stays in the repository's history
-(commits 7b4a6ba, d3381be and 146c9bb) and in signoff/pending.
+ss_cold gave +4.3 dBm, only 0.5 dB over the present design. A seventh spent
+the drive on the LNA's current instead (180/0.35 um at 1.69 mA): the two-tone
+at ss_cold judged +15.1 dBm from -22 and -16 dBm, at tt no pair of levels was cubic
+(+19.3 and +17.6 dBm per level at -16 and -10 dBm), and S11 at
+the ss_hot crossing read -10.72 dB, but the whole IP took 13.65 mW at tt and
+model_agreement at ss_cold read 1.19 dB, since the model has no floating time.
+An eighth, trimmed to 12.17 mW with 96 um switches, lost the match at ss_cold
+(-9.40 dB) (doc/failures.rst, section 7). The drive stays in the repository's
+history (commits 7b4a6ba, d3381be, 146c9bb, 697fc5f and 4b9aefc) and in
+signoff/pending.
 
 ### Area
 
