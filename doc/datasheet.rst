@@ -673,8 +673,10 @@ device stress               Not built in this receiver. On the drawn drives the 
                             whose output rests at a rail (failures, section 7).
 model linearity             iip3_oob counts the LNA's cubic term only and reads 4 to 9 dB
                             above the transistors (section 11).
-model agreement margin      0.83 dB at ss_cold against the 1 dB limit, 0.2 dB more than
-                            before the power sizing, with the cause not isolated.
+model agreement margin      0.86 dB at ss_cold against the 1 dB limit, 0.2 dB more than
+                            before the power sizing, with the cause not isolated. The
+                            model has no floating time, and the drives with longer floats
+                            read 1.19 to 1.49 dB there (failures, section 7).
 LO leakage at f_LO          -68.2 dBm into the source at tt against the -57 dBm of
                             lo_leakage, known to a few dB only (section 8.3).
 crossings                   The stability and start-up benches were not run at the crossings.
@@ -682,7 +684,7 @@ mismatch                    The 30-seed run of the receiver was not repeated aft
                             sizing (section 6).
 standby                     No standby state is built, so the wake-up from a held or a leaked
                             state is not shown.
-CI time                     91.5 CPU minutes and 21 minutes on this machine (README, section
-                            3). A host two to three times slower would exceed the aim of 30
-                            minutes.
+CI time                     83.8 CPU minutes and 15 minutes on this machine (README, section
+                            3). A host two to three times slower would take 30 to 45
+                            minutes, about the aim of 30 minutes or over it.
 ==========================  ==================================================================

@@ -338,7 +338,11 @@ split baseband capacitors and their bottom-plate loads. It took 14 minutes
 with SIGNOFF OPEN on signoff/anser.toml (noise_figure and lo8_leakage) and
 SIGNOFF PASS on signoff/lo_buffer.toml and signoff/rf_core.toml. Runs of the
 same split without the bottom plates took 16 minutes 34 s and 92.6 CPU minutes
-(5337ab2) and 17 minutes 34 s and 99.6 CPU minutes (8386008).
+(5337ab2) and 17 minutes 34 s and 99.6 CPU minutes (8386008). A clean-clone
+run at 888a022, after the drive attempts 6 to 8 were recorded and the receiver
+returned to the same circuit, gave the same figures to the printed digit and
+the same verdicts in 14 minutes 55 s and 83.8 CPU minutes (user and system), while
+no other run was active.
 A clean-clone run at 86a7048, after noise_figure's attempt records and the
 two-tone levels, gave the same figures to the printed digit and the same
 verdicts, with noise_figure now read as unmet and out of reach, in 15 minutes
