@@ -665,8 +665,9 @@ passive drive               The channel-referred drive of the passive gates, whi
                             the receiver. Eight sizings and window timings are recorded.
                             The seventh, drawn, with the LNA at 1.69 mA, gives +15.1 dBm of
                             IIP3 at ss_cold and the best match so far, but takes 13.65 mW at
-                            tt and fails model_agreement at ss_cold (1.19 dB); trimmed to
-                            12.17 mW it loses the match at ss_cold (failures, section 7).
+                            tt, fails model_agreement at ss_cold (1.19 dB) and leaves a
+                            passive gap of 0.07 ps at ff_hot; trimmed to 12.17 mW it loses
+                            the match at ss_cold (failures, section 7).
 device stress               Not built in this receiver. On the drawn drives the boosted
                             devices keep 0.19 V inside vdd_lo, and the capacitor's driver
                             is kicked 73 to 120 mV past the rails, as is every CMOS stage

@@ -636,12 +636,13 @@ the gate's low level still moved 6 mV a cycle at ss_hot after 21.
    * - 7. As 6 with the LNA at 180/0.35 um and the DAC from 1.422 mA, 1.69 mA
        at code 8 (commit 697fc5f)
      - code 8, CG -2.37 dB, S11 -18.35 dB, 13.65 mW (3.08 mW core, 10.57 mW
-       LO); two-tone with no cubic pair, +19.3 and +17.6 dBm per level at
-       -16 and -10 dBm (slope 3.57)
-     - code 10, CG -2.92 dB, S11 -12.92 dB; R_sw over the window 12.2 ohm,
-       model_agreement 1.19 dB; two-tone IIP3 +15.1 dBm (-22 / -16 dBm,
-       slope 2.78)
-     - not run
+       LO); gap 4.6 ps, float 56 ps; model_agreement 0.74 dB; two-tone with
+       no cubic pair, +19.3 and +17.6 dBm per level at -16 and -10 dBm
+       (slope 3.57)
+     - code 10, CG -2.92 dB, S11 -12.92 dB; gap 14.5 ps, float 81 ps; R_sw
+       over the window 12.2 ohm, model_agreement 1.19 dB; two-tone IIP3
+       +15.1 dBm (-22 / -16 dBm, slope 2.78)
+     - gap 0.07 ps, under the 3 ps row; float 46 ps; model_agreement 0.57 dB
      - code 10, CG -3.15 dB, S11 -10.72 dB
    * - 8. As 7 with 96 um switches, stage 4P 18/52 um, C_c 2 x 0.65 pF and
        the NAND at 11 um (commit 4b9aefc)
@@ -860,20 +861,26 @@ LNA current spent with the drive
          (20 dB needed) and the -22 dBm run stopped on a step too small, so
          the +20 dBm budget at tt is not judged.
          But the whole IP took 13.65 mW at tt against the 12.5 mW budget,
-         and model_agreement at ss_cold read 1.19 dB. Attempt 8 took 1.48 mW
-         of LO power back with 96 um switches and a smaller stage 4P and
-         C_c: 12.17 mW at tt, but conversion gain fell to -3.02 dB at tt and
-         S11 at ss_cold to -9.40 dB, 0.40 dB inside the limit against
-         2.26 dB now
+         model_agreement at ss_cold read 1.19 dB, and the higher channel
+         level of the 1.7 mA LNA (the gate's low level 0.70 V at tt against
+         0.63 V) closed the passive gap at ff_hot to 0.07 ps, under the 3 ps
+         row, so the NAND would have to be narrower and the floats longer.
+         The model agrees within 0.74 and 0.57 dB at tt and ff_hot, where the
+         float is 56 and 46 ps, and not at ss_cold, where it is 81 ps, which
+         points at the floating time that the model leaves out. Attempt 8
+         took 1.48 mW of LO power back with 96 um switches and a smaller
+         stage 4P and C_c: 12.17 mW at tt, but conversion gain fell to
+         -3.02 dB at tt and S11 at ss_cold to -9.40 dB, 0.40 dB inside the
+         limit against 2.26 dB now
   Fix    none kept. The linearity that the LNA's current buys costs about
          1.2 mW over the budget with switches wide enough for the match, and
-         the model disagrees at ss_cold with either sizing, since it has no
-         floating time. The model's floating time comes first, then the
-         power
-  Run    rx at tt, ss_cold and the ss_hot crossing and model at ss_cold
-         (attempt 7); make two-tone at tt and at ss_cold, two levels a run
-         (-28 and -22, -16 and -10 dBm) with the same trimmed code and pilot
-         gain in each, so the -22 / -16 dBm pair at ss_cold joins two runs,
+         the model disagrees at ss_cold. The model's floating time comes
+         first, then the power and the gap
+  Run    rx at tt, ss_cold and the ss_hot crossing, model and lo_timing at
+         tt, ss_cold and ff_hot (attempt 7); make two-tone at tt and at
+         ss_cold, two levels a run (-28 and -22, -16 and -10 dBm) with the
+         same trimmed code and pilot gain in each, so the -22 / -16 dBm pair
+         at ss_cold joins two runs,
          and the -28 dBm product at ss_cold moved 0.55 dB between its
          windows and is not used; rx at tt and ss_cold and lo_timing at tt,
          ss_cold, ff_hot and ff_cold (attempt 8)

@@ -300,7 +300,9 @@ the drive on the LNA's current instead (180/0.35 um at 1.69 mA): the two-tone
 at ss_cold judged +15.1 dBm from -22 and -16 dBm, at tt no pair of levels was cubic
 (+19.3 and +17.6 dBm per level at -16 and -10 dBm), and S11 at
 the ss_hot crossing read -10.72 dB, but the whole IP took 13.65 mW at tt and
-model_agreement at ss_cold read 1.19 dB, since the model has no floating time.
+model_agreement at ss_cold read 1.19 dB (0.74 and 0.57 dB at tt and ff_hot,
+where its floating time is shorter), and the passive gap at ff_hot closed to
+0.07 ps.
 An eighth, trimmed to 12.17 mW with 96 um switches, lost the match at ss_cold
 (-9.40 dB) (doc/failures.rst, section 7). The drive stays in the repository's
 history (commits 7b4a6ba, d3381be, 146c9bb, 697fc5f and 4b9aefc) and in
