@@ -685,7 +685,7 @@ mismatch                    The 30-seed run of the receiver was not repeated aft
                             sizing (section 6).
 standby                     No standby state is built, so the wake-up from a held or a leaked
                             state is not shown.
-CI time                     83.8 CPU minutes and 15 minutes on this machine (README, section
-                            3). A host two to three times slower would take 30 to 45
+CI time                     83.8 CPU minutes and 15 minutes on this machine, clean-clone run
+                            at 888a022 (README, section 3). A host two to three times slower would take 30 to 45
                             minutes, about the aim of 30 minutes or over it.
 ==========================  ==================================================================

@@ -564,9 +564,9 @@ Receiver figures of attempts 0 to 3 come from `signoff sim ... rx --samples 0` w
 its schematic and rf_core drawn again at the attempt's sizes and extracted; the
 ss_hot column is the crossing of sweeps/crossings.toml. Power is the whole IP
 with the buffer's schematic, which carries about 1.2 mW less than its extraction.
-The rows of attempts 4 to 6 are on their drawn buffers, from rx, receive,
-lo_timing and model. Attempt 6's lo_timing runs on Gear integration over 30
-cycles, since the trapezoidal rule stopped on a step too small at ff_cold and
+The rows of attempts 4 to 8 are on their drawn buffers, from rx, receive,
+lo_timing and model. The lo_timing runs of attempts 6 to 8 use Gear
+integration over 30 cycles, since the trapezoidal rule stopped on a step too small at ff_cold and
 the gate's low level still moved 6 mV a cycle at ss_hot after 21.
 
 .. list-table::
@@ -830,8 +830,8 @@ Window opened by the previous phase's end
          ss_cold and the ss_hot crossing against -16.08, -11.26 and -9.30 dB)
          and R_sw over the window at ss_cold falls to 12.3 ohm from 17.35 ohm.
          But model_agreement at ss_cold reads 1.22 dB (1.38 dB with the NAND
-         at 14 um), over its 1 dB limit, since the model has no floating
-         time; conversion gain at tt falls to -2.40 from -2.07 dB; the whole
+         at 14 um), over its 1 dB limit, and the model has no floating time
+         (attempt 7 below); conversion gain at tt falls to -2.40 from -2.07 dB; the whole
          IP takes 12.78 mW at tt against the 12.5 mW budget; and with the
          NAND at 14 um the emission at 8 f_LO is -27.7 dBm at tt against
          -31.6 dBm, and the two-tone at ss_cold gives +4.3 dBm (slope 3.07)
@@ -905,8 +905,8 @@ Miller kicks at the capacitor's driver
          so no CMOS stage driven from a finite edge holds its rail-side
          pairs exactly within vdd_lo. The present buffer's own last stage,
          which drives the gates directly, overshoots vdd_lo by 61, 73 and
-         51 mV at tt, ss_cold and ff_hot on the block bench (schematic),
-         and its input n3p by 64, 71 and 51 mV
+         51 mV at tt, ss_cold and ff_hot on the block bench (schematic,
+         commit 65bf64a), and its input n3p by 64, 71 and 51 mV
   Fix    none kept. On the block bench, stage 3P at a third of its width
          (6 um PMOS, 5 um NMOS) cut the kicks to 30 to 50 mV, but the
          time from the 0.85 V gap to the 1.4 V level grew by 20 ps at tt.

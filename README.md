@@ -290,21 +290,21 @@ fourth, with a NAND-started passive window, settled and on the buffer's
 schematic gave S11 -11.04 dB at the ss_hot crossing, but once the buffer was
 drawn it took 13.19 mW at tt and lost 0.4 to 0.5 dB of conversion gain at tt
 and ff_hot. A sixth opened each passive window on the previous phase's end,
-with the LNA kept at 1.2 mA and 128 um switches. Drawn, it improved S11 at
+with the LNA kept at 1.2 mA and 128 um switches. Drawn (with its NAND at 14 or
+16 um, as doc/failures.rst section 7 gives for each figure), it improved S11 at
 every corner run (-12.80 dB at ss_cold, -9.57 dB at the ss_hot crossing) and
 lowered R_sw over the window at ss_cold from 17.35 to 12.3 ohm, but its float
 at ss_cold grew from 73 to 89 ps, model_agreement at ss_cold read 1.22 dB
 against its 1 dB limit, the whole IP took 12.78 mW at tt, and the two-tone at
 ss_cold gave +4.3 dBm, only 0.5 dB over the present design. A seventh spent
 the drive on the LNA's current instead (180/0.35 um at 1.69 mA): the two-tone
-at ss_cold judged +15.1 dBm from -22 and -16 dBm, at tt no pair of levels was cubic
-(+19.3 and +17.6 dBm per level at -16 and -10 dBm), and S11 at
-the ss_hot crossing read -10.72 dB, but the whole IP took 13.65 mW at tt and
-model_agreement at ss_cold read 1.19 dB (0.74 and 0.57 dB at tt and ff_hot,
-where its floating time is shorter), and the passive gap at ff_hot closed to
-0.07 ps.
-An eighth, trimmed to 12.17 mW with 96 um switches, lost the match at ss_cold
-(-9.40 dB) (doc/failures.rst, section 7). The drive stays in the repository's
+at ss_cold judged +15.1 dBm from -22 and -16 dBm, at tt no pair of levels was
+cubic (+19.3 and +17.6 dBm per level at -16 and -10 dBm), and S11 at the ss_hot
+crossing read -10.72 dB. But the whole IP took 13.65 mW at tt, model_agreement
+at ss_cold read 1.19 dB (0.74 and 0.57 dB at tt and ff_hot, where its floating
+time is shorter), and the passive gap at ff_hot closed to 0.07 ps. An eighth,
+trimmed to 12.17 mW with 96 um switches, lost the match at ss_cold, where S11
+read -9.40 dB (doc/failures.rst, section 7). The drive stays in the repository's
 history (commits 7b4a6ba, d3381be, 146c9bb, 697fc5f and 4b9aefc) and in
 signoff/pending.
 
@@ -343,8 +343,9 @@ same split without the bottom plates took 16 minutes 34 s and 92.6 CPU minutes
 (5337ab2) and 17 minutes 34 s and 99.6 CPU minutes (8386008). A clean-clone
 run at 888a022, after the drive attempts 6 to 8 were recorded and the receiver
 returned to the same circuit, gave the same figures to the printed digit and
-the same verdicts in 14 minutes 55 s and 83.8 CPU minutes (user and system), while
-no other run was active.
+the same verdicts in 14 minutes 55 s and 83.8 CPU minutes (user and system),
+while no other run was active, and one at a7836ad, after further text changes,
+in 15 minutes 40 s and 87.5 CPU minutes.
 A clean-clone run at 86a7048, after noise_figure's attempt records and the
 two-tone levels, gave the same figures to the printed digit and the same
 verdicts, with noise_figure now read as unmet and out of reach, in 15 minutes
