@@ -11,6 +11,11 @@ PATHS = 8
 IREF = 20e-6
 RS = 50.0
 BBCM_VOLTS = 0.7
+CODES = range(16)
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+TRIM_FLO_MHZ = 403.5
+TRIM_CONDITIONS = f".temp {TRIM_TEMP}\n.param vdd = {TRIM_VDD}\n.param flo_mhz = {TRIM_FLO_MHZ}"
 
 
 def core(name, rf, bb, source, active=(0,), passive=()):
@@ -81,3 +86,13 @@ def gm_rs_by_code(currents, gate, drain, codes):
     slope = np.gradient(drain, gate)
     return {code: float(np.interp(trim.crossing(gate, drain, currents[f"idac{code}"]), gate, slope)) * RS
             for code in codes}
+
+
+def search(folder, header, netlist):
+    """The trim at header's process under the trim's supply, temperature and LO:
+    the code whose gm*Rs is nearest 1, the gm*Rs table by code, the DAC currents
+    and the table's scale on the block figures."""
+    currents, gate, drain = sweep(folder, "trim", f'.include "{header}"', f'.include "{netlist}"', CODES, TRIM_VDD,
+                                  TRIM_CONDITIONS)
+    table = gm_rs_by_code(currents, gate, drain, CODES)
+    return trim.nearest_code(table), table, currents, 1.0

@@ -11,9 +11,6 @@ from anser.blocks import core
 from anser.noise import BOLTZMANN
 from anser.waveform import MeasurementError, read_table
 
-CODES      = range(16)
-TRIM_VDD   = 1.8
-TRIM_TEMP  = 27
 PATHS      = 8
 FIF        = 100e3
 RL_NOMINAL = 179.0
@@ -33,13 +30,11 @@ CUBIC_ORDER = 5
 # ---------------------------------------------------------------------------
 
 
-def trimmed(folder, trim_header, corner_header, cells, vdd, trim_conditions=""):
-    """Code nearest gm*Rs = 1 from the block runs at the trim conditions, and the
-    DAC current and gate level at that code at the corner."""
-    currents, gate, drain = blocks.sweep(folder, "trim", trim_header, cells, CODES, TRIM_VDD, trim_conditions)
-    table = blocks.gm_rs_by_code(currents, gate, drain, CODES)
-    code = trim.nearest_code(table)
-    currents, gate, drain = blocks.sweep(folder, "corner", corner_header, cells, [code], vdd)
+def trimmed(folder, header, netlist, vdd):
+    """The trim's code, and the DAC current and gate level at that code under
+    header's own conditions."""
+    code, table, _, _ = blocks.search(folder, header, netlist)
+    currents, gate, drain = blocks.sweep(folder, "corner", f'.include "{header}"', f'.include "{netlist}"', [code], vdd)
     idac = currents[f"idac{code}"]
     return code, table, idac, trim.crossing(gate, drain, idac)
 

@@ -20,14 +20,14 @@ GATE = "v(xdut.rf)"
 COLUMNS = ["time", "v(src)", "v(rf_in)", GATE, *[f"v(bb{k})" for k in range(PATHS)], "i(vlna)", "i(vdd)", "i(vlo)"]
 
 
-def deck(bench, header, netlist, code):
+def deck(bench, header, netlist, code, conditions=""):
     """The receive testbench (a deck file) at this code, with the corner's header
-    after its own defaults, since the last .param wins."""
+    and then conditions after its own defaults, since the last .param wins."""
     bench = Path(bench)
     text = bench.read_text()
     text = re.sub(r"(?m)^\.include\s+(\S+)\s*$", lambda match: f'.include "{(bench.parent / match[1]).resolve()}"', text)
     text = re.sub(r"(?m)^\.end\s*$", "", text)
-    corner = f'.include "{netlist}"\n.include "{header}"\n.param code = {code}\n'
+    corner = f'.include "{netlist}"\n.include "{header}"\n{conditions}\n.param code = {code}\n'
     if ".control" not in text:
         raise MeasurementError(f"{bench} has no control section")
     return text.replace(".control", corner + ".control", 1) + ".end\n"

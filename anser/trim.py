@@ -23,6 +23,28 @@ def nearest_code(table):
     return best[1]
 
 
+def nearest_margin(table, code):
+    """Distance from 1 of the nearer neighbour's gm*Rs less that of the code's own,
+    from a table of gm*Rs by code. It is negative exactly when a neighbour is
+    nearer 1."""
+    if code not in table:
+        raise MeasurementError(f"code {code} is not in the gm*Rs table")
+    neighbours = [other for other in (code - 1, code + 1) if other in table]
+    if not neighbours:
+        raise MeasurementError(f"code {code} has no neighbour in the gm*Rs table")
+
+    distance = {}
+    for each in (code, *neighbours):
+        try:
+            value = float(table[each])
+        except (TypeError, ValueError):
+            raise MeasurementError(f"code {each}: gm*Rs {table[each]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"code {each}: gm*Rs is not finite")
+        distance[each] = abs(value - 1.0)
+    return min(distance[other] for other in neighbours) - distance[code]
+
+
 def crossing(x, y, level):
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)

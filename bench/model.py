@@ -25,8 +25,7 @@ def main():
         corner_header, cells = f'.include "{header}"', f'.include "{netlist}"'
 
         # Trimmed code and its operating point, as rx finds them
-        nominal = f".temp {parts.TRIM_TEMP}\n.param vdd = {parts.TRIM_VDD}"
-        code, _, idac, bias = parts.trimmed(folder, corner_header, corner_header, cells, vdd, nominal)
+        code, _, idac, bias = parts.trimmed(folder, header, netlist, vdd)
 
         # Parameters from the block runs, then the model
         found = parts.measure(folder, corner_header, cells, vdd, temp, code, idac, bias, freq)

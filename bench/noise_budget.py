@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,10 +26,6 @@ CORNERS = {
     "ss_cold": dict(process="ss", vdd=1.62, temp=-20, res="high", cap="high"),
     "ff_hot":  dict(process="ff", vdd=1.98, temp=85,  res="low",  cap="low"),
 }
-
-# trim search, as in the rx testbench
-TRIM_VDD    = parts.TRIM_VDD
-TRIM_TEMP   = parts.TRIM_TEMP
 
 # equivalent
 RS          = blocks.RS
@@ -69,10 +66,11 @@ def measure(corner, cells, folder):
     settings = CORNERS[corner]
     vdd, temp = settings["vdd"], settings["temp"]
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    (folder / "header.spice").write_text(header(corner, vdd, temp))
+    (folder / "cells.spice").write_text(cells)
 
-    code, table, idac, bias = parts.trimmed(folder, header(corner, TRIM_VDD, TRIM_TEMP), header(corner, vdd, temp),
-                                            cells, vdd)
+    code, table, idac, bias = parts.trimmed(folder, (folder / "header.spice").resolve(),
+                                            (folder / "cells.spice").resolve(), vdd)
     figures = parts.measure(folder, header(corner, vdd, temp), cells, vdd, temp, code, idac, bias, FLO)
     return figures | dict(code=code, gmrs_block=table[code])
 
@@ -184,6 +182,12 @@ def main():
         if unknown:
             raise MeasurementError(f"unknown corner {', '.join(unknown)}")
         cells = netlist(arguments.core, arguments.buffer)
+
+        # ngspice start-up file for every run folder, the trim's own among them
+        out = Path(arguments.out).resolve()
+        out.mkdir(parents=True, exist_ok=True)
+        (out / ".spiceinit").write_text(kit.SPICEINIT)
+        os.environ["SPICE_USERINIT_DIR"] = str(out)
 
         def run(name):
             figures = measure(name, cells, Path(arguments.out) / name)

@@ -10,15 +10,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from anser import blocks, ngspice, parts, receiver, trim
+from anser import blocks, ngspice, receiver
 from anser.environment import corner
 from anser.waveform import MeasurementError
 
-CODES = range(16)
 MID_CODE = 8
 IREF = blocks.IREF
-TRIM_VDD = parts.TRIM_VDD
-TRIM_TEMP = parts.TRIM_TEMP
 
 
 def main():
@@ -27,15 +24,12 @@ def main():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
         # Trim at the corner's process, 1.8 V and 27 C
-        cells = f'.include "{netlist}"'
-        nominal = f".temp {TRIM_TEMP}\n.param vdd = {TRIM_VDD}"
-        currents, gate, drain = blocks.sweep(folder, "trim", f'.include "{header}"', cells, CODES, TRIM_VDD, nominal)
-        table = blocks.gm_rs_by_code(currents, gate, drain, CODES)
-        code = trim.nearest_code(table)
+        code, table, currents, scale = blocks.search(folder, header, netlist)
 
-        # Spread before trim, at the corner itself
+        # Spread before trim, at the corner itself, on the trim's scale
+        cells = f'.include "{netlist}"'
         spread = blocks.sweep(folder, "corner", f'.include "{header}"', cells, [MID_CODE], vdd)
-        untrimmed = blocks.gm_rs_by_code(*spread, [MID_CODE])
+        untrimmed = blocks.gm_rs_by_code(*spread, [MID_CODE])[MID_CODE] * scale
 
         ngspice.run(receiver.deck(ROOT / "bench" / "receive.sp", header, netlist, code), folder, "receiver")
         figures = receiver.analyse(folder / "receive_0.txt", folder / "receive_180.txt", freq, vdd, receiver.CYCLES, IREF)
@@ -46,10 +40,11 @@ def main():
     print(f"code = {code}")
     for name in ("cg_db", "s11_db", "zin_phase_deg", "gmrs"):
         print(f"{name} = {figures[name]:.6g}")
-    print(f"gmrs_untrimmed = {untrimmed[MID_CODE]:.6g}")
+    print(f"gmrs_untrimmed = {untrimmed:.6g}")
     for name in ("power_mw", "power_core_mw", "power_lo_mw"):
         print(f"{name} = {figures[name]:.6g}")
-    print(f"gmrs_block = {table[code]:.6g}")
+    print(f"gmrs_trim = {table[code]:.6g}")
+    print(f"trim_scale = {scale:.6g}")
     print(f"idac_trim_ma = {currents[f'idac{code}'] * 1e3:.6g}")
     for name in ("zin_re_ohm", "zin_im_ohm", "ilna_ma", "idac_ma", "current_error_pct", "cg_drift_db", "s11_drift_db"):
         print(f"{name} = {figures[name]:.6g}")

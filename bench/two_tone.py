@@ -60,11 +60,9 @@ def main():
     try:
         folder, freq, vdd = corner()
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner_header, cells = f'.include "{header}"', f'.include "{netlist}"'
 
         # Trimmed code, as rx finds it
-        nominal = f".temp {parts.TRIM_TEMP}\n.param vdd = {parts.TRIM_VDD}"
-        code, _, idac, _ = parts.trimmed(folder, corner_header, corner_header, cells, vdd, nominal)
+        code, _, idac, _ = parts.trimmed(folder, header, netlist, vdd)
 
         # Highest level first, since it takes longest, and the pilot last
         jobs = [(label(level), two_tone.deck(BENCH, header, netlist, code, level, args.reltol), folder / label(level))

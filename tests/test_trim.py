@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from anser.trim import crossing, nearest_code
+from anser.trim import crossing, nearest_code, nearest_margin
 from anser.waveform import MeasurementError
 
 
@@ -25,6 +25,40 @@ def test_nearest_code_rejects_bad_table():
         nearest_code({})
     with pytest.raises(MeasurementError):
         nearest_code({7: 0.98, 8: float("nan")})
+
+
+def test_nearest_margin_known_answer():
+    table = {7: 0.93, 8: 0.956, 9: 0.97}
+    assert nearest_margin(table, 8) == pytest.approx(0.03 - 0.044)
+
+
+@pytest.mark.parametrize("table, code, margin", [
+    ({7: 0.99, 8: 0.95, 9: 0.80}, 8, 0.01 - 0.05),
+    ({7: 0.80, 8: 0.95, 9: 0.99}, 8, 0.01 - 0.05),
+    ({7: 0.90, 8: 1.01, 9: 1.08}, 8, 0.08 - 0.01),
+    ({7: 0.94, 8: 1.01, 9: 1.10}, 8, 0.06 - 0.01),
+])
+def test_nearest_margin_either_neighbour(table, code, margin):
+    assert nearest_margin(table, code) == pytest.approx(margin)
+
+
+def test_nearest_margin_end_code():
+    assert nearest_margin({0: 0.97, 1: 1.02}, 0) == pytest.approx(0.02 - 0.03)
+    assert nearest_margin({14: 0.97, 15: 0.99}, 15) == pytest.approx(0.03 - 0.01)
+
+
+@pytest.mark.parametrize("table, code", [
+    ({7: 0.95, 9: 1.05},              8),
+    ({8: 0.95},                       8),
+    ({6: 0.90, 8: 0.95, 10: 1.05},    8),
+    ({7: 0.95, 8: float("nan")},      8),
+    ({7: float("inf"), 8: 0.95},      8),
+    ({8: 0.95, 9: None},              8),
+    ({8: "0.95x", 9: 1.05},           8),
+])
+def test_nearest_margin_rejects_bad_table(table, code):
+    with pytest.raises(MeasurementError):
+        nearest_margin(table, code)
 
 
 def test_crossing_rising_and_falling():
