@@ -115,8 +115,9 @@ ff_hot_rc_high  9.35      40.3          48.0        107 to 117
 ss_cold_rc_low  6.89      30.0          71.9        185 to 199
 ==============  ========  ============  ==========  ==========
 
-The passive windows never overlap; the smallest gap is 5.29 ps at ff_cold, and
-the active windows overlap by at least 12.6 ps (ss_hot). With one buffer's
+At the corners of the table the passive windows never overlap, the smallest gap
+is 5.29 ps at ff_cold, and the active windows overlap by at least 12.6 ps
+(ss_hot). With one buffer's
 mismatch against its neighbours, over ten fixed seeds at ff_cold
 (``signoff sim sweeps/crossings.toml lo_timing --corner ff_cold --samples 10``),
 the gap lies between 3.41 and 5.04 ps (sigma 0.52 ps) and the overlap between

@@ -194,7 +194,9 @@ The rows are measured as follows.
   above the LO with the IM3 product read at 1 MHz, from the LNA's cubic term.
 - startup is the time from the supply's 90 % point until the LNA gate, averaged
   over each LO cycle, stays within 2 % of its final value, at code 0 with the LO
-  running. gate_grounded_port is that final value with a grounded 50 ohm source.
+  running. The bench ramps vdd, vdd_lo and iref together from zero over 0.6 us,
+  with the clock at full swing from the start. A faster supply ramp settles
+  later. gate_grounded_port is that final value with a grounded 50 ohm source.
 - The mismatch rows give the least and greatest figure over five fixed seeds at
   tt (ten for the LO windows). Section 6 gives the spread.
 - lo_passive_gap and lo_active_overlap are the worst of the eight adjacent pairs
@@ -205,9 +207,9 @@ Each 300-cycle run fails itself unless the LNA current is within 1 % of the DAC
 current and conversion gain moved less than 0.05 dB between the last two
 50-cycle windows, and every run of the CI run ended with the LNA current
 within 0.03 % of the DAC's. The input impedance after trim is 47.5 - j15.3 ohm
-at tt, 71.7 - j26.2 ohm at ss_cold and 40.1 - j13.9 ohm at ff_hot. The loop gain is an
-upper bound: its decay fit includes a floor left by the pattern before the kick
-(failures, section 2).
+at tt, 71.7 - j26.2 ohm at ss_cold and 40.1 - j13.9 ohm at ff_hot. The loop gain comes
+from one exponential fitted over the whole watch, and the decay is not a single
+exponential, so the figure depends on the watch length (failures, section 2).
 
 The start-up at tt is shown below, drawn by ``make plots`` (doc/plots.py) from the
 startup bench's ramp record of the same CI run, on the extracted core. The
@@ -388,9 +390,9 @@ ss_cold_rc_low  ss, 1.62 V, -20 C, low              9     -4.11  -13.84  1.053  
 Conversion gain, S11 and gm·Rs hold at every crossing. The tightest case is
 ss_hot, with S11 at -9.30 dB against the -9 dB limit (-10.87 dB before the power
 sizing) and the overlap of adjacent active LO windows at 12.6 ps; conversion
-gain is lowest at ss_cold_rc_low, -4.11 dB. At every crossing the DAC stays
-monotonic, the passive LO windows never overlap (5.29 ps at ff_cold is the
-smallest gap) and the baseband pole stays between 1.17 and 2.14 MHz. The
+gain is lowest at ss_cold_rc_low, -4.11 dB. At every crossing of the table the
+DAC stays monotonic, the passive LO windows stay apart (5.29 ps at ff_cold is
+the smallest gap) and the baseband pole stays between 1.17 and 2.14 MHz. The
 stability and start-up benches were not run at the crossings.
 
 8. LO path
@@ -463,11 +465,12 @@ ff_hot_rc_high  9.35      40.3          48.0        107 to 117
 ss_cold_rc_low  6.89      30.0          71.9        185 to 199
 ==============  ========  ============  ==========  ==========
 
-Every corner and crossing holds a gap of at least 3 ps and an overlap of at
-least 5 ps. Over ten mismatch seeds the gap lies between 7.58 and 10.03 ps at tt
-(CI) and between 3.41 and 5.04 ps at ff_cold, where it is smallest. The lag,
-110 to 182 ps at the sign-off corners before the LO lines and the power
-sizing, now spans 99 to 199 ps over the corners and crossings.
+Every corner and crossing of the table holds a gap of at least 3 ps and an
+overlap of at least 5 ps. Over ten mismatch seeds the gap lies between 7.58 and
+10.03 ps at tt (CI) and between 3.41 and 5.04 ps at ff_cold, where it is
+smallest of the table. The slow, cold corner at 1.98 V fails the gap (section
+12). The lag, 110 to 182 ps at the sign-off corners before the LO lines and the
+power sizing, now spans 99 to 199 ps over the corners and crossings.
 
 8.3 LO leakage at the port
 --------------------------
@@ -642,8 +645,9 @@ but took 13.65 mW at tt (failures, section 7).
 12. Open items
 ==============
 
-The items noise_figure, lo8_leakage, transistor IIP3, passive drive and device
-stress stand in the open items of the sign-off (signoff/pending). The others are limits of the verification that no row gates.
+The items noise_figure, lo8_leakage, transistor IIP3, passive drive, device
+stress and the passive gap at 1.98 V stand in the open items of the sign-off
+(signoff/pending). The others are limits of the verification that no row gates.
 
 ==========================  ==================================================================
 Item                        State
@@ -655,8 +659,12 @@ lo8_leakage                 Missed at every corner, -30.3 to -34.0 dBm at 8 f_LO
                             source against -47 dBm, from the switch charge (section 8.3).
 power aim                   12.39 mW at tt meets the 12.5 mW budget but not the 11 mW aim
                             (section 8.1).
-loop gain measurement       The decay fit includes a floor, so loop_gain is an upper bound
-                            that moves with the watch length (failures, section 2).
+loop gain measurement       The decay of the kicked pattern is not a single exponential, so
+                            loop_gain moves with the watch length (failures, section 2).
+passive gap at 1.98 V       The passive gap at 0.85 V fails its 3 ps at ss, 1.98 V and -20 C
+                            (res and cap high), a corner that the crossings of section 7
+                            leave out, and under mismatch adjacent passive windows overlap
+                            at 0.85 V there.
 transistor IIP3             Lower after the power sizing: +12.5 dBm at tt (+21.9 before) and
                             +4.0 dBm at ss_cold (+8.8 before), under the +10 dBm stretch
                             limit (section 11).

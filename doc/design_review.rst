@@ -289,6 +289,12 @@ The table lists every case, its severity, what was done and where it is shown.
      - DRC (KLayout and Magic), LVS and extraction of the redrawn buffer
        (commit 7b4a6ba)
      - covered on the drawn buffer; drive not in the receiver
+   * - At ss, 1.98 V and -20 C, outside the five crossings, the passive gap
+       falls under 3 ps and adjacent windows overlap at 0.85 V under mismatch.
+     - margin
+     - None yet; listed in the open items.
+     - lo_timing at that corner
+     - open
 
 3. Found sound
 ==============

@@ -222,10 +222,11 @@ Loop gain depends on the length of its watch (open)
          about 0.29 mV at tt and then rises slowly. The exponential fit over
          320 cycles is mostly that floor: the same records give 0.65, 0.57,
          0.40 and 0.37 at tt for watches of 320, 280, 200 and 160 cycles
-  Fix    none yet. The figure overestimates the loop gain, so the row's margin
-         is understated, not overstated; a fit of the pattern to a settled
-         value plus a decay would remove the floor and allow a watch of about
-         150 cycles
+  Fix    none yet. The decay is not a single exponential: at ss_cold the
+         first 50 cycles of the watch decay more slowly than the whole fit, so
+         a shorter watch reads higher there, and the figure bounds the loop
+         gain in neither direction; a fit of the pattern to a settled value
+         plus a decay would remove the floor
   Run    stability at tt, ss_cold and ff_hot, cut at four watch lengths
 
 3. Continuous integration

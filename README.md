@@ -187,9 +187,9 @@ Notes on the figures:
   between the last two 50-cycle windows. S11 settles more slowly than the gain;
   its drift is printed by every run as s11_drift_db (at most 0.08 dB in this
   run, with S11 at least 2.2 dB inside its limit).
-- The loop gain is an upper bound: the decay fit includes a floor left by the
-  pattern before the kick, and shorter watches of the same records give lower
-  figures (doc/failures.rst, section 2).
+- The loop gain comes from one exponential fitted to the decay of the kicked
+  pattern over the whole watch. That decay is not a single exponential, so the
+  figure depends on the watch length (doc/failures.rst, section 2).
 - lo_timing runs the whole receiver for eight LO cycles and measures every
   adjacent pair of phases at the switch gates, phase 7 to phase 0 included.
 
@@ -235,8 +235,11 @@ active window's centre behind the passive one's.
 | ff_hot_rc_high | 9.35 | 40.3 | 48.0 | 107 to 117 |
 | ss_cold_rc_low | 6.89 | 30.0 | 71.9 | 185 to 199 |
 
-Over ten mismatch seeds at ff_cold, where the gap is smallest, it lies between
-3.41 and 5.04 ps. At the ss_hot crossing the trimmed receiver gives S11
+Over ten mismatch seeds at ff_cold, where the gap is smallest of the corners
+run, it lies between 3.41 and 5.04 ps. At ss, 1.98 V and -20 C (res and cap
+high), a corner of the specification's ranges that the table leaves out, the
+passive gap fails its 3 ps, and under mismatch adjacent passive windows overlap
+at 0.85 V there; it stands in signoff/pending. At the ss_hot crossing the trimmed receiver gives S11
 -9.30 dB, the tightest case of the specification's ranges (doc/crossings.rst).
 
 ### 3.3 Out-of-band linearity on transistors
