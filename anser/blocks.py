@@ -2,9 +2,11 @@
 # blocks.py  block runs of the DAC and the LNA for the trim
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 
-from anser import ngspice, trim
+from anser import ngspice, receiver, trim
 from anser.waveform import read_table
 
 PATHS = 8
@@ -16,6 +18,8 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27
 TRIM_FLO_MHZ = 403.5
 TRIM_CONDITIONS = f".temp {TRIM_TEMP}\n.param vdd = {TRIM_VDD}\n.param flo_mhz = {TRIM_FLO_MHZ}"
+CALIBRATION_CYCLES = 150
+RECEIVE = Path(__file__).resolve().parents[1] / "bench" / "receive.sp"
 
 
 def core(name, rf, bb, source, active=(0,), passive=()):
@@ -91,8 +95,25 @@ def gm_rs_by_code(currents, gate, drain, codes):
 def search(folder, header, netlist):
     """The trim at header's process under the trim's supply, temperature and LO:
     the code whose gm*Rs is nearest 1, the gm*Rs table by code, the DAC currents
-    and the table's scale on the block figures."""
+    and the table's scale on the block figures.
+
+    The block sweep reads gm*Rs high, because its baseband rises with the gate,
+    while in the loop the baseband swings against the gate at the LO and the
+    drain conductance subtracts. One short run of the whole receiver at the
+    sweep's choice scales the whole table to the in-circuit figure."""
     currents, gate, drain = sweep(folder, "trim", f'.include "{header}"', f'.include "{netlist}"', CODES, TRIM_VDD,
                                   TRIM_CONDITIONS)
-    table = gm_rs_by_code(currents, gate, drain, CODES)
-    return trim.nearest_code(table), table, currents, 1.0
+    block = gm_rs_by_code(currents, gate, drain, CODES)
+    first = trim.nearest_code(block)
+
+    # In-circuit gm*Rs at the sweep's choice
+    calibration = Path(folder) / "calibration"
+    calibration.mkdir(exist_ok=True)
+    conditions = f"{TRIM_CONDITIONS}\n.param cycles = {CALIBRATION_CYCLES}"
+    ngspice.run(receiver.deck(RECEIVE, header, netlist, first, conditions), calibration, "receiver")
+    circuit = receiver.gm_rs(calibration / "receive_0.txt", calibration / "receive_180.txt", TRIM_FLO_MHZ * 1e6,
+                             CALIBRATION_CYCLES, IREF)
+
+    scale = circuit / block[first]
+    table = {code: value * scale for code, value in block.items()}
+    return trim.nearest_code(table), table, currents, scale

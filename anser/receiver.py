@@ -14,6 +14,8 @@ CYCLES = 300
 WINDOW = 50
 CURRENT_TOLERANCE = 0.01
 DRIFT_DB = 0.05
+GMRS_STEP = 25
+GMRS_DRIFT = 0.002
 RS = port.SOURCE_RESISTANCE
 
 GATE = "v(xdut.rf)"
@@ -81,25 +83,37 @@ def leak_dbm(run0, run180, freq, start, order=1):
     return 10 * math.log10(watts / 1e-3)
 
 
+def _read_pair(path0, path180, freq, cycles):
+    run0, run180 = read_run(path0), read_run(path180)
+    for run, name in ((run0, path0), (run180, path180)):
+        if run["time"][-1] < cycles / freq * (1 - 1e-6):
+            raise MeasurementError(f"{name}: record ends at {run['time'][-1]:.4g} s, before {cycles} LO cycles")
+    return run0, run180
+
+
+def _current_error(run, freq, start, iref):
+    """LNA current and DAC current over the WINDOW cycles from start, and their
+    relative difference, which must be within CURRENT_TOLERANCE."""
+    i_lna = _mean(run, "i(vlna)", start, freq)
+    i_dac = -_mean(run, "i(vdd)", start, freq) - iref
+    error = abs(i_lna - i_dac) / i_dac
+    if not error <= CURRENT_TOLERANCE:
+        raise MeasurementError(f"LNA current {i_lna * 1e3:.4f} mA is {error:.2%} from the DAC's {i_dac * 1e3:.4f} mA: not settled")
+    return i_lna, i_dac, error
+
+
 def analyse(path0, path180, freq, vdd, cycles, iref):
     """Figures over the last WINDOW cycles of a pair of runs, each of which must
     have reached the self-biased periodic state."""
-    run0, run180 = read_run(path0), read_run(path180)
+    run0, run180 = _read_pair(path0, path180, freq, cycles)
     period = 1 / freq
     last, before = (cycles - WINDOW) * period, (cycles - 2 * WINDOW) * period
-    for run, name in ((run0, path0), (run180, path180)):
-        if run["time"][-1] < cycles * period * (1 - 1e-6):
-            raise MeasurementError(f"{name}: record ends at {run['time'][-1]:.4g} s, before {cycles} LO cycles")
 
     figures = window_figures(run0, run180, freq, last)
     earlier = window_figures(run0, run180, freq, before)
 
     # Settling of the self-biased state
-    i_lna = _mean(run0, "i(vlna)", last, freq)
-    i_dac = -_mean(run0, "i(vdd)", last, freq) - iref
-    error = abs(i_lna - i_dac) / i_dac
-    if not error <= CURRENT_TOLERANCE:
-        raise MeasurementError(f"LNA current {i_lna * 1e3:.4f} mA is {error:.2%} from the DAC's {i_dac * 1e3:.4f} mA: not settled")
+    i_lna, i_dac, error = _current_error(run0, freq, last, iref)
     # The gain is the figure that the 300 cycles define. S11 near a match moves more in dB
     # for the same residual, so its drift is only reported.
     drift = abs(figures["cg_db"] - earlier["cg_db"])
@@ -123,3 +137,20 @@ def analyse(path0, path180, freq, vdd, cycles, iref):
     if not all(math.isfinite(value) for value in figures.values()):
         raise MeasurementError("a receiver figure is not finite")
     return figures
+
+
+def gm_rs(path0, path180, freq, cycles, iref):
+    """gm*Rs over the last WINDOW cycles of a shorter pair of runs. It settles
+    long before the gain, because the LNA current follows the common mode while
+    the baseband pattern moves the drain only through the drain conductance. The
+    figure must move less than GMRS_DRIFT from the window GMRS_STEP cycles
+    earlier."""
+    run0, run180 = _read_pair(path0, path180, freq, cycles)
+    period = 1 / freq
+    last = (cycles - WINDOW) * period
+    _current_error(run0, freq, last, iref)
+    figure = window_figures(run0, run180, freq, last)["gmrs"]
+    earlier = window_figures(run0, run180, freq, last - GMRS_STEP * period)["gmrs"]
+    if not (math.isfinite(figure) and abs(figure - earlier) <= GMRS_DRIFT * abs(figure)):
+        raise MeasurementError(f"gm*Rs moved from {earlier:.4f} to {figure:.4f} over the last {GMRS_STEP} cycles: not settled")
+    return figure

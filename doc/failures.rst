@@ -155,6 +155,31 @@ gm·Rs in the circuit read 9 % below the block runs
   Fix    gm·Rs is taken against the LNA gate, the quantity the trim sets
   Run    receive at tt
 
+The trim chose a code three steps below the one nearest 1 in the circuit
+  Cause  the trim's LNA sweep tied every baseband node to the gate, so the drain,
+         one active switch below them, rose with the gate and the slope read
+         gm plus the drain conductance. In the loop the baseband swings
+         against the gate at the LO, and the drain with it, by 1.15 times the
+         gate at tt. At 1.8 V and 27 C the block figure read 4.6 to 5.1 %
+         above the receiver's gm·Rs, so the trim chose codes 8, 9 and 7 at
+         0.957, 0.959 and 0.951 in the circuit, where 11, 12 and 10 are
+         nearest 1. The rows passed because rx reports the in-circuit figure
+         only at the chosen code
+  Tried  the sweep with the baseband held at its level reads 0.985 at tt and
+         code 8, and with it driven against the gate by the loop's 0.78 of
+         the gate swing 0.972, against 0.957 in the circuit: the rest comes
+         from the drain's switching within the LO period, which no DC sweep
+         holds
+  Fix    the trim runs the whole receiver for 150 LO cycles at the sweep's
+         choice and scales the sweep's table by the ratio of the two figures
+         (0.955 at tt); gm·Rs settles within 0.05 % of its 300-cycle value by
+         then, since the baseband pattern moves the drain only through the
+         drain conductance. The scaled figure agrees with the receiver's to
+         0.08 % at every process corner. The rows trim_nearest and
+         trim_agreement hold the choice and the figure in the circuit
+  Run    signoff sim trim at tt, ss_cold and ff_hot before and after; rx at
+         tt; the sweep variants at tt, code 8
+
 Post scripts refused the last window
   Cause  ngspice prints times to ten digits, so the end of a 300-cycle window
          lay a rounding past the last sample

@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from anser.receiver import COLUMNS, analyse, leak_dbm, window_figures
+from anser.receiver import COLUMNS, analyse, deck, gm_rs, leak_dbm, window_figures
 from anser.waveform import MeasurementError
 
 FREQUENCY = 403.5e6
@@ -24,11 +24,11 @@ LEAK8     = 0.2e-3
 
 
 def record(phase_deg, gain=complex(0.6, -0.5), lna_current=1.8e-3, dac_current=1.8e-3, creep=0.0, points=POINTS,
-           leak=LEAK, leak8=LEAK8, source_leak=0.0):
+           leak=LEAK, leak8=LEAK8, source_leak=0.0, gm=GM, gm_creep=0.0, cycles=CYCLES):
     """A tone pair's run with known answers. The pattern across the paths and a
     fixed offset pattern, which the pair must cancel, ride on 0.66 V. The LO
     leaks to the port at once and eight times the LO, in both runs alike."""
-    time = np.linspace(0, CYCLES / FREQUENCY, CYCLES * points + 1)
+    time = np.linspace(0, cycles / FREQUENCY, cycles * points + 1)
     omega = 2 * math.pi * FREQUENCY
     turn = cmath.exp(1j * math.radians(phase_deg))
     source = SOURCE * turn
@@ -43,7 +43,8 @@ def record(phase_deg, gain=complex(0.6, -0.5), lna_current=1.8e-3, dac_current=1
         run[f"v(bb{k})"] = 0.66 + offset + (pattern * cmath.exp(2j * math.pi * k / 8)).real + 0.01 * np.cos(omega * time + k)
     gate = port * complex(0.96, 0.07)
     run["v(xdut.rf)"] = 0.66 + (gate * np.exp(1j * omega * time)).real
-    run["i(vlna)"] = lna_current + (GM * gate * np.exp(1j * omega * time)).real
+    transconductance = gm * (1 + gm_creep * time / time[-1])
+    run["i(vlna)"] = lna_current + transconductance * (gate * np.exp(1j * omega * time)).real
     run["i(vdd)"] = -(dac_current + IREF) * np.ones_like(time)
     run["i(vlo)"] = -4e-3 * np.ones_like(time)
     return run
@@ -131,3 +132,50 @@ def test_short_or_missing_record_fails(tmp_path):
         analyse(tmp_path / "a.txt", tmp_path / "b.txt", FREQUENCY, VDD, CYCLES, IREF)
     with pytest.raises(MeasurementError):
         analyse(tmp_path / "a.txt", tmp_path / "missing.txt", FREQUENCY, VDD, CYCLES, IREF)
+
+
+# ---------------------------------------------------------------------------
+# Short pair for gm*Rs alone
+# ---------------------------------------------------------------------------
+
+SHORT = 150
+
+
+def test_gm_rs_known_value(tmp_path):
+    write(tmp_path / "a.txt", record(0, gm=0.019, cycles=SHORT, creep=0.5))
+    write(tmp_path / "b.txt", record(180, gm=0.019, cycles=SHORT, creep=0.5))
+    # The gain still creeps, which the short pair does not judge.
+    assert gm_rs(tmp_path / "a.txt", tmp_path / "b.txt", FREQUENCY, SHORT, IREF) == pytest.approx(0.95, abs=1e-3)
+
+
+def test_gm_rs_creeping_fails(tmp_path):
+    # 1 % over the record is 0.17 % over 25 cycles, under the bar; 3 % is over it.
+    write(tmp_path / "a.txt", record(0, cycles=SHORT, gm_creep=0.01))
+    write(tmp_path / "b.txt", record(180, cycles=SHORT, gm_creep=0.01))
+    gm_rs(tmp_path / "a.txt", tmp_path / "b.txt", FREQUENCY, SHORT, IREF)
+    write(tmp_path / "a.txt", record(0, cycles=SHORT, gm_creep=0.03))
+    write(tmp_path / "b.txt", record(180, cycles=SHORT, gm_creep=0.03))
+    with pytest.raises(MeasurementError, match="moved"):
+        gm_rs(tmp_path / "a.txt", tmp_path / "b.txt", FREQUENCY, SHORT, IREF)
+
+
+def test_gm_rs_unsettled_current_or_short_record_fails(tmp_path):
+    write(tmp_path / "a.txt", record(0, cycles=SHORT, lna_current=1.77e-3))
+    write(tmp_path / "b.txt", record(180, cycles=SHORT, lna_current=1.77e-3))
+    with pytest.raises(MeasurementError, match="not settled"):
+        gm_rs(tmp_path / "a.txt", tmp_path / "b.txt", FREQUENCY, SHORT, IREF)
+    write(tmp_path / "a.txt", record(0, cycles=SHORT))
+    write(tmp_path / "b.txt", record(180, cycles=SHORT // 2))
+    with pytest.raises(MeasurementError, match="before"):
+        gm_rs(tmp_path / "a.txt", tmp_path / "b.txt", FREQUENCY, SHORT, IREF)
+    with pytest.raises(MeasurementError):
+        gm_rs(tmp_path / "a.txt", tmp_path / "missing.txt", FREQUENCY, SHORT, IREF)
+
+
+def test_deck_conditions_follow_the_header(tmp_path):
+    bench = tmp_path / "receive.sp"
+    bench.write_text("* bench\n.param vdd = 1.62\n.param cycles = 300\n.control\nrun\n.endc\n.end\n")
+    text = deck(bench, "h.spice", "n.spice", 11, ".param vdd = 1.8\n.param cycles = 150")
+    assert text.index('.include "h.spice"') < text.index(".param vdd = 1.8") < text.index(".control")
+    assert text.index(".param cycles = 300") < text.index(".param cycles = 150")
+    assert ".param code = 11\n" in text and text.rstrip().endswith(".end") and text.count(".end\n") == 1
