@@ -126,6 +126,36 @@ Input match missed at ss, 1.62 V and 85 C
          rf_core_rsw and rf_core_port at ss_hot; make crossings again on the
          extracted core with the delayed active windows
 
+Input match missed again at ss, 1.62 V and 85 C once the trim centred gm·Rs
+  Cause  with the trim mended (section 2) the ss process takes code 12 in
+         place of 9, and the larger LNA current raises the loop gain that
+         magnifies Z_in; at the ss_hot crossing S11 read -8.95 dB, Z_in = 79.4
+         - j38.1 ohm
+  Fix    delay stages 5A and 6A of the LO buffer from 0.25 to 0.28 um, which
+         hold the active window back by about 25 ps more at ss_hot (lag 209
+         to 223 ps at the switch gates) and take the reactance down; S11 at
+         the crossing -9.36 dB, Z_in = 81.0 - j34.1 ohm
+  Tried  drawn, delay stages at 0.27 um: S11 -9.21 dB at the crossing and the
+         same loss of transistor IIP3 as 0.28 um. On the extracted netlists
+         with the one size edited, rx's tone pair at code 12: 0.30 um (-9.67 dB, but conversion gain
+         0.07 dB lower and model_agreement at ss_cold nearer its limit), at
+         0.35 um (-10.52 dB, conversion gain 0.14 dB lower), R_L 8 % lower
+         (-9.89 dB, conversion gain 0.40 dB lower and more load noise) and
+         stage 4P's PMOS at 100 um (-9.35 dB, 0.19 mW more at ss_hot and a
+         faster lo_p rise against the passive gap)
+  Cost   against the mended trim with the old stages, at the sign-off
+         corners: model_agreement at ss_cold 0.84 to 0.89 dB, loop_gain at
+         ff_hot 0.40 to 0.59 (tt 0.47, ss_cold 0.44), lo_leakage at ss_cold
+         -73.0 to -65.9 dBm, lo8_leakage at ss_cold -34.0 to -32.8 dBm while
+         its worst corner, ff_hot, stays at -30.3 dBm, and the transistor
+         two-tone at ss_cold (-28 and -22 dBm, code 12) +3.87 to +3.76 dBm,
+         0.11 dB or 2.5 % of the intercept power
+  Run    rx at the ss_hot crossing before and after (sweeps/crossings.py);
+         the screening pairs at ss_hot, tt and ss_cold; signoff run on
+         signoff/anser.toml with the longer stages; make two-tone
+         TWO_TONE_CORNERS=ss_cold TWO_TONE_LEVELS=-28,-22 with 0.25, 0.27
+         and 0.28 um
+
 Passive switch resistance over its budget at ss_cold
   Cause  the self-biased channel sits at the LNA's V_GS, 0.71 V at ss_cold, not
          at the 0.6 V assumed in sizing, so one switch with its gate at 1.62 V

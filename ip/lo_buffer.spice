@@ -25,19 +25,19 @@ XMP4P lo_p n3p  vdd vdd sky130_fd_pr__pfet_01v8 w=85    l=0.15 nf=10 ad=14.79 as
 * active delay
 * Every active window is held back against its passive window, so the loop gain
 * turns forward and cancels part of the lag that the port capacitance brings.
-* The delay grows 1.8 times from ff_hot to ss_cold, where the match needs it
+* The delay grows 1.7 times from ff_hot to ss_cold, where the match needs it
 * most. The drawn stages carry about 9 fF of wiring each, so their channels are
 * shorter than the schematic alone would need. The two stages are alike, so
 * their rise and fall skews cancel in the width.
-XMN5A d1a  n2   vss vss sky130_fd_pr__nfet_01v8 w=3     l=0.25 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ long channel for delay
-XMP5A d1a  n2   vdd vdd sky130_fd_pr__pfet_01v8 w=7     l=0.25 nf=1  ad=2.03  as=2.03  pd=14.58 ps=14.58 $ balanced
-XMN6A d2a  d1a  vss vss sky130_fd_pr__nfet_01v8 w=3     l=0.25 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as stage 5A, skews cancel
-XMP6A d2a  d1a  vdd vdd sky130_fd_pr__pfet_01v8 w=7     l=0.25 nf=1  ad=2.03  as=2.03  pd=14.58 ps=14.58 $ as stage 5A
+XMN5A d1a  n2   vss vss sky130_fd_pr__nfet_01v8 w=3     l=0.28 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ long channel for delay, holds S11 at ss, 1.62 V, 85 C
+XMP5A d1a  n2   vdd vdd sky130_fd_pr__pfet_01v8 w=7     l=0.28 nf=1  ad=2.03  as=2.03  pd=14.58 ps=14.58 $ balanced
+XMN6A d2a  d1a  vss vss sky130_fd_pr__nfet_01v8 w=3     l=0.28 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58  $ as stage 5A, skews cancel
+XMP6A d2a  d1a  vdd vdd sky130_fd_pr__pfet_01v8 w=7     l=0.28 nf=1  ad=2.03  as=2.03  pd=14.58 ps=14.58 $ as stage 5A
 
 * active branch
-* On the drawn buffer, behind its LO line, lo_a is 63 to 79 ps wider than lo_p at
-* the corners, and its centre lags that of lo_p by 140 ps at tt, 198 ps at ss_cold
-* and 115 ps at ff_hot. Its width falls by about 8 ps per um of XMP3A.
+* On the drawn buffer, behind its LO line, lo_a is 65 to 72 ps wider than lo_p at
+* the corners, and its centre lags that of lo_p by 161 ps at tt, 227 ps at ss_cold
+* and 133 ps at ff_hot. Its width falls by about 8 ps per um of XMP3A.
 XMN3A n3a  d2a  vss vss sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ fast n3a fall, lo_a rises early
 XMP3A n3a  d2a  vdd vdd sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=1.74  as=1.74  pd=13.16 ps=13.16 $ slow n3a rise, sets the active width
 XMN4A lo_a n3a  vss vss sky130_fd_pr__nfet_01v8 w=5     l=0.15 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58 $ fall near 40 ps into the 64 um switch and its line
