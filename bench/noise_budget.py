@@ -72,7 +72,7 @@ def measure(corner, cells, folder):
     code, table, idac, bias = parts.trimmed(folder, (folder / "header.spice").resolve(),
                                             (folder / "cells.spice").resolve(), vdd)
     figures = parts.measure(folder, header(corner, vdd, temp), cells, vdd, temp, code, idac, bias, FLO)
-    return figures | dict(code=code, gmrs_block=table[code])
+    return figures | dict(code=code, gmrs_trim=table[code])
 
 # ---------------------------------------------------------------------------
 # Estimate
@@ -112,7 +112,7 @@ def bound(figures, gamma, c_port):
 
 ROWS = [
     ("code",           "DAC code from the trim search",              "{:d}"),
-    ("gmrs_block",     "gm*Rs at the code, 1.8 V and 27 C",           "{:.3f}"),
+    ("gmrs_trim",      "trim's gm*Rs at the code, 1.8 V and 27 C",           "{:.3f}"),
     ("idac_ma",        "DAC current at the corner, mA",               "{:.3f}"),
     ("bias_v",         "gate and baseband DC level, V",               "{:.3f}"),
     ("gm_ms",          "LNA gm, Re at 403.5 MHz, mS",                 "{:.2f}"),

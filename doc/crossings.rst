@@ -46,8 +46,9 @@ The LO buffer is drawn, and its figures below come from its extraction. The
 buffer bench (bench/lo_buffer.sp) drives two adjacent phases through 100 um LO
 lines into a passive switch of 208/0.15 um, an active switch of 64/0.15 um and
 the largest gate straps of rf_core's extraction. It was run through signoff on
-sweeps/crossings.toml (``signoff sim sweeps/crossings.toml lo_buffer --samples 0``)
-at commit c94619a. The table gives the passive gap at 0.85 V, the floating
+sweeps/crossings.toml, by ``python3 sweeps/crossings.py CORNER`` at the
+crossings and ``signoff sim signoff/anser.toml lo_buffer`` at the sign-off
+corners, on the circuit of commit 7e29d00. The table gives the passive gap at 0.85 V, the floating
 time at 1.4 V (from the fall of one lo_p to the rise of the next), the passive
 width at vdd/2 and its flat top above 0.96 vdd, the active width at vdd/2, the
 lag of the active window's centre behind the passive one's, the overlap of
@@ -57,19 +58,20 @@ power of one phase with its loads.
 ==============  ====  =====  =======  ====  ======  ===  =======  ====  ==========
 Corner          Gap   Float  Passive  Flat  Active  Lag  Overlap  Rise  Power (mW)
 ==============  ====  =====  =======  ====  ======  ===  =======  ====  ==========
-tt              10.7  51.7   296      197   360     141  38.1     45.6  1.24
-ss_cold         7.9   69.0   305      193   376     198  32.9     53.2  0.95
-ff_hot          9.9   44.1   292      196   356     116  44.9     44.8  1.64
-ss_hot          33.1  101.1  280      157   361     194  17.2     57.6  0.98
-ff_cold         5.8   32.6   298      219   342     106  31.2     36.3  1.54
-ff_hot_low      21.3  82.1   292      184   365     161  25.1     52.1  1.03
-ff_hot_rc_high  9.7   44.6   292      193   356     115  44.9     45.9  1.65
-ss_cold_rc_low  7.8   68.3   305      195   376     198  33.0     52.7  0.95
+tt              10.8  51.7   296      197   363     161  40.5     45.7  1.25
+ss_cold         8.5   69.6   305      193   377     227  34.3     53.2  0.95
+ff_hot          10.0  44.2   292      196   358     133  46.7     44.9  1.65
+ss_hot          33.6  101.5  280      157   360     221  16.7     57.6  0.99
+ff_cold         5.9   32.7   298      219   344     122  33.1     36.3  1.55
+ff_hot_low      21.6  82.4   291      184   367     186  26.8     52.1  1.03
+ff_hot_rc_high  9.8   44.6   292      193   358     132  46.8     45.9  1.65
+ss_cold_rc_low  8.4   68.8   305      195   377     228  34.4     52.8  0.95
 ==============  ====  =====  =======  ====  ======  ===  =======  ====  ==========
 
 Times are in ps. The power of one phase is split by stage below on the buffer's
-schematic (bench/lo_buffer_power.sp, by ``make crossings`` and the same script at
-the sign-off corners), because the extraction renumbers the devices whose
+schematic (bench/lo_buffer_power.sp, by ``make crossings`` on the circuit of
+commit 7e29d00, and at the sign-off corners at commit c94619a, with tt repeated
+on 7e29d00's circuit to the printed digit), because the extraction renumbers the devices whose
 currents the split reads. Each stage's share is its PMOS channel charge, scaled
 to the measured supply.
 
@@ -79,11 +81,11 @@ Corner          Total      Stages 1 and 2  Stage 3P  Stage 4P  Active branch
 tt              1.09       0.13           0.22      0.46      0.28
 ss_cold         0.83       0.10           0.17      0.34      0.21
 ff_hot          1.44       0.17           0.29      0.63      0.36
-ss_hot          0.86       0.10           0.18      0.36      0.22
+ss_hot          0.87       0.11           0.18      0.36      0.22
 ff_cold         1.35       0.16           0.27      0.57      0.34
-ff_hot_low      0.90       0.11           0.19      0.38      0.23
-ff_hot_rc_high  1.44       0.17           0.29      0.63      0.35
-ss_cold_rc_low  0.83       0.10           0.17      0.34      0.21
+ff_hot_low      0.91       0.11           0.19      0.38      0.23
+ff_hot_rc_high  1.45       0.17           0.29      0.63      0.36
+ss_cold_rc_low  0.83       0.10           0.17      0.34      0.22
 ==============  =========  =============  ========  ========  =============
 
 The figures are in mW. The extraction adds 0.16 mW a phase at tt, mostly the
@@ -98,32 +100,33 @@ lo_timing bench (bench/lo_timing.sp) runs the whole receiver, extracted core and
 extracted buffers, for eight LO cycles and measures every adjacent pair,
 phase 7 to phase 0 included. The table gives the worst pair's passive gap at
 0.85 V, the worst active overlap above 1.0 V, the longest floating time at
-1.4 V and the range of the lag over the eight phases. The figures come from
-``signoff sim sweeps/crossings.toml lo_timing --samples 0 --at flo_mhz=403.5`` at
-commit c94619a; CI repeats the sign-off corners and ten mismatch seeds at tt.
+1.4 V and the range of the lag over the eight phases. The crossings come from
+``python3 sweeps/crossings.py CORNER`` on the circuit of commit 7e29d00 and the
+sign-off corners from the clean-clone CI run at 7e29d00, which also runs ten
+mismatch seeds at tt.
 
 ==============  ========  ============  ==========  ==========
 Corner          Gap (ps)  Overlap (ps)  Float (ps)  Lag (ps)
 ==============  ========  ============  ==========  ==========
-tt              9.95      34.4          55.1        131 to 142
-ss_cold         6.91      29.9          72.7        185 to 199
-ff_hot          9.52      40.3          47.5        108 to 118
-ss_hot          31.99     12.6          105.3       182 to 196
-ff_cold         5.29      28.4          35.3        99 to 107
-ff_hot_low      20.54     21.7          86.7        151 to 163
-ff_hot_rc_high  9.35      40.3          48.0        107 to 117
-ss_cold_rc_low  6.89      30.0          71.9        185 to 199
+tt              10.00     36.9          55.1        152 to 163
+ss_cold         7.51      31.3          73.3        214 to 228
+ff_hot          9.59      42.3          47.5        125 to 135
+ss_hot          32.43     12.1          105.7       209 to 223
+ff_cold         5.38      30.3          35.4        115 to 123
+ff_hot_low      20.74     23.6          86.9        176 to 188
+ff_hot_rc_high  9.42      42.3          48.1        125 to 134
+ss_cold_rc_low  7.50      31.4          72.5        215 to 228
 ==============  ========  ============  ==========  ==========
 
 At the corners of the table the passive windows never overlap, the smallest gap
-is 5.29 ps at ff_cold, and the active windows overlap by at least 12.6 ps
-(ss_hot). With one buffer's
-mismatch against its neighbours, over ten fixed seeds at ff_cold
-(``signoff sim sweeps/crossings.toml lo_timing --corner ff_cold --samples 10``),
-the gap lies between 3.41 and 5.04 ps (sigma 0.52 ps) and the overlap between
-24.5 and 31.4 ps. The mean gap under mismatch sits about 1 ps below the nominal
+is 5.38 ps at ff_cold, and the active windows overlap by at least 12.1 ps
+(ss_hot). With one buffer's mismatch against its neighbours, over ten fixed
+seeds at ff_cold (``signoff sim sweeps/crossings.toml lo_timing --corner ff_cold
+--samples 10``, commit c94619a, with delay stages of 0.25 um and the passive
+branch of today), the gap lay between 3.41 and 5.04 ps (sigma 0.52 ps) and the
+overlap between 24.5 and 31.4 ps. The mean gap under mismatch sits about 1 ps below the nominal
 figure. The ten seeds at tt are in CI's report (rows lo_passive_gap_mismatch and
-lo_active_overlap_mismatch). The lag stays within 99 to 199 ps, against 110 to
+lo_active_overlap_mismatch). The lag stays within 115 to 228 ps, against 110 to
 182 ps at the sign-off corners before the LO lines and the power sizing.
 
 3. Bias DAC
@@ -181,30 +184,26 @@ R_L is n-diffusion with a positive temperature coefficient, so it spans 149 ohm
 The table gives the trimmed receiver as rx reports it: the code chosen at the
 corner's process, 1.8 V and 27 C, conversion gain, S11 and Z_in at the pin, gm·Rs
 after trim and at code 8, power, and the S11 drift between the last two 50-cycle
-windows. The crossing rows come from rx through sweeps/crossings.py (ss_hot from
-``signoff sim sweeps/crossings.toml rx --corner CORNER --samples 0 --at flo_mhz=403.5``)
-with the split baseband capacitors at commit 5337ab2, before their bottom-plate
-loads were added, and the sign-off rows from the clean-clone CI run at e6791de,
-all on the extracted core and buffers.
+windows. The crossing rows come from rx through ``python3 sweeps/crossings.py
+CORNER`` on the circuit of commit 7e29d00, and the sign-off rows from the
+clean-clone CI run at 7e29d00, all on the extracted core and buffers.
 
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 Corner          Code  cg_db  s11_db  Z_in (ohm)    gmrs   gmrs_untrimmed  power_mw  S11 drift (dB)
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
-tt              8     -2.07  -16.08  47.5 - j15.3  0.957  1.002           12.4      0.02
-ss_cold         9     -3.15  -11.26  71.7 - j26.2  1.051  1.078           9.8       0.07
-ff_hot          7     -1.90  -14.57  40.1 - j13.9  0.855  0.911           15.9      0.00
-ss_hot          9     -3.41  -9.30   76.8 - j36.4  0.855  0.880           10.1      0.09
-ff_cold         7     -1.58  -13.07  34.7 - j11.2  1.049  1.118           15.1      0.00
-ff_hot_low      7     -2.93  -15.59  50.1 - j16.9  0.850  0.905           10.5      0.01
-ff_hot_rc_high  7     -1.38  -15.19  50.1 - j17.7  0.855  0.911           16.0      0.12
-ss_cold_rc_low  9     -4.11  -13.84  59.3 - j20.6  1.053  1.078           9.8       0.01
+tt              11    -2.04  -17.21  49.1 - j13.8  0.998  0.956           12.5      0.02
+ss_cold         12    -3.12  -11.48  75.3 - j22.7  1.095  1.031           9.9       0.08
+ff_hot          10    -1.87  -15.32  41.1 - j13.0  0.894  0.867           16.1      0.00
+ss_hot          12    -3.36  -9.36   81.0 - j34.1  0.891  0.841           10.2      0.09
+ff_cold         10    -1.55  -13.74  35.7 - j10.5  1.095  1.064           15.3      0.01
+ff_hot_low      10    -2.89  -16.45  51.7 - j15.4  0.889  0.861           10.6      0.01
+ff_hot_rc_high  10    -1.35  -15.77  51.5 - j16.7  0.894  0.867           16.1      0.14
+ss_cold_rc_low  12    -4.08  -14.31  61.5 - j18.5  1.096  1.031           9.9       0.01
 ==============  ====  =====  ======  ============  =====  ==============  ========  ==============
 
-Conversion gain stays at -4.11 dB or better, S11 at -9.30 dB or better and
-gm·Rs within 0.850 to 1.053, so those rows hold at every crossing. Against the
-earlier load with 560 pF to vss (commit c94619a) the settled figures moved by
-0.02 to 0.05 dB in gain and -0.2 to +0.1 dB in S11. Power is
-highest at 1.98 V (15.1 mW at ff_cold, 16.0 mW at 85 C); the specification
+Conversion gain stays at -4.08 dB or better, S11 at -9.36 dB or better and
+gm·Rs within 0.889 to 1.096, so those rows hold at every crossing. Power is
+highest at 1.98 V (15.3 mW at ff_cold, 16.1 mW at 85 C); the specification
 bounds it at tt only.
 
 6. Findings
@@ -217,19 +216,18 @@ passive window, which turns the loop gain forward against the lag of the port
 capacitance; before the power sizing the same crossing gave -10.87 dB on the
 extracted core.
 
-The power sizing took that margin back. At ss_hot the trimmed receiver gave
-S11 -9.47 dB with its LNA current still 0.89 % from the DAC's, and with the
-split baseband capacitors, settled to 0.01 %, it gives -9.30 dB, 0.30 dB inside
-the limit, with the slowest passive LO edges of
-every corner (flat top 157 ps, floating time 105 ps) and the highest R_L at ss
-(211 ohm). Of the three sizing attempts (failures, section 1), two missed here,
-at -8.21 and -8.69 dB. The conversion gain's self-check at ss_hot moved 0.036 dB
-between the last two windows against its 0.05 dB gate (0.046 dB with the
-earlier load), the closest of any corner.
+At ss_hot the trim takes code 12, and the trimmed receiver gives -9.36 dB,
+0.36 dB inside the limit, with the slowest passive LO edges of every corner
+(flat top 157 ps, floating time 106 ps) and the highest R_L at ss (211 ohm).
+Of the three power sizing attempts (failures, section 1), two missed here, at
+-8.21 and -8.69 dB. The conversion gain's self-check at ss_hot moved 0.037 dB
+between the last two windows against its 0.05 dB gate, the closest of any corner.
 
-The active overlap at ss_hot, 0.4 ps before, is now 12.6 ps at the switch gates
-with the LO lines in place, and the smallest passive gap, 5.29 ps at ff_cold,
-stays above 3 ps over ten mismatch seeds.
+The active overlap at ss_hot, 0.4 ps before, is now 12.1 ps at the switch gates
+with the LO lines in place, and the smallest passive gap of the table, 5.38 ps
+at ff_cold, stayed above 3 ps over ten mismatch seeds (commit c94619a). At ss,
+1.98 V and -20 C, which the table leaves out, the passive gap fails its 3 ps
+(datasheet, section 12).
 
 The stability and start-up testbenches were not run at the crossings.
 

@@ -60,14 +60,15 @@ lo_buffer      one phase, passive output and delayed active output         yes
 lo_line        one LO line, 100 um of metal 2 as a pi section              no
 =============  ==========================================================  ==========
 
-The LNA carries 1.2 mA. A 300/0.3 um device reaches gm·Rs = 1 there with its
-V_GS 60 mV below that of a 180/0.35 um device at 1.7 mA, and the passive
+The LNA carries 1.25 to 1.29 mA after trim. A 300/0.3 um device reaches
+gm·Rs = 1 there with its V_GS about 60 mV below that of a 180/0.35 um device at
+1.7 mA, and the passive
 switches' channel sits at that V_GS. The overdrive gained lets switches of
 208 um and a lighter LO driver hold the match, which takes the IP from 15.8 to
-12.4 mW at tt (section 8).
+12.55 mW at tt (section 8).
 
-Each LO buffer holds its active window back against its passive window, by 108
-to 118 ps at ff_hot and 185 to 199 ps at ss_cold, measured at the switch gates.
+Each LO buffer holds its active window back against its passive window, by 125
+to 135 ps at ff_hot and 214 to 228 ps at ss_cold, measured at the switch gates.
 The delay turns the loop gain forward against the lag of the port capacitance
 and keeps the match at ss_cold and at the slow, hot crossing.
 
@@ -126,7 +127,7 @@ ff_hot   ff       1.98     85        low
 ------------
 
 Every transistor figure in this section comes from one clean-clone run of
-``.ci/run`` (``make test``) at commit e6791de, by the bench named. In that run
+``.ci/run`` (``make test``) at commit 7e29d00, by the bench named. In that run
 every bench simulated rf_core and the eight LO buffers from their extractions
 (Magic, capacitance only, fingers folded by ``make layout``) and the other
 blocks from their schematics. The column Kind calls this *extracted*. The
@@ -137,35 +138,37 @@ the extracted core. The run's verdict on signoff/anser.toml was SIGNOFF OPEN,
 with noise_figure and lo8_leakage open.
 
 The table below holds every row of the specification and the project's own rows
-gate_grounded_port, lo_leakage, lo8_leakage, lo_passive_gap and
-lo_active_overlap. A blank cell is a corner at which the row is not run.
+gate_grounded_port, trim_nearest, trim_agreement, lo_leakage, lo8_leakage,
+lo_passive_gap and lo_active_overlap. A blank cell is a corner at which the row is not run.
 
 ============================  =================  =================  =======  ======  =========  ==============
 Row                           Limit              tt                 ss_cold  ff_hot  Kind       Run
 ============================  =================  =================  =======  ======  =========  ==============
-function_typical              at least -5 dB     -2.07                               extracted  CI, receive
-function                      at least -5 dB     -2.07              -3.19    -1.89   extracted  CI, receive
-conversion_gain               at least -5 dB     -2.07              -3.15    -1.90   extracted  CI, rx
-s11                           at most -9 dB      -16.08             -11.26   -14.57  extracted  CI, rx
-s11_band_edges                at most -9 dB      -16.10 and -16.06                   extracted  CI, rx
-gmrs                          0.75 to 1.25       0.957              1.051    0.855   extracted  CI, rx
-gmrs_untrimmed (stretch)      reported           1.002              1.078    0.911   extracted  CI, rx
-power                         at most 20 mW, tt  12.39              9.76     15.94   extracted  CI, rx
-noise_figure                  at most 6 dB       7.29               6.58     7.93    model      CI, model
-model_agreement               at most 1 dB       0.58               0.86     0.53    model      CI, model
-iip3_oob (stretch)            at least +10 dBm   21.4               13.3     24.3    model      CI, model
-loop_gain                     at most 0.8        0.50               0.38     0.40    extracted  CI, stability
+function_typical              at least -5 dB     -2.10                               extracted  CI, receive
+function                      at least -5 dB     -2.10              -3.24    -1.90   extracted  CI, receive
+conversion_gain               at least -5 dB     -2.04              -3.12    -1.87   extracted  CI, rx
+s11                           at most -9 dB      -17.21             -11.48   -15.32  extracted  CI, rx
+s11_band_edges                at most -9 dB      -17.23 and -17.19                   extracted  CI, rx
+gmrs                          0.75 to 1.25       0.998              1.095    0.894   extracted  CI, rx
+gmrs_untrimmed (stretch)      reported           0.956              1.031    0.867   extracted  CI, rx
+power                         at most 20 mW, tt  12.55              9.89     16.12   extracted  CI, rx
+noise_figure                  at most 6 dB       7.32               6.57     7.98    model      CI, model
+model_agreement               at most 1 dB       0.60               0.89     0.53    model      CI, model
+iip3_oob (stretch)            at least +10 dBm   21.8               13.6     24.7    model      CI, model
+loop_gain                     at most 0.8        0.47               0.44     0.59    extracted  CI, stability
 startup                       at most 5 us       1.15               1.32     0.98    extracted  CI, startup
-conversion_gain_mismatch      at least -5 dB     -2.10 to -2.08                      extracted  CI, rx
-s11_mismatch                  at most -9 dB      -16.12 to -15.90                    extracted  CI, rx
-gmrs_mismatch                 0.75 to 1.25       0.940 to 0.959                      extracted  CI, rx
+conversion_gain_mismatch      at least -5 dB     -2.05 to -2.04                      extracted  CI, rx
+s11_mismatch                  at most -9 dB      -17.31 to -17.11                    extracted  CI, rx
+gmrs_mismatch                 0.75 to 1.25       0.995 to 1.001                      extracted  CI, rx
 gate_grounded_port            0.5 to 0.8 V       0.605              0.655    0.552   extracted  CI, startup
-lo_leakage                    at most -57 dBm    -68.2              -73.0    -68.5   extracted  CI, receive
-lo8_leakage                   at most -47 dBm    -31.6              -34.0    -30.3   extracted  CI, receive
-lo_passive_gap                at least 3 ps      9.94               6.91     9.53    extracted  CI, lo_timing
-lo_active_overlap             at least 5 ps      34.4               29.9     40.4    extracted  CI, lo_timing
-lo_passive_gap_mismatch       at least 3 ps      7.58 to 10.03                       extracted  CI, lo_timing
-lo_active_overlap_mismatch    at least 5 ps      31.0 to 36.6                        extracted  CI, lo_timing
+trim_nearest                  at least 0         0.0106             0.0108   0.0028  extracted  CI, trim
+trim_agreement                -0.7 to 0.7 %      -0.06              -0.08    -0.06   extracted  CI, trim
+lo_leakage                    at most -57 dBm    -67.4              -65.9    -67.2   extracted  CI, receive
+lo8_leakage                   at most -47 dBm    -31.6              -32.8    -30.3   extracted  CI, receive
+lo_passive_gap                at least 3 ps      10.00              7.51     9.59    extracted  CI, lo_timing
+lo_active_overlap             at least 5 ps      36.9               31.3     42.3    extracted  CI, lo_timing
+lo_passive_gap_mismatch       at least 3 ps      7.68 to 10.11                       extracted  CI, lo_timing
+lo_active_overlap_mismatch    at least 5 ps      33.3 to 39.2                        extracted  CI, lo_timing
 ============================  =================  =================  =======  ======  =========  ==============
 
 The rows are measured as follows.
@@ -180,7 +183,9 @@ The rows are measured as follows.
 - s11_band_edges is S11 with the LO at 402 and at 405 MHz, in that order, at tt.
 - gm·Rs is Re(I_lna / V_gate) at the LO times 50 ohm, with V_gate the LNA gate
   behind the series capacitor. gmrs_untrimmed is the trim's block-run estimate at
-  code 8, at the corner.
+  code 8, at the corner, on the trim's scale (section 5).
+- trim_nearest and trim_agreement hold the trim against the whole receiver at
+  the corner's process, 1.8 V and 27 C (section 5).
 - Power counts vdd and vdd_lo, with the LO buffers and without the bench's clock
   sources. The limit applies at tt only.
 - loop_gain is the first-harmonic gain of the loop at the LO with the input port
@@ -206,8 +211,8 @@ The rows are measured as follows.
 Each 300-cycle run fails itself unless the LNA current is within 1 % of the DAC
 current and conversion gain moved less than 0.05 dB between the last two
 50-cycle windows, and every run of the CI run ended with the LNA current
-within 0.03 % of the DAC's. The input impedance after trim is 47.5 - j15.3 ohm
-at tt, 71.7 - j26.2 ohm at ss_cold and 40.1 - j13.9 ohm at ff_hot. The loop gain comes
+within 0.03 % of the DAC's. The input impedance after trim is 49.1 - j13.8 ohm
+at tt, 75.3 - j22.7 ohm at ss_cold and 41.1 - j13.0 ohm at ff_hot. The loop gain comes
 from one exponential fitted over the whole watch, and the decay is not a single
 exponential, so the figure depends on the watch length (failures, section 2).
 
@@ -232,7 +237,7 @@ Row                Limit           tt      ss_cold  ff_hot  Kind       Run
 =================  ==============  ======  =======  ======  =========  =================
 port_capacitance   at most 2.5 pF  1.94    2.05     1.94    extracted  CI, rf_core_port
 switch_resistance  reported, ohm   6.18    12.11    5.06    extracted  CI, rf_core_rsw
-overlap_active     at least 5 ps   38.1    32.9     44.9    extracted  CI, lo_buffer
+overlap_active     at least 5 ps   40.5    34.3     46.7    extracted  CI, lo_buffer
 =================  ==============  ======  =======  ======  =========  =================
 
 The port capacitance limit is the most that keeps the specification's S11 of
@@ -270,40 +275,41 @@ the CI run are listed below.
 ==============================  ========  ========  ========
 Parameter                       tt        ss_cold   ff_hot
 ==============================  ========  ========  ========
-code                            8         9         7
-gm at the LO (mS)               19.70     21.58     17.61
-gm3 (A/V³)                      0.167     0.188     0.153
-LNA γ from .noise               1.668     1.567     1.749
-R_sw static (ohm)               6.18      12.17     5.06
-R_sw over the window (ohm)      8.14      17.35     6.36
+code                            11        12        10
+gm at the LO (mS)               20.55     22.47     18.42
+gm3 (A/V³)                      0.150     0.168     0.140
+LNA γ from .noise               1.676     1.574     1.760
+R_sw static (ohm)               6.22      12.39     5.08
+R_sw over the window (ohm)      8.20      17.72     6.39
 R_L (ohm)                       179.2     182.2     177.0
-C_B for the signal (pF)         561       626       499
+C_B for the signal (pF)         562       627       499
 series capacitor (pF)           99.9      111.6     88.8
-core side of the port (pF)      1.893     1.957     1.858
+core side of the port (pF)      1.895     1.960     1.859
 ==============================  ========  ========  ========
 
 The core side of the port is rf_core's rf port with every passive switch off,
 plus 0.03 pF of the series capacitor's strap; 0.31 pF sits on the pin. The
-LNA at 1.2 mA sits nearer weak inversion than the 180/0.35 um device did at
+LNA at 1.25 to 1.29 mA sits nearer weak inversion than the 180/0.35 um device did at
 its 1.7 mA, and its gm3 changed sign (-0.051 A/V³ before at tt). The table
 below compares the model with the transistors at the LO.
 
 =====================================  ==============  ==============  ==============
 Figure at the LO                       tt              ss_cold         ff_hot
 =====================================  ==============  ==============  ==============
-conversion gain, transistors (dB)      -2.07           -3.15           -1.90
-conversion gain, model (dB)            -1.49           -2.29           -1.38
-model_agreement (dB)                   0.58            0.86            0.53
-S11, transistors (dB)                  -16.08          -11.26          -14.57
-S11, model (dB)                        -14.89          -11.17          -14.63
-Z_in, transistors (ohm)                47.5 - j15.3    71.7 - j26.2    40.1 - j13.9
-Z_in, model (ohm)                      46.5 - j17.3    61.5 - j29.8    40.7 - j14.3
+conversion gain, transistors (dB)      -2.04           -3.12           -1.87
+conversion gain, model (dB)            -1.44           -2.22           -1.34
+model_agreement (dB)                   0.60            0.89            0.53
+S11, transistors (dB)                  -17.21          -11.48          -15.32
+S11, model (dB)                        -14.71          -10.64          -14.76
+Z_in, transistors (ohm)                49.1 - j13.8    75.3 - j22.7    41.1 - j13.0
+Z_in, model (ohm)                      47.8 - j18.2    63.4 - j31.9    41.8 - j14.9
 =====================================  ==============  ==============  ==============
 
 The model reads the gain 0.5 to 0.9 dB high, most at ss_cold, where its
-Re(Z_in) is 9 ohm low against the transistors. The error grew by about 0.2 dB
-at every corner with the power sizing, a cause not isolated here; the row still
-holds, with 0.17 dB to spare at ss_cold. The transistor figures here come from the model
+Re(Z_in) is 12 ohm low against the transistors. The error grew by about 0.2 dB
+at every corner with the power sizing, a cause not isolated here, and by
+0.05 dB at ss_cold with the longer delay stages of the LO buffer, whose lag the
+model does not hold; the row still holds, with 0.11 dB to spare at ss_cold. The transistor figures here come from the model
 bench's own pair and match the rx rows of section 4.1. The model's S11 and
 conversion gain against the RF offset at tt are shown below (``make plots``,
 model, from the same CI run's records).
@@ -317,47 +323,64 @@ model, from the same CI run's records).
 5. Trim
 =======
 
-The trim search picks, for each process corner, the code that brings gm·Rs
-nearest 1 at 1.8 V and 27 C, and that code then holds at the corner's supply and
-temperature. The search uses block runs of the DAC and of the LNA through
-rf_core's ports (seconds each). The table below gives the code and gm·Rs before
-and after trim, both from those block runs and in the circuit. The in-circuit
-figure at code 8 is the receive bench's, and rx prints the others. All come from
-the CI run, on the extracted core.
+The trim picks, for each process corner, the code that brings gm·Rs nearest 1
+at 1.8 V and 27 C with the LO at 403.5 MHz, and that code then holds at the
+corner's supply and temperature. It takes two steps. Block runs of the DAC and
+of the LNA through rf_core's ports give a gm·Rs figure at every code in
+seconds, with the baseband nodes tied to the gate. That figure reads 4.6 to
+5.1 % high, because in the loop the baseband swings against the gate at the LO
+and the drain conductance subtracts from gm. A 150-cycle tone pair of the whole
+receiver at the block runs' choice then gives the in-circuit gm·Rs there, over
+its last 50 cycles, and its ratio to the block figure scales the whole table.
+The trim takes the code nearest 1 on the scaled table. The short pair fails
+unless gm·Rs moved less than 0.2 % over its last 25 cycles and the LNA current
+is within 1 % of the DAC's; gm·Rs settles long before the gain, because the
+baseband pattern moves the drain only through the drain conductance.
 
-=======  ====  ==========  ==============  ==============  =================  =================
-Corner   Code  I_dac (mA)  Code 8, block   Code 8,         Trimmed, block     Trimmed,
-                           at the corner   in circuit      at 1.8 V and 27 C  in circuit
-=======  ====  ==========  ==============  ==============  =================  =================
-tt       8     1.198       1.002           0.954           1.002              0.954
-ss_cold  9     1.218       1.078           1.034           1.002              1.049
-ff_hot   7     1.178       0.911           0.866           0.999              0.853
-=======  ====  ==========  ==============  ==============  =================  =================
+The row trim_nearest runs the whole receiver over 300 cycles at the chosen code
+and at both neighbours, at each process corner, 1.8 V and 27 C, and fails unless
+the chosen code is the nearest to 1. trim_agreement holds the scaled figure at
+the chosen code within 0.7 % of the receiver's, half a code step. The table
+gives the code and gm·Rs before and after trim, all from the CI run on the
+extracted core. Code 8 in circuit is the receive bench's, and the trimmed
+figures in circuit come from the trim bench (1.8 V and 27 C) and from rx (at the
+corner).
 
-I_dac is the DAC current in the circuit at the trimmed code. The trim removes the
-process spread at 27 C, where the block figure lands within 0.3 % of 1 at every
-corner. In the circuit gm·Rs reads 4 to 5 % below the block run at the same
-code and corner (0.954 against 1.002 at tt at code 8), so the trim, which
-centres the block figure, leaves the in-circuit figure at 0.954 at tt. The
-corner's temperature moves it further, up at -20 C (1.049) and down at 85 C
-(0.853). Measured in the circuit, the error of gm·Rs from 1 is 4.6, 3.4 and
-13.4 % at code 8 and 4.6, 4.9 and 14.7 % after trim, at tt, ss_cold and ff_hot.
-Every figure stays inside the gmrs row's range of 0.75 to 1.25.
+=======  ====  ==========  =============  ==========  =========  =========  ==========
+Corner   Code  I_dac (mA)  Code 8, trim   Code 8, in  Trimmed,   Trimmed,   Trimmed,
+                           figure at the  circuit     trim       in         in circuit
+                           corner                     figure     circuit    at the
+                                                                 at 27 C    corner
+=======  ====  ==========  =============  ==========  =========  =========  ==========
+tt       11    1.270       0.956          0.957       0.998      0.998      0.998
+ss_cold  12    1.289       1.031          1.036       0.998      0.999      1.095
+ff_hot   10    1.250       0.867          0.868       0.994      0.994      0.894
+=======  ====  ==========  =============  ==========  =========  =========  ==========
+
+I_dac is the DAC current in the circuit at the trimmed code, and the scale is
+0.955, 0.956 and 0.952 at tt, ss_cold and ff_hot. At 27 C the neighbours lie
+1.4 % of gm·Rs either side (0.985 and 1.012 at tt), and at ff_hot 1 falls
+nearly midway between codes 10 and 11, so trim_nearest has 0.0028 to spare
+there. The corner's temperature moves gm·Rs after trim, up at -20 C (1.095) and
+down at 85 C (0.894). Measured in the circuit, the error of gm·Rs from 1 is 4.3,
+3.6 and 13.2 % at code 8 and 0.2, 9.5 and 10.6 % after trim, at tt, ss_cold and
+ff_hot. Every figure stays inside the gmrs row's range of 0.75 to 1.25.
 
 6. Mismatch
 ===========
 
 The trimmed receiver was run at tt over five fixed mismatch seeds in CI, and the
-LO windows over ten. The ranges are given below, from the CI run at e6791de.
+LO windows over ten. The ranges are given below, from the CI run at 7e29d00.
+Every seed's trim chose code 11.
 
 ==================  =================
 Figure              Seeds, CI
 ==================  =================
-cg_db               -2.105 to -2.079
-s11_db              -16.12 to -15.90
-gmrs                0.940 to 0.959
-passive gap (ps)    7.58 to 10.03
-active overlap (ps) 30.98 to 36.61
+cg_db               -2.049 to -2.037
+s11_db              -17.31 to -17.11
+gmrs                0.995 to 1.001
+passive gap (ps)    7.68 to 10.11
+active overlap (ps) 33.31 to 39.18
 ==================  =================
 
 A 30-seed run of the trimmed receiver outside CI (``make mismatch``) is recorded
@@ -370,29 +393,28 @@ standard deviation); it was not repeated for the present design.
 
 The specification's ranges also allow corners that the sign-off corners do not
 cover. Five crossings, each an extreme corner with one setting moved, were run
-once outside CI (``python3 sweeps/crossings.py CORNER``, which ``make crossings``
-runs for all five, and ``signoff sim sweeps/crossings.toml rx --corner CORNER``
-for rx at commit 5337ab2, lo_timing and the blocks at commit c94619a) and are
-recorded in the crossings and mismatch document. The
-trimmed receiver gave the figures below there, on the extracted core and
-buffers.
+once outside CI (``python3 sweeps/crossings.py CORNER``, which ``make
+crossings`` runs for all five) on the circuit of commit 7e29d00, with the block
+benches, the LO buffer and LO windows on their extractions and the trimmed
+receiver. The trimmed receiver gave the figures below there, on the extracted
+core and buffers.
 
 ==============  ==================================  ====  =====  ======  =====  ========
 Corner          Setting                             Code  cg_db  s11_db  gmrs   power_mw
 ==============  ==================================  ====  =====  ======  =====  ========
-ss_hot          ss, 1.62 V, 85 C, res and cap high  9     -3.41  -9.30   0.855  10.1
-ff_cold         ff, 1.98 V, -20 C, low              7     -1.58  -13.07  1.049  15.1
-ff_hot_low      ff, 1.62 V, 85 C, low               7     -2.93  -15.59  0.850  10.5
-ff_hot_rc_high  ff, 1.98 V, 85 C, high              7     -1.38  -15.19  0.855  16.0
-ss_cold_rc_low  ss, 1.62 V, -20 C, low              9     -4.11  -13.84  1.053  9.8
+ss_hot          ss, 1.62 V, 85 C, res and cap high  12    -3.36  -9.36   0.891  10.2
+ff_cold         ff, 1.98 V, -20 C, low              10    -1.55  -13.74  1.095  15.3
+ff_hot_low      ff, 1.62 V, 85 C, low               10    -2.89  -16.45  0.889  10.6
+ff_hot_rc_high  ff, 1.98 V, 85 C, high              10    -1.35  -15.77  0.894  16.1
+ss_cold_rc_low  ss, 1.62 V, -20 C, low              12    -4.08  -14.31  1.096  9.9
 ==============  ==================================  ====  =====  ======  =====  ========
 
 Conversion gain, S11 and gm·Rs hold at every crossing. The tightest case is
-ss_hot, with S11 at -9.30 dB against the -9 dB limit (-10.87 dB before the power
-sizing) and the overlap of adjacent active LO windows at 12.6 ps; conversion
-gain is lowest at ss_cold_rc_low, -4.11 dB. At every crossing of the table the
-DAC stays monotonic, the passive LO windows stay apart (5.29 ps at ff_cold is
-the smallest gap) and the baseband pole stays between 1.17 and 2.14 MHz. The
+ss_hot, with S11 at -9.36 dB against the -9 dB limit, Z_in = 81.0 - j34.1 ohm,
+and the overlap of adjacent active LO windows at 12.1 ps; conversion gain is
+lowest at ss_cold_rc_low, -4.08 dB. At every crossing of the table the DAC
+stays monotonic, the passive LO windows stay apart (5.38 ps at ff_cold is the
+smallest gap) and the baseband pole stays between 1.17 and 2.14 MHz. The
 stability and start-up benches were not run at the crossings.
 
 8. LO path
@@ -408,14 +430,14 @@ current is the LNA's, and its reference. The table splits the power by supply.
 =============================  ======  =======  ======  ===========
 Part (mW)                      tt      ss_cold  ff_hot  Before, tt
 =============================  ======  =======  ======  ===========
-core supply, DAC and LNA       2.19    2.01     2.37    3.1
-LO supply, eight buffers       10.19   7.75     13.57   12.7
-whole IP                       12.39   9.76     15.94   15.8
+core supply, DAC and LNA       2.32    2.12     2.51    3.1
+LO supply, eight buffers       10.23   7.77     13.61   12.7
+whole IP                       12.55   9.89     16.12   15.8
 =============================  ======  =======  ======  ===========
 
 The column Before is the clean-clone run at ad8237d, whose LO share is the
 difference of the whole and the core's 1.70 mA. One buffer phase takes
-1.24 mW at tt on its extraction, with its LO line and its two switches and the
+1.25 mW at tt on its extraction, with its LO line and its two switches and the
 core's straps as loads (bench/lo_buffer.sp), and 1.09 mW on its schematic,
 split by stage below (bench/lo_buffer_power.sp, each stage's PMOS channel
 charge scaled to the measured supply).
@@ -430,8 +452,9 @@ ff_hot          1.44    0.17            0.29      0.63      0.36
 
 The passive switch's gate takes about 0.27 mW of stage 4P's share at tt, and
 the switch gates, LO lines and gate straps together take about 4 mW of the
-eight phases. The whole IP meets the budget of 12.5 mW at tt; the aim of
-11 mW is not met. Three sizing attempts and the analysis are in the failures,
+eight phases. The whole IP takes 12.55 mW at tt, 0.05 mW over the budget of
+12.5 mW, because the trim now sets the LNA at 1.27 mA to centre gm·Rs in the
+circuit (1.20 mA centred the block figure); the aim of 11 mW is not met. Three sizing attempts and the analysis are in the failures,
 section 1: a weaker passive driver alone lost S11 at ss_cold and ss_hot, and
 the sizing kept first lowered the LNA's V_GS (300/0.3 um at 1.2 mA), which
 gave the passive switches the overdrive to shrink to 208 um with their driver.
@@ -450,27 +473,29 @@ worst passive gap at 0.85 V, the worst active overlap above 1.0 V, the longest
 floating time of the port (from one lo_p falling through 1.4 V to the next
 rising through it) and the range over the phases of the active window's lag.
 The sign-off corners come from the CI run, the crossings from
-``signoff sim sweeps/crossings.toml lo_timing`` at commit c94619a.
+``python3 sweeps/crossings.py`` on the circuit of commit 7e29d00.
 
 ==============  ========  ============  ==========  ==========
 Corner          Gap (ps)  Overlap (ps)  Float (ps)  Lag (ps)
 ==============  ========  ============  ==========  ==========
-tt              9.94      34.4          55.1        131 to 142
-ss_cold         6.91      29.9          72.7        185 to 199
-ff_hot          9.53      40.4          47.5        108 to 118
-ss_hot          31.99     12.6          105.3       182 to 196
-ff_cold         5.29      28.4          35.3        99 to 107
-ff_hot_low      20.54     21.7          86.7        151 to 163
-ff_hot_rc_high  9.35      40.3          48.0        107 to 117
-ss_cold_rc_low  6.89      30.0          71.9        185 to 199
+tt              10.00     36.9          55.1        152 to 163
+ss_cold         7.51      31.3          73.3        214 to 228
+ff_hot          9.59      42.3          47.5        125 to 135
+ss_hot          32.43     12.1          105.7       209 to 223
+ff_cold         5.38      30.3          35.4        115 to 123
+ff_hot_low      20.74     23.6          86.9        176 to 188
+ff_hot_rc_high  9.42      42.3          48.1        125 to 134
+ss_cold_rc_low  7.50      31.4          72.5        215 to 228
 ==============  ========  ============  ==========  ==========
 
 Every corner and crossing of the table holds a gap of at least 3 ps and an
-overlap of at least 5 ps. Over ten mismatch seeds the gap lies between 7.58 and
-10.03 ps at tt (CI) and between 3.41 and 5.04 ps at ff_cold, where it is
-smallest of the table. The slow, cold corner at 1.98 V fails the gap (section
-12). The lag, 110 to 182 ps at the sign-off corners before the LO lines and the
-power sizing, now spans 99 to 199 ps over the corners and crossings.
+overlap of at least 5 ps. Over ten mismatch seeds the gap lies between 7.68 and
+10.11 ps at tt (CI) and lay between 3.41 and 5.04 ps at ff_cold, where it is
+smallest of the table, with the shorter delay stages (commit c94619a), which
+leave the passive branch as it is. The slow, cold corner at 1.98 V fails the
+gap (section 12). The lag, 110 to 182 ps at the sign-off corners before the LO
+lines and the power sizing, now spans 115 to 228 ps over the corners and
+crossings.
 
 8.3 LO leakage at the port
 --------------------------
@@ -489,12 +514,15 @@ pair's default step control and -71.2 dBm with trtol 14 in an earlier run.
 =======  ==============  ================  ===========================
 Corner   f_LO (dBm)      8 f_LO (dBm)      8 f_LO before sizing (dBm)
 =======  ==============  ================  ===========================
-tt       -68.2           -31.6             -32.2
-ss_cold  -73.0           -34.0             -33.9
-ff_hot   -68.5           -30.3             -30.6
+tt       -67.4           -31.6             -32.2
+ss_cold  -65.9           -32.8             -33.9
+ff_hot   -67.2           -30.3             -30.6
 =======  ==============  ================  ===========================
 
-The figure at 8 f_LO misses its limit by 13 to 17 dB at every corner. At each
+The figure at 8 f_LO misses its limit by 14 to 17 dB at every corner. The
+longer delay stages of the LO buffer, which move the active window's edges
+against the passive ones, raised it at ss_cold by 1.2 dB and the figure at f_LO
+there by 7 dB; at tt and ff_hot both moved by at most 1.3 dB. At each
 window change the port floats for 47 to 73 ps at the sign-off corners, the time
 in the table of section 8.2, and the passive switch that turns off leaves about
 half of its channel charge on rf until the next switch ties rf to its 560 pF
@@ -561,12 +589,14 @@ passive switches                         0.007    0.010    0.007
 DAC, 1 % R_L mismatch                    0.001    0.001    0.001
 noise factor F, extracted                5.301    4.538    6.117
 NF estimate, extracted (dB)              7.24     6.57     7.87
-NF, model (dB), row noise_figure         7.29     6.58     7.93
+NF, model (dB), row noise_figure         7.32     6.57     7.98
 NF in the load current, extracted (dB)   4.60     4.14     4.98
-NF in the load current, model (dB)       4.68     4.19     5.08
+NF in the load current, model (dB)       4.78     4.25     5.20
 =======================================  =======  =======  =======
 
-The model and the budget agree within 0.06 dB. The model takes R_sw over the
+The budget was run at the trim's earlier codes (8, 9 and 7) and not repeated;
+the model at the present codes reads within 0.11 dB of it, and at those codes
+it agreed within 0.06 dB. The model takes R_sw over the
 real LO window (about 20 % above the static figure) and splits the port
 capacitance at the series capacitor, and it leaves out the DAC's noise. The
 load's noise is the largest part. The loop cancels it in the current of the
@@ -578,7 +608,8 @@ The equations bound the row. At ff_hot, with R_L free, gm·Rs anywhere from 0.75
 to 1.25, γ and the port capacitance as measured on the extracted core and S11 of
 the equivalent held at -9 dB, no sizing gives less than 6.65 dB (at gm·Rs 0.75
 and R_L 307 ohm). Four sizing attempts are recorded in the failures, section 4,
-and the row stays unmet with its best figure, 7.93 dB at ff_hot. The power
+and the row stays unmet with its figure, 7.98 dB at ff_hot (7.93 dB with the
+trim that centred its block-run figure, at code 7). The power
 sizing lowered the estimate by about 0.1 dB at every corner, through the LNA's
 lower γ at its lower current density. The NF against
 IF at tt is shown below (``make plots``, model, from the CI run's records). The
@@ -615,9 +646,15 @@ The present design's figure at ss_cold is judged from -28 and -22 dBm per tone
 (4.06 and 3.88 dBm, slope 3.06 dB/dB), run at commit 8daedde. With the split
 baseband capacitors (commit 5337ab2) it gives +3.8 dBm there (-28 and -22 dBm,
 slope 3.00) and +12.5 dBm at tt (-16 and -10 dBm, slope 2.74), outside CI.
+The present receiver, with the trim centred on its own gm·Rs (codes 11 and 12)
+and the longer delay stages, gives +12.54 dBm at tt (12.16 and 12.93 dBm per
+level at -16 and -10 dBm, slope 2.74) and +3.76 dBm at ss_cold (3.81 and
+3.72 dBm at -28 and -22 dBm, slope 3.03), by ``make two-tone`` on the circuit of
+commit 7e29d00. At ss_cold the trimmed code with the shorter stages gave
++3.87 dBm.
 
-The model's iip3_oob, which counts the LNA's cubic term only, gives 21.4 and
-13.3 dBm at tt and ss_cold (28.6 and 18.3 dBm before). On transistors the
+The model's iip3_oob, which counts the LNA's cubic term only, gives 21.8 and
+13.6 dBm at tt and ss_cold (28.6 and 18.3 dBm before the power sizing). On transistors the
 stretch limit of +10 dBm is missed at ss_cold by both designs, and the power
 sizing lowered the IIP3 by about 9 dB at tt and by 4.6 dB at ss_cold at
 -16 dBm per tone, where no pair of levels now has a slope near 3. The cause is
@@ -652,13 +689,14 @@ stress and the passive gap at 1.98 V stand in the open items of the sign-off
 ==========================  ==================================================================
 Item                        State
 ==========================  ==================================================================
-noise_figure                Missed at every corner, 7.93 dB at ff_hot from the model against
+noise_figure                Missed at every corner, 7.98 dB at ff_hot from the model against
                             6 dB, with a bound of 6.65 dB from the equations (section 10).
                             Out of reach after four recorded attempts (doc/attempts).
-lo8_leakage                 Missed at every corner, -30.3 to -34.0 dBm at 8 f_LO into the
+lo8_leakage                 Missed at every corner, -30.3 to -32.8 dBm at 8 f_LO into the
                             source against -47 dBm, from the switch charge (section 8.3).
-power aim                   12.39 mW at tt meets the 12.5 mW budget but not the 11 mW aim
-                            (section 8.1).
+power budget                12.55 mW at tt, 0.05 mW over the 12.5 mW budget and over the
+                            11 mW aim, since the trim sets the LNA at 1.27 mA to centre
+                            gm·Rs in the circuit (section 8.1).
 loop gain measurement       The decay of the kicked pattern is not a single exponential, so
                             loop_gain moves with the watch length (failures, section 2).
 passive gap at 1.98 V       The passive gap at 0.85 V fails its 3 ps at ss, 1.98 V and -20 C
@@ -666,7 +704,7 @@ passive gap at 1.98 V       The passive gap at 0.85 V fails its 3 ps at ss, 1.98
                             leave out, and under mismatch adjacent passive windows overlap
                             at 0.85 V there.
 transistor IIP3             Lower after the power sizing: +12.5 dBm at tt (+21.9 before) and
-                            +4.0 dBm at ss_cold (+8.8 before), under the +10 dBm stretch
+                            +3.8 dBm at ss_cold (+8.8 before), under the +10 dBm stretch
                             limit (section 11).
 passive drive               The channel-referred drive of the passive gates, which would
                             free the LNA's bias for linearity, is built and drawn but not in
@@ -680,20 +718,23 @@ device stress               Not built in this receiver. On the drawn drives the 
                             devices keep 0.19 V inside vdd_lo, and the capacitor's driver
                             is kicked 73 to 120 mV past the rails, as is every CMOS stage
                             whose output rests at a rail (failures, section 7).
-model linearity             iip3_oob counts the LNA's cubic term only and reads 4 to 9 dB
+model linearity             iip3_oob counts the LNA's cubic term only and reads 9 to 10 dB
                             above the transistors (section 11).
-model agreement margin      0.86 dB at ss_cold against the 1 dB limit, 0.2 dB more than
-                            before the power sizing, with the cause not isolated. The
-                            model has no floating time, and the drives with longer floats
-                            read 1.19 to 1.49 dB there (failures, section 7).
-LO leakage at f_LO          -68.2 dBm into the source at tt against the -57 dBm of
+model agreement margin      0.89 dB at ss_cold against the 1 dB limit, 0.2 dB more than
+                            before the power sizing, with the cause not isolated, and
+                            0.05 dB more with the longer delay stages. The model has no
+                            floating time and no lag between the windows, and the drives
+                            with longer floats read 1.19 to 1.49 dB there (failures,
+                            section 7).
+LO leakage at f_LO          -65.9 dBm into the source at ss_cold against the -57 dBm of
                             lo_leakage, known to a few dB only (section 8.3).
 crossings                   The stability and start-up benches were not run at the crossings.
 mismatch                    The 30-seed run of the receiver was not repeated after the power
                             sizing (section 6).
 standby                     No standby state is built, so the wake-up from a held or a leaked
                             state is not shown.
-CI time                     83.8 CPU minutes and 15 minutes on this machine, clean-clone run
-                            at 888a022 (README, section 3). A host two to three times slower would take 30 to 45
-                            minutes, about the aim of 30 minutes or over it.
+CI time                     165.7 CPU minutes and 23 minutes on this machine, clean-clone
+                            run at 7e29d00 (README, section 3). A host two to three times
+                            slower would take 50 to 70 minutes on 8 cores, over the aim of
+                            30 minutes, and more than CI's 120 minutes on 2 cores.
 ==========================  ==================================================================

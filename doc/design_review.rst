@@ -11,7 +11,9 @@ cases. The first whole circuit was then read as netlists and waveforms at tt, an
 the plan for the drawn core and the model was read with short runs; those two
 readings added nine cases. The plan for the LO path's power, timing margins and
 emission was read with short block runs, which added five, and the plan for the
-channel-referred passive drive added the last four. Each case below names the run or test that
+channel-referred passive drive added four. The last two came from runs of the
+whole receiver, the trim's choice in the circuit and the passive gap at 1.98 V
+and -20 C. Each case below names the run or test that
 shows it on the circuit. A case is marked *covered* once that run exists in CI or
 as a recorded make target, and *open* where the run is not built yet.
 
@@ -295,6 +297,13 @@ The table lists every case, its severity, what was done and where it is shown.
      - None yet; listed in the open items.
      - lo_timing at that corner
      - open
+   * - The trim's block figure reads gm·Rs 5 % high, so its code is three steps
+       low.
+     - margin
+     - Table scaled by a short receiver run; delay stages lengthened for S11 at
+       ss_hot.
+     - trim bench at every corner; rx at ss_hot
+     - covered
 
 3. Found sound
 ==============

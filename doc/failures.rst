@@ -132,7 +132,7 @@ Input match missed again at ss, 1.62 V and 85 C once the trim centred gm·Rs
          magnifies Z_in; at the ss_hot crossing S11 read -8.95 dB, Z_in = 79.4
          - j38.1 ohm
   Fix    delay stages 5A and 6A of the LO buffer from 0.25 to 0.28 um, which
-         hold the active window back by about 25 ps more at ss_hot (lag 209
+         hold the active window back by about 27 ps more at ss_hot (lag 209
          to 223 ps at the switch gates) and take the reactance down; S11 at
          the crossing -9.36 dB, Z_in = 81.0 - j34.1 ohm
   Tried  drawn, delay stages at 0.27 um: S11 -9.21 dB at the crossing and the

@@ -17,11 +17,12 @@ simulates the extractions of both; the loads, the DAC and the series capacitor
 stay schematic. The top level carries each LO line from a buffer to the core's
 gate strap as one pi section of metal 2 (100 um, from the buffers' floorplan in
 ip/anser_rx.spice). Each LO buffer holds its active window back against its
-passive window (by 108 to 199 ps at the switch gates), which turns the loop gain
+passive window (by 125 to 228 ps at the switch gates), which turns the loop gain
 forward against the lag of the port capacitance and keeps the match at ss_cold
-and ss_hot. The LNA runs at 1.2 mA from a 300/0.3 um device, which sets the
-passive switches' channel 60 mV lower than a 180/0.35 um LNA at the same gm and
-so lets narrower switches and a lighter LO driver hold the match.
+and ss_hot. The LNA runs at 1.25 to 1.29 mA after trim from a 300/0.3 um device,
+which sets the passive switches' channel about 60 mV lower than a 180/0.35 um
+LNA at the same gm and so lets narrower switches and a lighter LO driver hold
+the match.
 
 ## 1. Block diagram
 
@@ -82,7 +83,7 @@ transistor two-tone and the noise figure, and `make plots` draws its plots from
 a sign-off run.
 
 Every figure below comes from one clean-clone run of `.ci/run` (`make test`) at
-commit e6791de, with an empty HOME, bench and corner as named. Every transistor
+commit 7e29d00, with an empty HOME, bench and corner as named. Every transistor
 bench simulates rf_core and the eight LO buffers from their extractions (Magic,
 capacitance only, fingers folded by `make layout`) and the other blocks from
 their schematics; signoff's own table calls these rows "schematic" because of
@@ -90,55 +91,57 @@ those blocks. The rows of the model bench come from the Verilog-A model, whose
 parameters come from block runs at the same corner on the extracted core. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and
 ff_hot (ff, 1.98 V, 85 C, res and cap low); the LO is at 403.5 MHz unless
-stated. The column Before gives the figure of the clean-clone run at 28c0c56,
-the same circuit with 560 pF from every path to vss; a single figure there is
-the worst corner.
+stated. The column Before gives the worst corner's figure of the clean-clone run
+at e6791de, with the trim that centred its block-run figure and the shorter
+delay stages in the LO buffer. That run had no trim rows; their Before figures
+come from `signoff sim signoff/anser.toml trim` at commit b0d7c8d.
 
 | Row | Limit | tt | ss_cold | ff_hot | Before | Bench |
 |---|---|---|---|---|---|---|
-| function (cg_db at code 8) | at least -5 dB | -2.07 | -3.19 | -1.89 | -3.15 | receive |
-| conversion_gain (after trim) | at least -5 dB | -2.07 | -3.15 | -1.90 | -3.12 | rx |
-| s11 (after trim) | at most -9 dB | -16.08 | -11.26 | -14.57 | -11.46 | rx |
-| s11_band_edges, 402 and 405 MHz | at most -9 dB | -16.10, -16.06 | | | -16.12 | rx |
-| gmrs (after trim) | 0.75 to 1.25 | 0.957 | 1.051 | 0.855 | 0.853 to 1.049 | rx |
-| gmrs_untrimmed (code 8, stretch) | reported | 1.002 | 1.078 | 0.911 | 0.911 to 1.078 | rx |
-| power | at most 20 mW at tt | 12.39 | 9.76 | 15.94 | 12.39 at tt | rx |
-| loop_gain (code 15, port open) | at most 0.8 | 0.50 | 0.38 | 0.40 | 0.50 | stability |
-| startup (settle_us, code 0) | at most 5 us | 1.15 | 1.32 | 0.98 | 3.96 | startup |
+| function (cg_db at code 8) | at least -5 dB | -2.10 | -3.24 | -1.90 | -3.19 | receive |
+| conversion_gain (after trim) | at least -5 dB | -2.04 | -3.12 | -1.87 | -3.15 | rx |
+| s11 (after trim) | at most -9 dB | -17.21 | -11.48 | -15.32 | -11.26 | rx |
+| s11_band_edges, 402 and 405 MHz | at most -9 dB | -17.23, -17.19 | | | -16.06 | rx |
+| gmrs (after trim) | 0.75 to 1.25 | 0.998 | 1.095 | 0.894 | 0.855 to 1.051 | rx |
+| gmrs_untrimmed (code 8, stretch) | reported | 0.956 | 1.031 | 0.867 | 0.911 to 1.078, block | rx |
+| power | at most 20 mW at tt | 12.55 | 9.89 | 16.12 | 12.39 at tt | rx |
+| loop_gain (code 15, port open) | at most 0.8 | 0.47 | 0.44 | 0.59 | 0.50 | stability |
+| startup (settle_us, code 0) | at most 5 us | 1.15 | 1.32 | 0.98 | 1.32 | startup |
 | gate_grounded_port (own row) | 0.5 to 0.8 V | 0.605 | 0.655 | 0.552 | 0.552 to 0.655 | startup |
-| lo_leakage (own row, f_LO) | at most -57 dBm | -68.2 | -73.0 | -68.5 | -68.2 | receive |
-| lo8_leakage (own row, 8 f_LO) | at most -47 dBm | -31.6 | -34.0 | -30.3 | -30.5 | receive, open |
-| lo_passive_gap (own row) | at least 3 ps | 9.94 | 6.91 | 9.53 | 6.91 | lo_timing |
-| lo_active_overlap (own row) | at least 5 ps | 34.4 | 29.9 | 40.4 | 29.9 | lo_timing |
-| noise_figure (model, estimate) | at most 6 dB | 7.29 | 6.58 | 7.93 | 7.93 | model, open |
-| model_agreement | at most 1 dB | 0.58 | 0.86 | 0.53 | 0.83 | model |
-| iip3_oob (model, stretch) | at least +10 dBm | 21.4 | 13.3 | 24.3 | 13.3 | model |
+| trim_nearest (own row) | at least 0 | 0.0106 | 0.0108 | 0.0028 | -0.0140 | trim |
+| trim_agreement (own row, %) | -0.7 to 0.7 | -0.06 | -0.08 | -0.06 | 5.1 | trim |
+| lo_leakage (own row, f_LO) | at most -57 dBm | -67.4 | -65.9 | -67.2 | -68.2 | receive |
+| lo8_leakage (own row, 8 f_LO) | at most -47 dBm | -31.6 | -32.8 | -30.3 | -30.3 | receive, open |
+| lo_passive_gap (own row) | at least 3 ps | 10.00 | 7.51 | 9.59 | 6.91 | lo_timing |
+| lo_active_overlap (own row) | at least 5 ps | 36.9 | 31.3 | 42.3 | 29.9 | lo_timing |
+| noise_figure (model, estimate) | at most 6 dB | 7.32 | 6.57 | 7.98 | 7.93 | model, open |
+| model_agreement | at most 1 dB | 0.60 | 0.89 | 0.53 | 0.86 | model |
+| iip3_oob (model, stretch) | at least +10 dBm | 21.8 | 13.6 | 24.7 | 13.3 | model |
 
-The trim chose codes 8, 9 and 7 at tt, ss_cold and ff_hot. Over five mismatch
-seeds at tt, conversion gain lies between -2.10 and -2.08 dB, S11 between -16.12
-and -15.90 dB and gm·Rs between 0.940 and 0.959; over ten seeds the passive gap
-lies between 7.58 and 10.03 ps and the active overlap between 31.0 and 36.6 ps.
-The input impedance after trim is 47.5 - j15.3 ohm at tt, 71.7 - j26.2 ohm at
-ss_cold and 40.1 - j13.9 ohm at ff_hot. Power at ss_cold and ff_hot is printed
-by rx; the specification bounds it at tt only.
+The trim chose codes 11, 12 and 10 at tt, ss_cold and ff_hot. Over five
+mismatch seeds at tt, conversion gain lies between -2.05 and -2.04 dB, S11
+between -17.31 and -17.11 dB and gm·Rs between 0.995 and 1.001; over ten seeds
+the passive gap lies between 7.68 and 10.11 ps and the active overlap between
+33.3 and 39.2 ps. The input impedance after trim is 49.1 - j13.8 ohm at tt,
+75.3 - j22.7 ohm at ss_cold and 41.1 - j13.0 ohm at ff_hot. Power at ss_cold and
+ff_hot is printed by rx; the specification bounds it at tt only.
 
-Every row that was met is still met. The baseband capacitors, split between
-vss and the opposite path, leave the common mode a quarter of the capacitance,
-so the self-bias loop settles four times faster: every receiver run now ends
-with the LNA current within 0.03 % of the DAC's (0.89 % at the ss_hot crossing
-before), the start-up row fell from 3.40, 3.96 and 2.89 us to 1.15, 1.32 and
-0.98 us, and the baseband area from 2.24 to 0.98 mm². The trade is a little
-margin on several rows, partly because the settled figures no longer carry the
-slow mode's residue: conversion gain 0.03 to 0.04 dB, S11 0.2 dB at ss_cold and
-0.17 dB at the ss_hot crossing (-9.30 dB, section 3.2, run before the bottom
-plates below were added) and the model's agreement at ss_cold 0.03 dB
-(doc/failures.rst, section 7). The loop gain at ff_hot improved from 0.43 to
-0.40. Each capacitor across is drawn as two halves turned opposite ways, so
-every path carries one bottom plate's substrate load, estimated at 0.65 pF.
-The power, the noise estimate and the model's IIP3 are unchanged.
+Every row that was met is still met. Against the run at e6791de the trim now
+centres the receiver's own gm·Rs (datasheet, section 5), so the LNA carries
+1.27, 1.29 and 1.25 mA in place of 1.20, 1.22 and 1.18 mA, and the active LO
+window lags the passive one by 17 to 29 ps more, which holds S11 at the ss_hot
+crossing at the higher code (section 3.2). S11 improves at every corner and
+conversion gain after trim by 0.03 dB. The trade is power at tt (12.55 mW
+against 12.39, over the architecture's budget of 12.5 mW), the margin of
+model_agreement at ss_cold (0.89 dB against 0.86), loop_gain at ff_hot (0.59
+against 0.40), lo_leakage at ss_cold (-65.9 dBm against -73.0), lo8_leakage at
+ss_cold (-32.8 dBm against -34.0, with its worst corner still -30.3 dBm), the
+model's NF at ff_hot (7.98 dB against 7.93) and conversion gain at code 8
+(-2.10 dB against -2.07 at tt). doc/failures.rst gives both changes with their
+runs (sections 1 and 2).
 
-The model reads the conversion gain at the LO as -1.49, -2.29 and -1.38 dB and
-S11 as -14.89, -11.17 and -14.63 dB at tt, ss_cold and ff_hot. Its noise figure
+The model reads the conversion gain at the LO as -1.44, -2.22 and -1.34 dB and
+S11 as -14.71, -10.64 and -14.76 dB at tt, ss_cold and ff_hot. Its noise figure
 at a 100 kHz IF is an estimate from .noise of the blocks (ngspice has no
 periodic noise analysis). It misses the 6 dB limit at every corner; the
 first-harmonic equations allow no better than 6.65 dB at ff_hot with S11 at its
@@ -147,9 +150,10 @@ sizing attempts, and the locked row carries them as out of reach. Each attempt
 has its record in doc/attempts (noise_figure_1.rst to noise_figure_4.rst: the
 sizing, its figures with their runs, and why it was dropped), which the locked
 row names; the row stays printed as unmet and in signoff/pending. When the
-next stage senses the load current at a virtual ground, the model gives 4.68, 4.19 and 5.08 dB (nf_current_db, a figure
-of its own and not the row). The model's out-of-band IIP3 counts the LNA's
-cubic term only; section 3.3 gives the transistors' figure.
+next stage senses the load current at a virtual ground, the model gives 4.78,
+4.25 and 5.20 dB (nf_current_db, a figure of its own and not the row). The
+model's out-of-band IIP3 counts the LNA's cubic term only; section 3.3 gives the
+transistors' figure.
 
 The drawn blocks have configurations of their own (signoff/rf_core.toml and
 signoff/lo_buffer.toml), which the same run signed off (SIGNOFF PASS): DRC
@@ -160,15 +164,15 @@ below, on the extractions.
 |---|---|---|---|---|---|
 | port_capacitance (rf_core) | at most 2.5 pF | 1.94 | 2.05 | 1.94 | rf_core_port |
 | switch_resistance (rf_core, stretch, ohm) | reported | 6.18 | 12.11 | 5.06 | rf_core_rsw |
-| overlap_active (lo_buffer) | at least 5 ps | 38.1 | 32.9 | 44.9 | lo_buffer |
+| overlap_active (lo_buffer) | at least 5 ps | 40.5 | 34.3 | 46.7 | lo_buffer |
 
 The port capacitance limit follows from the specification's S11 of -9 dB at
 ss_cold, first order, from the schematic core; signoff/rf_core.toml gives the
 derivation. The switch resistance is one passive switch with its gate at vdd
 and its channel at the level that the drawn LNA sets at 1.2 mA (0.62, 0.66 and
 0.56 V). Over its real LO window, behind its LO line, the same switch acts as
-8.14, 17.35 and 6.36 ohm (the model bench's block run), the figure the model
-takes. The buffer's row is the active overlap of two adjacent extracted buffers
+8.20, 17.72 and 6.39 ohm at the trimmed code's level (the model bench's block
+run), the figure the model takes. The buffer's row is the active overlap of two adjacent extracted buffers
 through 100 um LO lines into their switches.
 
 The crossings of the specification's ranges, the LO windows at every corner
@@ -179,14 +183,15 @@ Notes on the figures:
 
 - gm·Rs is Re(I_lna / V_gate) at the LO times 50 ohm, with V_gate the LNA gate
   behind the series capacitor. gmrs_untrimmed is the block-run estimate (DAC and
-  LNA through rf_core's ports) at code 8 at the corner, the spread before trim.
+  LNA through rf_core's ports) at code 8 at the corner, on the trim's scale
+  (datasheet, section 5), the spread before trim.
 - Each 300-cycle figure is half the difference of two runs with the tone at 0
   and 180 degrees, from an operating point with every clock phase held high, at
   trtol 14 (doc/failures.rst, section 2). A run fails itself unless the LNA
   current is within 1 % of the DAC current and cg_db moved less than 0.05 dB
   between the last two 50-cycle windows. S11 settles more slowly than the gain;
   its drift is printed by every run as s11_drift_db (at most 0.08 dB in this
-  run, with S11 at least 2.2 dB inside its limit).
+  run, with S11 at least 2.4 dB inside its limit).
 - The loop gain comes from one exponential fitted to the decay of the kicked
   pattern over the whole watch. That decay is not a single exponential, so the
   figure depends on the watch length (doc/failures.rst, section 2).
@@ -201,16 +206,20 @@ supply the DAC (the LNA's current) and its reference.
 
 | Part | tt | ss_cold | ff_hot | Before, tt |
 |---|---|---|---|---|
-| core supply: DAC and LNA (mW) | 2.19 | 2.01 | 2.37 | 3.1 |
-| LO supply: eight buffers (mW) | 10.19 | 7.75 | 13.57 | 12.7, the difference |
-| whole IP (mW) | 12.39 | 9.76 | 15.94 | 15.8 |
+| core supply: DAC and LNA (mW) | 2.32 | 2.12 | 2.51 | 2.19 |
+| LO supply: eight buffers (mW) | 10.23 | 7.77 | 13.61 | 10.19 |
+| whole IP (mW) | 12.55 | 9.89 | 16.12 | 12.39 |
 
-One buffer takes 1.24 mW at tt on its extraction with its line and switches
-(the buffer bench), and 1.09 mW on its schematic, split as 0.13 mW for stages 1
+One buffer takes 1.25 mW at tt on its extraction with its line and switches
+(the buffer bench, `signoff sim signoff/anser.toml lo_buffer` at 7e29d00's
+circuit), and 1.09 mW on its schematic, split as 0.13 mW for stages 1
 and 2, 0.22 mW for stage 3P, 0.46 mW for stage 4P (about 0.27 mW of it the
 passive switch's gate) and 0.28 mW for the active branch (bench/lo_buffer_power.sp).
-The whole IP meets the 12.5 mW budget at tt; the 11 mW aim is not met, since
-the switch gates, the LO lines and the core's straps alone take about 4 mW and
+The whole IP takes 12.55 mW at tt, 0.05 mW over the architecture's budget of
+12.5 mW and 7.45 mW inside the specification's 20 mW: the trim now sets the LNA
+at 1.27 mA to centre gm·Rs, 0.13 mW more on the core supply than the 1.20 mA
+that centred the block figure. The 11 mW aim is not met either, since the
+switch gates, the LO lines and the core's straps alone take about 4 mW and
 every weaker passive driver that was tried lost S11 at ss_hot
 (doc/failures.rst, section 1).
 
@@ -218,29 +227,30 @@ every weaker passive driver that was tried lost S11 at ss_hot
 
 The table gives the LO windows at the switch gates of the whole receiver
 (lo_timing) at the sign-off corners, from the CI run, and at the crossings,
-from `signoff sim sweeps/crossings.toml lo_timing` at commit c94619a, with the same
-buffers and core. Gap is the worst passive gap at 0.85 V, Overlap the worst active
+from `python3 sweeps/crossings.py CORNER` on the circuit of commit 7e29d00. Gap is the worst passive gap at 0.85 V, Overlap the worst active
 overlap above 1.0 V, Float the longest time from one lo_p falling through 1.4 V
 to the next rising through it, and Lag the range over the eight phases of the
 active window's centre behind the passive one's.
 
 | Corner | Gap (ps) | Overlap (ps) | Float (ps) | Lag (ps) |
 |---|---|---|---|---|
-| tt | 9.94 | 34.4 | 55.1 | 131 to 142 |
-| ss_cold | 6.91 | 29.9 | 72.7 | 185 to 199 |
-| ff_hot | 9.53 | 40.4 | 47.5 | 108 to 118 |
-| ss_hot | 31.99 | 12.6 | 105.3 | 182 to 196 |
-| ff_cold | 5.29 | 28.4 | 35.3 | 99 to 107 |
-| ff_hot_low | 20.54 | 21.7 | 86.7 | 151 to 163 |
-| ff_hot_rc_high | 9.35 | 40.3 | 48.0 | 107 to 117 |
-| ss_cold_rc_low | 6.89 | 30.0 | 71.9 | 185 to 199 |
+| tt | 10.00 | 36.9 | 55.1 | 152 to 163 |
+| ss_cold | 7.51 | 31.3 | 73.3 | 214 to 228 |
+| ff_hot | 9.59 | 42.3 | 47.5 | 125 to 135 |
+| ss_hot | 32.43 | 12.1 | 105.7 | 209 to 223 |
+| ff_cold | 5.38 | 30.3 | 35.4 | 115 to 123 |
+| ff_hot_low | 20.74 | 23.6 | 86.9 | 176 to 188 |
+| ff_hot_rc_high | 9.42 | 42.3 | 48.1 | 125 to 134 |
+| ss_cold_rc_low | 7.50 | 31.4 | 72.5 | 215 to 228 |
 
 Over ten mismatch seeds at ff_cold, where the gap is smallest of the corners
-run, it lies between 3.41 and 5.04 ps. At ss, 1.98 V and -20 C (res and cap
+run, it lay between 3.41 and 5.04 ps with the shorter delay stages (commit
+c94619a), which leave the passive branch as it is. At ss, 1.98 V and -20 C (res and cap
 high), a corner of the specification's ranges that the table leaves out, the
 passive gap fails its 3 ps, and under mismatch adjacent passive windows overlap
-at 0.85 V there; it stands in signoff/pending. At the ss_hot crossing the trimmed receiver gives S11
--9.30 dB, the tightest case of the specification's ranges (doc/crossings.rst).
+at 0.85 V there; it stands in signoff/pending. At the ss_hot crossing the
+trimmed receiver gives S11 -9.36 dB at code 12, the tightest case of the
+specification's ranges (datasheet, section 7).
 
 ### 3.3 Out-of-band linearity on transistors
 
@@ -261,11 +271,13 @@ slope is within 0.3 of 3 dB/dB.
 | ss_cold | present | 4.3 / 5.9 / 10.2 dBm | 2.46 | +4.0 dBm, from -28 and -22 dBm (slope 3.06) |
 | tt | present, split load | 12.1 / 12.9 / not run | 2.74 | +12.5 dBm |
 | ss_cold | present, split load | -28 / -22 dBm: 3.81 / 3.80 | 3.00 | +3.8 dBm |
+| tt | present, code 11 | 12.2 / 12.9 / not run | 2.74 | +12.5 dBm |
+| ss_cold | present, code 12 | -28 / -22 dBm: 3.81 / 3.72 | 3.03 | +3.8 dBm |
 
 The power sizing lowered the transistor IIP3 by about 9 dB at tt and, at
 -16 dBm, by 4.6 dB at ss_cold, where no pair of levels now has a slope near 3.
 The specification's stretch limit of +10 dBm is missed on transistors at
-ss_cold by both designs, while the model's iip3_oob (13.3 dBm at ss_cold,
+ss_cold by both designs, while the model's iip3_oob (13.6 dBm at ss_cold,
 LNA's cubic term only) meets it; the model's figure is not the transistors'.
 The cause is the LNA's current density: at 1.2 mA its gm3 / gm is three times
 that of the 180/0.35 um LNA at 1.8 mA, and restoring it costs the power budget
@@ -282,7 +294,12 @@ baseband capacitors (commit 5337ab2, before their bottom-plate loads) the presen
 -16 and -10 dBm at tt and at -28 and -22 dBm at ss_cold (71 and 59 CPU
 minutes with the pilots): +12.5 and +3.8 dBm, within 0.2 dB of the earlier
 load, since the tones at 20 and 39 MHz drive the odd patterns, whose
-capacitance is unchanged.
+capacitance is unchanged. The rows "code 11" and "code 12" are the present
+receiver, with the trim centred on the receiver's own gm·Rs and the longer
+delay stages (`make two-tone` on the circuit of commit 7e29d00, 74 CPU minutes
+at tt and 60 at ss_cold with the pilots): +12.54 and +3.76 dBm. At ss_cold the
+trimmed code alone gave +3.87 dBm and the longer delay stages took 0.11 dB of
+it (doc/failures.rst, section 1).
 
 A channel-referred drive of the passive gates (a coupling capacitor from the
 buffer's last stage and a refresh device to bbcm, which raises the overdrive at
@@ -337,39 +354,19 @@ halve it again; the baseband capacitors stay schematic.
 
 ### CI time
 
-The figures of this README come from a clean-clone run at e6791de, with the
-split baseband capacitors and their bottom-plate loads. It took 14 minutes
-38 s and 82.5 CPU minutes on this machine's 8 cores, otherwise idle, and ended
-with SIGNOFF OPEN on signoff/anser.toml (noise_figure and lo8_leakage) and
-SIGNOFF PASS on signoff/lo_buffer.toml and signoff/rf_core.toml. Runs of the
-same split without the bottom plates took 16 minutes 34 s and 92.6 CPU minutes
-(5337ab2) and 17 minutes 34 s and 99.6 CPU minutes (8386008). A clean-clone
-run at 888a022, after the drive attempts 6 to 8 were recorded and the receiver
-returned to the same circuit, gave the same figures to the printed digit and
-the same verdicts in 14 minutes 55 s and 83.8 CPU minutes (user and system),
-while no other run was active, and one at a7836ad, after further text changes,
-in 15 minutes 40 s and 87.5 CPU minutes.
-A clean-clone run at 86a7048, after noise_figure's attempt records and the
-two-tone levels, gave the same figures to the printed digit and the same
-verdicts, with noise_figure now read as unmet and out of reach, in 15 minutes
-40 s and 87.8 CPU minutes on an otherwise idle machine. The clean-clone run at
-e25e836 took 20 minutes 54 s on this machine's 8 cores
-and 91.5 CPU minutes (user and system of every process it waited for), with
-SIGNOFF OPEN on signoff/anser.toml and SIGNOFF PASS on signoff/lo_buffer.toml
-and signoff/rf_core.toml. Nine two-tone runs (section 3.3) ran beside it at
-the lowest priority, so its wall time is an upper bound for an idle machine.
-A second clean-clone run at fd287b8, after the layout scripts came to share
-their helpers, gave the same figures to the printed digit and the same
-verdicts, in 27 minutes 42 s and 107 CPU minutes with five two-tone runs
-beside it. In the first run the spec check took 990 s, the fault check 223 s, and the two drawn blocks'
-configurations 14 s and 28 s. The earlier clean-clone runs took 17 min 54 s
-and 104 CPU minutes (723dabb) and 27 min 2 s and 141 CPU minutes (ad8237d) on
-the same machine, whose speed varied between them by 1.55 times. The new timing
-bench adds about 3 CPU minutes. On a host two to three times slower the
-whole run would take about 40 to 65 minutes on 8 cores and 185 to 275 CPU
-minutes, over the aim of 30 minutes, and a 2-core machine of that speed would
-need 95 to 140 minutes against CI's 120. The 22 fixed 300-cycle pairs of the
-specification make up most of the CPU time.
+The figures of this README come from a clean-clone run at 7e29d00 with an
+empty HOME. It took 23 minutes 21 s and 165.7 CPU minutes (user and system of
+every process it waited for) on this machine's 8 cores, with no other run
+active, and ended with SIGNOFF OPEN on signoff/anser.toml (noise_figure and
+lo8_leakage) and SIGNOFF PASS on signoff/lo_buffer.toml and
+signoff/rf_core.toml. The spec check took 1063 s and the fault check 296 s.
+The run at e6791de took 14 minutes 38 s and 82.5 CPU minutes. Most of the
+difference is the trim: its check bench runs nine 300-cycle pairs (about 28 CPU
+minutes for the three corners), and every trim now runs a 150-cycle pair, in
+the ten rx runs, the three model runs and the faults' reruns. On a host two to
+three times slower the whole run would take about 50 to 70 minutes on 8 cores
+and 330 to 500 CPU minutes, over the aim of 30 minutes and the 200 CPU minutes
+that a 2-core machine could give within CI's 120 minutes.
 
 ## 4. Use
 
