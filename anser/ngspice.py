@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -31,6 +32,18 @@ def run(text, folder, name):
     if "Doing analysis" not in output and "No. of Data Rows" not in output:
         raise MeasurementError(f"ngspice ran no analysis on {deck}; see {log}")
     return output
+
+
+def timed(job):
+    """Run job = (deck text, folder, name) as run does, in a folder it makes, and
+    return the run's CPU seconds. Each call belongs in a worker process of its
+    own, so that the worker's child time is this run's."""
+    text, folder, name = job
+    Path(folder).mkdir(exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run(text, folder, name)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 def values(output, names):

@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 
 import os
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from concurrent.futures.process import BrokenProcessPool
@@ -22,17 +21,6 @@ IREF  = blocks.IREF
 SIDES = {"below": -1, "code": 0, "above": 1}
 
 
-def simulate(job):
-    """One receiver pair in its own folder; returns its CPU seconds. Each runs in
-    a worker process of its own, so the worker's child time is this run's."""
-    text, folder = job
-    folder.mkdir(exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.run(text, folder, "receiver")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-
-
 def main():
     try:
         folder, _, _ = corner()
@@ -47,10 +35,10 @@ def main():
             print(f"trim_check: code {code} is an end code, so there is no gmrs_{side}", file=sys.stderr)
 
         # Whole receiver under the trim's own conditions, one ngspice run a code
-        jobs = [(receiver.deck(BENCH, header, netlist, number, blocks.TRIM_CONDITIONS), folder / f"code{number}")
+        jobs = [(receiver.deck(BENCH, header, netlist, number, blocks.TRIM_CONDITIONS), folder / f"code{number}", "receiver")
                 for number in codes.values()]
         with ProcessPoolExecutor(max_workers=len(jobs), max_tasks_per_child=1) as pool:
-            cpu = dict(zip(codes, pool.map(simulate, jobs)))
+            cpu = dict(zip(codes, pool.map(ngspice.timed, jobs)))
 
         # The trim's conditions set the LO as well as the supply and temperature.
         gmrs = {}

@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from itertools import combinations
@@ -28,17 +27,6 @@ PILOT  = "pilot"
 def label(level):
     text = f"{level:g}".replace("-", "m").replace(".", "p")
     return text if text.startswith("m") else f"p{text}"
-
-
-def simulate(job):
-    """One ngspice run in its own folder; returns its CPU seconds. Each runs in
-    a worker process of its own, so the worker's child time is this run's."""
-    name, text, folder = job
-    folder.mkdir(exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ngspice.run(text, folder, "two_tone")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 def arguments():
@@ -65,11 +53,11 @@ def main():
         code, _, idac, _ = parts.trimmed(folder, header, netlist, vdd)
 
         # Highest level first, since it takes longest, and the pilot last
-        jobs = [(label(level), two_tone.deck(BENCH, header, netlist, code, level, args.reltol), folder / label(level))
-                for level in reversed(args.levels)]
-        jobs.append((PILOT, two_tone.deck(BENCH, header, netlist, code, None, args.reltol), folder / PILOT))
+        runs = {label(level): level for level in reversed(args.levels)} | {PILOT: None}
+        jobs = [(two_tone.deck(BENCH, header, netlist, code, level, args.reltol), folder / name, "two_tone")
+                for name, level in runs.items()]
         with ProcessPoolExecutor(max_workers=args.jobs, max_tasks_per_child=1) as pool:
-            cpu = dict(zip([job[0] for job in jobs], pool.map(simulate, jobs)))
+            cpu = dict(zip(runs, pool.map(ngspice.timed, jobs)))
 
         # Reference gain at the IM3 frequency
         pilot, gain = two_tone.reference(two_tone.read_run(folder / PILOT / "two_tone.txt"), freq, IREF)

@@ -63,3 +63,10 @@ def test_corner_settings(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_FLO_MHZ")
     with pytest.raises(MeasurementError):
         corner()
+
+
+def test_timed_run_makes_its_folder_and_fails_like_run(tmp_path):
+    seconds = ngspice.timed((DIVIDER, tmp_path / "divider", "divider"))
+    assert seconds >= 0 and (tmp_path / "divider" / "divider.log").is_file()
+    with pytest.raises(MeasurementError):
+        ngspice.timed((DIVIDER.replace("R2 b 0 1k", "M1 b b 0 0 nomodel w=1 l=1"), tmp_path / "broken", "broken"))
