@@ -360,6 +360,9 @@ every process it waited for) on this machine's 8 cores, with no other run
 active, and ended with SIGNOFF OPEN on signoff/anser.toml (noise_figure and
 lo8_leakage) and SIGNOFF PASS on signoff/lo_buffer.toml and
 signoff/rf_core.toml. The spec check took 1063 s and the fault check 296 s.
+A second clean-clone run at e414d77, after the documents and a shared helper
+for timed runs, gave the same figures to the printed digit and the same
+verdicts in 24 minutes 20 s and 174.1 CPU minutes.
 The run at e6791de took 14 minutes 38 s and 82.5 CPU minutes. Most of the
 difference is the trim: its check bench runs nine 300-cycle pairs (about 28 CPU
 minutes for the three corners), and every trim now runs a 150-cycle pair, in
