@@ -112,7 +112,7 @@ def bound(figures, gamma, c_port):
 
 ROWS = [
     ("code",           "DAC code from the trim search",              "{:d}"),
-    ("gmrs_trim",      "trim's gm*Rs at the code, 1.8 V and 27 C",           "{:.3f}"),
+    ("gmrs_trim",      "trim's gm*Rs at the code, 1.8 V and 27 C",  "{:.3f}"),
     ("idac_ma",        "DAC current at the corner, mA",               "{:.3f}"),
     ("bias_v",         "gate and baseband DC level, V",               "{:.3f}"),
     ("gm_ms",          "LNA gm, Re at 403.5 MHz, mS",                 "{:.2f}"),
